@@ -1,4 +1,4 @@
-LNVGA ac: gain, control range, null and S11
+LNVGA ac: gain over the band, control range at 1 GHz, null and S11
 .include ../design/lnvga.spice
 .include common/fixture.inc
 .include common/static_on.inc
@@ -8,79 +8,115 @@ vvc vctrl 0 dc 0
 .control
 set num_threads=1
 
-* maximum gain over the band
-ac dec 40 0.4G 2.5G
-let gain = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-let s11 = db(2 * v(rf_in) - 1)
+* Results live in the const plot, which survives destroy, so they are made before any analysis.
+let gain_min_db = 0
+let g0 = 0
+let s11_worst = 0
+let c_x_ff = 0
+let best_v = 0
+let best_g = 0
+let g_far = 0
+let lo = 0
+let hi = 0
+let m1 = 0
+let m2 = 0
+let g1 = 0
+let g2 = 0
+let k = 0
+let vc = 0
+
+* band at maximum gain, 0.4 to 2.5 GHz in 0.1 GHz steps (index 6 is 1 GHz)
+ac lin 22 0.4G 2.5G
+let h = (v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in)
+let gain = db(h)
 let gain_min_db = vecmin(gain)
-let s11_worst = vecmax(s11)
-echo "gain_max_band_db = $&vecmax(gain)"
-ac lin 1 2.5G 2.5G
-let yin = (1 - v(rf_in)) / (50 * v(rf_in))
-let cin_ff = imag(yin) / (2 * pi * 2.5e9) * 1e15
-echo "c_x_ff = $&cin_ff"
+let gain_max_db = vecmax(gain)
+let g0 = gain[6]
+let s11_worst = vecmax(db(2 * v(rf_in) - 1))
+echo "gain_min_db = $&gain_min_db"
+echo "gain_max_band_db = $&gain_max_db"
+echo "gain_1ghz_db = $&g0"
+
+* capacitance at X and at the pin, 2.5 GHz
+let w = 2 * pi * frequency[21]
+let iin = (1 - v(rf_in)[21]) / 50
+let icdc = iin - j(w) * 100e-15 * v(rf_in)[21]
+let c_x_ff = imag(icdc / v(xdut.x)[21]) / w * 1e15
+let c_pin_ff = imag(iin / v(rf_in)[21]) / w * 1e15
+echo "c_x_ff = $&c_x_ff"
+echo "c_pin_ff = $&c_pin_ff"
 destroy all
 
-* coarse vctrl sweep at 1 GHz, S11 over the band at each step
-let vc = 0
-let n = 0
-let best_v = 0
-let best_g = 1e3
-let g0 = 0
-while n < 25
+* coarse vctrl sweep, S11 over the band at every step
+let vc = 0.05
+let best_g = g0
+while vc < 1.201
   alter vvc $&vc
-  ac lin 1 1G 1G
-  let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-  if n = 0
-    let g0 = g[0]
-  end
-  if g[0] < best_g
-    let best_g = g[0]
+  ac lin 22 0.4G 2.5G
+  let gain = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+  let g = gain[6]
+  let s = vecmax(db(2 * v(rf_in) - 1))
+  echo "sweep vctrl $&vc gain_1ghz $&g s11_max $&s"
+  if g < best_g
+    let best_g = g
     let best_v = vc
   end
-  echo "sweep vctrl $&vc gain $&g"
-  ac dec 10 0.4G 2.5G
-  let s = vecmax(db(2 * v(rf_in) - 1))
   if s > s11_worst
     let s11_worst = s
   end
+  if abs(vc - 1.0) < 0.01
+    let g_far = g
+  end
   destroy all
   let vc = vc + 0.05
-  let n = n + 1
 end
 
-* ternary search for the null
+* golden-section search for the null around the coarse minimum
 let lo = best_v - 0.05
 let hi = best_v + 0.05
+let m1 = hi - 0.618034 * (hi - lo)
+let m2 = lo + 0.618034 * (hi - lo)
+alter vvc $&m1
+ac lin 1 1G 1G
+let g1 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+destroy all
+alter vvc $&m2
+ac lin 1 1G 1G
+let g2 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+destroy all
 let k = 0
-while k < 16
-  let m1 = lo + (hi - lo) / 3
-  let m2 = hi - (hi - lo) / 3
-  alter vvc $&m1
-  ac lin 1 1G 1G
-  let g1 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-  destroy all
-  alter vvc $&m2
-  ac lin 1 1G 1G
-  let g2 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-  destroy all
-  if g1[0] < g2[0]
+while k < 20
+  if g1 < g2
     let hi = m2
+    let m2 = m1
+    let g2 = g1
+    let m1 = hi - 0.618034 * (hi - lo)
+    alter vvc $&m1
+    ac lin 1 1G 1G
+    let g1 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
   else
     let lo = m1
+    let m1 = m2
+    let g1 = g2
+    let m2 = lo + 0.618034 * (hi - lo)
+    alter vvc $&m2
+    ac lin 1 1G 1G
+    let g2 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
   end
+  destroy all
   let k = k + 1
 end
 let v_null_v = (lo + hi) / 2
 alter vvc $&v_null_v
 ac lin 1 1G 1G
-let gnull = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-let range_db = g0 - gnull[0]
+let gain_null_db = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+let range_db = g0 - gain_null_db
+let far_branch_db = g0 - g_far
 
-echo "gain_min_db = $&gain_min_db"
-echo "gain_1ghz_db = $&g0"
 echo "v_null_v = $&v_null_v"
+echo "gain_null_db = $&gain_null_db"
 echo "range_db = $&range_db"
+echo "far_branch_down_db = $&far_branch_db"
 echo "s11_max_db = $&s11_worst"
 .endc
 .end

@@ -10,10 +10,11 @@ vvc vctrl 0 dc 0
 set num_threads=1
 noise v(xdut.vout_p, xdut.vout_n) vsrc lin 1 1G 1G 1
 setplot noise1
-let f = inoise_spectrum[0]^2 / (4 * 1.380649e-23 * 290 * 50)
+
+* The source resistor is silent, so its 290 K noise is added here.
+let f = 1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50)
 let nf_db = 10 * log10(f)
 echo "nf_db = $&nf_db"
-echo "output noise density, V/rtHz: $&onoise_spectrum"
 print all > contributions.txt
 .endc
 .end

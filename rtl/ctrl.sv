@@ -70,8 +70,9 @@ module ctrl (
 
   // wake sequencer
   // en low resets the sequencer directly, so power-down never waits for a clk
-  // edge; keep_bias lets bias_on ride through. Both resets release while the
-  // synchroniser still reads 0, so no flop sees a moving input.
+  // edge, and keep_bias lets bias_on ride through. The delay counter also waits
+  // for the synchroniser, so no flop but en_sync[0] sees its reset released
+  // with a moving input, even when keep_bias already holds bias_on.
   wire sequence_rst_n = rst_n & en;
   wire bias_rst_n     = rst_n & (en | keep_bias);
 
@@ -82,7 +83,7 @@ module ctrl (
       delay_count <= '0;
     end else begin
       en_sync <= {en_sync[0], 1'b1};
-      if (bias_on && !rf_on) begin
+      if (en_sync[1] && bias_on && !rf_on) begin
         if (delay_count + 4'd1 >= rf_delay_cycles) rf_on <= 1'b1;
         delay_count <= delay_count + 4'd1;
       end

@@ -9,7 +9,7 @@ lbond_d vddd_pin vddd_w 1n
 rbond_d vddd_w vddd 0.2
 
 * 50 ohm source and pad
-rsrc src rf_in 50 temp=16.85  ; 290 K for the noise figure
+rsrc src rf_in 50 noisy=0  ; silent: the noise figure adds the 290 K source noise itself
 cpad rf_in 0 100f
 
 * next stage and DC meter

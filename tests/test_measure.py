@@ -1,0 +1,139 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+TONE = 402e6
+
+
+def tone_burst(amplitude_before, amplitude_after, switch_s, stop_s=400e-9, step=20e-12):
+    time = np.arange(0.0, stop_s, step)
+    amplitude = np.where(time < switch_s, amplitude_before, amplitude_after)
+    return time, amplitude * np.sin(2 * math.pi * TONE * time + 0.3)
+
+
+# envelope and gain
+
+def test_envelope_reads_the_tone_amplitude():
+    time, value = tone_burst(0.25, 0.25, 0.0)
+    grid, amplitude = measure.envelope(time, value, TONE)
+    assert measure.final_amplitude(grid, amplitude, 50e-9) == pytest.approx(0.25, rel=2e-3)
+
+
+def test_envelope_ignores_a_dc_offset():
+    time, value = tone_burst(0.1, 0.1, 0.0)
+    grid, amplitude = measure.envelope(time, value + 0.7, TONE)
+    assert measure.final_amplitude(grid, amplitude, 50e-9) == pytest.approx(0.1, rel=2e-3)
+
+
+def test_gain_of_a_known_ratio():
+    assert measure.gain_db(2.0, 0.5) == pytest.approx(12.0412, abs=1e-3)
+    assert measure.gain_db(0.5, 2.0) == pytest.approx(-12.0412, abs=1e-3)
+
+
+def test_gain_refuses_a_zero_amplitude():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_db(0.0, 1.0)
+
+
+# wake
+
+def test_settle_time_of_a_step_in_amplitude():
+    time, value = tone_burst(0.01, 0.2, 150e-9)
+    grid, amplitude = measure.envelope(time, value, TONE)
+    final = measure.final_amplitude(grid, amplitude, 50e-9)
+    settle = measure.settle_time(grid, amplitude, 50e-9, final)
+    # the sliding window reaches within 1 dB once 89 % of it lies after the step
+    assert settle == pytest.approx(100e-9 + 0.89 / TONE, abs=0.2e-9)
+
+
+def test_settle_time_sees_a_late_excursion():
+    time, value = tone_burst(0.01, 0.2, 150e-9)
+    dip = (time > 300e-9) & (time < 310e-9)
+    value = np.where(dip, 0.5 * value, value)
+    grid, amplitude = measure.envelope(time, value, TONE)
+    settle = measure.settle_time(grid, amplitude, 50e-9, 0.2)
+    assert settle > 250e-9
+
+
+def test_settle_time_refuses_a_record_that_never_settles():
+    time, value = tone_burst(0.01, 0.2, 399e-9)
+    grid, amplitude = measure.envelope(time, value, TONE)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(grid, amplitude, 50e-9, 0.2)
+
+
+def test_settle_time_refuses_an_edge_outside_the_record():
+    time, value = tone_burst(0.2, 0.2, 0.0)
+    grid, amplitude = measure.envelope(time, value, TONE)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(grid, amplitude, 1e-6, 0.2)
+
+
+# edges
+
+def ramp(rising):
+    time = np.linspace(0.0, 10e-9, 101)
+    value = np.clip((time - 4e-9) / 2e-9, 0.0, 1.0) * 1.2
+    return time, (value if rising else 1.2 - value)
+
+
+def test_rising_edge_at_half_swing():
+    time, value = ramp(True)
+    assert measure.edge_time(time, value, 0.6) == pytest.approx(5e-9, abs=1e-12)
+
+
+def test_falling_edge_is_not_taken_for_a_rising_one():
+    time, value = ramp(False)
+    assert measure.edge_time(time, value, 0.6, rising=False) == pytest.approx(5e-9, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_time(time, value, 0.6, rising=True)
+
+
+# worst of a set
+
+def test_worst_takes_the_larger_in_either_order():
+    assert measure.worst([120.0, 340.0]) == 340.0
+    assert measure.worst([340.0, 120.0]) == 340.0
+
+
+def test_worst_refuses_a_missing_value():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([120.0, None])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([120.0, float("nan")])
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+# IIP3
+
+def test_iip3_of_a_known_two_tone_point():
+    # 10 dB of gain, IM3 60 dB below the fundamentals at -40 dBm in: IIP3 = -10 dBm
+    assert measure.iip3_dbm(-30.0, -90.0, -40.0) == pytest.approx(-10.0)
+
+
+def test_iip3_refuses_im3_above_the_fundamental():
+    with pytest.raises(measure.MeasureError):
+        measure.iip3_dbm(-90.0, -30.0, -40.0)
+
+
+# wrdata files
+
+def test_wrdata_reads_a_good_file():
+    data = measure.read_wrdata(CASES / "wrdata_good.txt", 2)
+    assert data.shape == (4, 3)
+    assert data[2, 2] == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_backwards.txt",
+                                  "wrdata_empty.txt", "wrdata_missing.txt"])
+def test_wrdata_refuses_a_bad_file(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, 2)
