@@ -124,3 +124,42 @@ def iip3_dbm(fundamental_dbm, third_order_dbm, input_dbm):
     if third_order_dbm >= fundamental_dbm:
         raise MeasureError("IM3 not below the fundamental")
     return input_dbm + (fundamental_dbm - third_order_dbm) / 2
+
+
+def tone_amplitude(time, value, frequency, start, window):
+    """Amplitude of one tone from a single-bin DFT over [start, start + window].
+
+    The window must hold a whole number of periods of every tone that is read, so that the
+    others fall in the nulls of the rectangular window.
+    """
+    if start < time[0] or start + window > time[-1] * (1 + 1e-9):
+        raise MeasureError("DFT window outside the record")
+    step = window / 4096
+    grid = start + step * np.arange(4096)
+    samples = np.interp(grid, time, value)
+    phasor = np.exp(-2j * math.pi * frequency * grid)
+    return float(2 * abs(np.mean(samples * phasor)))
+
+
+def two_tone(time, value, tones, start, window):
+    """Fundamentals and third-order products of a two-tone record, in dB of amplitude.
+
+    The fundamental is the weaker of the two tones and the product the stronger of 2f1 - f2 and
+    2f2 - f1, so a lopsided result is read at its worst.
+    """
+    low, high = sorted(tones)
+    fundamentals = [tone_amplitude(time, value, f, start, window) for f in (low, high)]
+    products = [tone_amplitude(time, value, f, start, window) for f in (2 * low - high, 2 * high - low)]
+    if min(fundamentals) <= 0:
+        raise MeasureError("a fundamental is missing")
+    floor = max(products)
+    if floor <= 0:
+        raise MeasureError("no third-order product")
+    return {"fundamental_db": 20 * math.log10(min(fundamentals)), "im3_db": 20 * math.log10(floor)}
+
+
+def available_dbm(emf_v, resistance=50.0):
+    """Available power of a sine source of peak EMF emf_v behind `resistance`."""
+    if emf_v <= 0:
+        raise MeasureError("EMF must be positive")
+    return 10 * math.log10(emf_v**2 / (8 * resistance) / 1e-3)

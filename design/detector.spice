@@ -7,9 +7,9 @@ xmen_p enb en vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 xmen_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ib termination, off when enb high
-xmbias nb nb nbs vss sg13_lv_nmos w=4u l=1u       ; matches the bias reference unit
+xmbias ib ib nbs vss sg13_lv_nmos w=4u l=1u       ; matches the bias reference unit
 xmbsw nbs en vss vss sg13_lv_nmos w=2u l=0.13u     ; low drop in series with the diode
-xmbclr nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; holds tail gates low when off
+xmbclr ib enb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; holds tail gates low when off
 
 * gate bias from vdda through large resistors, no DC current
 xrgp inp_g vdda vss rppd w=0.5u l=40u              ; 20 k with 0.5 pF gives 10 ns
@@ -23,13 +23,13 @@ xcinn inn inn_g cap_cmim w=18u l=18u
 * detecting pair, sources tied, so the common node drops with the square of the input
 xm1 vdda inp_g sdet vss sg13_lv_nmos w=5u l=0.5u    ; long L keeps the square law
 xm2 vdda inn_g sdet vss sg13_lv_nmos w=5u l=0.5u
-xmt1 sdet nb st1 vss sg13_lv_nmos w=4u l=1u         ; 50 uA tail, 1:1 with ib
+xmt1 sdet ib st1 vss sg13_lv_nmos w=4u l=1u         ; 50 uA tail, 1:1 with ib
 xms1 st1 en vss vss sg13_lv_nmos w=2u l=0.13u       ; min-L off switch
 
 * reference pair, same sizes, no signal
 xm3 vdda ref_g sref vss sg13_lv_nmos w=5u l=0.5u
 xm4 vdda ref_g sref vss sg13_lv_nmos w=5u l=0.5u
-xmt2 sref nb st2 vss sg13_lv_nmos w=4u l=1u
+xmt2 sref ib st2 vss sg13_lv_nmos w=4u l=1u
 xms2 st2 en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * output filters

@@ -137,3 +137,53 @@ def test_wrdata_reads_a_good_file():
 def test_wrdata_refuses_a_bad_file(name):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(CASES / name, 2)
+
+
+# two tones
+
+def two_tone_record(low_product, high_product, first=0.1, second=0.1):
+    time = np.arange(0.0, 220e-9, 2e-12)
+    f1, f2 = 1.00e9, 1.01e9
+    value = (first * np.sin(2 * math.pi * f1 * time) + second * np.sin(2 * math.pi * f2 * time + 1.0)
+             + low_product * np.sin(2 * math.pi * (2 * f1 - f2) * time + 0.4)
+             + high_product * np.sin(2 * math.pi * (2 * f2 - f1) * time + 2.0) + 0.6)
+    return time, value
+
+
+def test_tone_amplitude_of_each_tone():
+    time, value = two_tone_record(1e-3, 2e-3, first=0.1, second=0.05)
+    assert measure.tone_amplitude(time, value, 1.00e9, 120e-9, 100e-9) == pytest.approx(0.1, rel=1e-3)
+    assert measure.tone_amplitude(time, value, 1.01e9, 120e-9, 100e-9) == pytest.approx(0.05, rel=1e-3)
+    assert measure.tone_amplitude(time, value, 0.99e9, 120e-9, 100e-9) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_two_tone_reads_the_worse_product_in_either_order():
+    for low, high in ((1e-3, 3e-3), (3e-3, 1e-3)):
+        time, value = two_tone_record(low, high)
+        result = measure.two_tone(time, value, (1.00e9, 1.01e9), 120e-9, 100e-9)
+        assert result["im3_db"] - result["fundamental_db"] == pytest.approx(20 * math.log10(0.03), abs=0.05)
+
+
+def test_two_tone_reads_the_weaker_fundamental_in_either_order():
+    for first, second in ((0.1, 0.05), (0.05, 0.1)):
+        time, value = two_tone_record(1e-3, 1e-3, first, second)
+        result = measure.two_tone(time, value, (1.00e9, 1.01e9), 120e-9, 100e-9)
+        assert result["fundamental_db"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
+
+
+def test_iip3_from_a_record_with_products_40_db_down():
+    time, value = two_tone_record(1e-3, 1e-3)
+    result = measure.two_tone(time, value, (1.00e9, 1.01e9), 120e-9, 100e-9)
+    assert measure.iip3_dbm(result["fundamental_db"], result["im3_db"], -30.0) == pytest.approx(-10.0, abs=0.05)
+
+
+def test_available_power_of_a_20_mv_source():
+    assert measure.available_dbm(20e-3) == pytest.approx(-30.0, abs=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.available_dbm(0.0)
+
+
+def test_two_tone_refuses_a_window_past_the_record():
+    time, value = two_tone_record(1e-3, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.two_tone(time, value, (1.00e9, 1.01e9), 150e-9, 100e-9)
