@@ -1,8 +1,9 @@
-* bias block testbench
+* bias block testbench: start-up, power-down and output spread
 .include ../../../benches/blocks/kit_tt.inc
 .include ../../../design/bias.spice
 
-.param ramp_start=100n
+* supply ramps start here; en toggles off at t_off and on at t_on
+.param ramp_start=100n t_off=1u t_on=3u
 
 * every copy has its own supply through the bond wire
 .subckt supply vdda vsrc
@@ -22,33 +23,37 @@ vm4 ib_det d4 0
 xd4 d4 d4 vss vss sg13_lv_nmos w=4u l=1u ng=1
 .ends loads
 
-* fast supply ramp, en follows vdda
+* forced start, the reference current for every start-up time
+* Its start-up device is disabled (see .control) and the loop is held at zero
+* by .ic. A 60 uA pulse into vb_lna then forces it on and is removed, so the
+* settled current does not depend on the start-up circuit.
+vforce srcr 0 {vdd}
+xsr vddr srcr supply
+xbr vddr 0 vddr r1 r2 r3 r4 vbr vrefr bias
+xlr r1 r2 r3 r4 0 loads
+ikick 0 vbr pwl(0 0 100n 0 105n 60u 300n 60u 320n 0)
+
+* 1 us supply ramp, en follows vdda
 vfast srcf 0 pwl(0 0 {ramp_start} 0 {ramp_start+1u} {vdd})
 xsf vddf srcf supply
 xbf vddf 0 vddf f1 f2 f3 f4 vbf vreff bias
 xlf f1 f2 f3 f4 0 loads
 
-* slow supply ramp, en follows vdda
+* 1 ms supply ramp, en follows vdda
 vslow srcs 0 pwl(0 0 {ramp_start} 0 {ramp_start+1m} {vdd})
 xss vdds srcs supply
 xbs vdds 0 vdds s1 s2 s3 s4 vbs vrefs bias
 xls s1 s2 s3 s4 0 loads
 
-* en toggle with vdda up, used for the on, off and wake figures
+* en toggle with vdda up: on, off (power-down current), on again (wake)
 vtog srct 0 {vdd}
 xst vddt srct supply
-ven ent 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0 2u 0 2.0002u {vdd})
+ven ent 0 pwl(0 {vdd} {t_off} {vdd} {t_off+0.2n} 0 {t_on} 0 {t_on+0.2n} {vdd})
 xbt vddt 0 ent t1 t2 t3 t4 vbt vreft bias
 xlt t1 t2 t3 t4 0 loads
+iripple 0 vbt dc 0 ac 1u
 
-* forced start, the reference for every start-up time
-vforce srcr 0 {vdd}
-xsr vddr srcr supply
-xbr vddr 0 vddr r1 r2 r3 r4 vbr vrefr bias
-xlr r1 r2 r3 r4 0 loads
-.ic v(vbr)=0.52 v(xbr.vbp)=0.53
-
-* loop held at zero current, with and without start-up
+* loop held at zero current, with and without its start-up device
 vzero srcz 0 {vdd}
 xsz vddz srcz supply
 xbz vddz 0 vddz z1 z2 z3 z4 vbz vrefz bias
@@ -57,7 +62,7 @@ vnone srcn 0 {vdd}
 xsn vddn srcn supply
 xbn vddn 0 vddn n1 n2 n3 n4 vbn vrefn bias
 xln n1 n2 n3 n4 0 loads
-.ic v(vbz)=0 v(xbz.vbp)={vdd} v(vbn)=0 v(xbn.vbp)={vdd}
+.ic v(vbr)=0 v(xbr.vbp)={vdd} v(vbz)=0 v(xbz.vbp)={vdd} v(vbn)=0 v(xbn.vbp)={vdd}
 
 * outputs held at 0.4, 0.55, 0.7 and 0.85 V
 vload srcv 0 {vdd}
@@ -67,71 +72,105 @@ vl1 v1 0 0.4
 vl2 v2 0 0.55
 vl3 v3 0 0.7
 vl4 v4 0 0.85
-.ic v(vbv)=0.52 v(xbv.vbp)=0.53
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-set wr_singlescale
-* A 3 V threshold shift disables the start-up device of copy xbn only.
+
+* A 3 V threshold shift disables the start-up device of the forced and the
+* no-start copies.
+alter @n.xbr.xsu.nsg13_lv_nmos[delvto]=3
 alter @n.xbn.xsu.nsg13_lv_nmos[delvto]=3
 
 * operating point of the toggle copy, which starts with en high
 op
 echo "device  ids  vgs-vth  vds-vdsat"
-foreach dev xm1 xm2 xsdn xsu
+foreach dev xm1 xm2 xm2s xsdn xsu
   let ids = @n.xbt.{$dev}.nsg13_lv_nmos[ids]
   let vov = @n.xbt.{$dev}.nsg13_lv_nmos[vgs] - @n.xbt.{$dev}.nsg13_lv_nmos[vth]
   let vsat = @n.xbt.{$dev}.nsg13_lv_nmos[vds] - @n.xbt.{$dev}.nsg13_lv_nmos[vdss]
   echo "$dev $&ids $&vov $&vsat"
 end
-foreach dev xp1 xp2 xo1 xs1 xsup
+foreach dev xp1 xp1s xp2 xo1 xs1 xsup1
   let ids = @n.xbt.{$dev}.nsg13_lv_pmos[ids]
   let vov = @n.xbt.{$dev}.nsg13_lv_pmos[vgs] - @n.xbt.{$dev}.nsg13_lv_pmos[vth]
   let vsat = @n.xbt.{$dev}.nsg13_lv_pmos[vds] - @n.xbt.{$dev}.nsg13_lv_pmos[vdss]
   echo "$dev $&ids $&vov $&vsat"
 end
-print v(xbt.start) v(xbt.s1) v(t1)
+let gm_unit = @n.xbt.xm1.nsg13_lv_nmos[gm]
+print v(vbt) v(xbt.vbp) v(vreft) v(xbt.start) v(xbt.s1) v(t1) gm_unit
 
-tran 0.2n 3u
-let iforce = v.xlr.vm1#branch[length(time)-1]
-let err_fast = abs(v.xlf.vm1#branch - iforce)/iforce
-let err_tog = abs(v.xlt.vm1#branch - iforce)/iforce
-let err_zero = abs(v.xlz.vm1#branch - iforce)/iforce
-meas tran i_lna find i(v.xlr.vm1) at=2.9u
-meas tran i_vva find i(v.xlr.vm2) at=2.9u
-meas tran i_buf find i(v.xlr.vm3) at=2.9u
-meas tran i_det find i(v.xlr.vm4) at=2.9u
-meas tran vb_lna find v(vbr) at=2.9u
-meas tran vref find v(vrefr) at=2.9u
-meas tran vbp find v(xbr.vbp) at=2.9u
-meas tran i_total find i(vforce) at=2.9u
-meas tran i_off avg i(vtog) from=1.8u to=1.95u
-meas tran t_fast when err_fast=0.05 cross=last
-meas tran t_tog when err_tog=0.05 cross=last
-meas tran t_zero when err_zero=0.05 cross=last
-meas tran i_nostart find i(v.xln.vm1) at=2.9u
-meas tran i_start find i(v.xlz.vm1) at=2.9u
-meas tran i_max_tog max i(v.xlt.vm1) from=2u to=3u
-meas tran i_ripple pp i(v.xlr.vm1) from=2u to=3u
-meas tran i_04 find i(vl1) at=2.9u
-meas tran i_055 find i(vl2) at=2.9u
-meas tran i_07 find i(vl3) at=2.9u
-meas tran i_085 find i(vl4) at=2.9u
-let load_spread = (i_04 - i_085)/i_055
-let settle_fast = t_fast - (100n + 0.95u)
-let settle_toggle = t_tog - 2u
-let ratio_nostart = i_nostart/iforce
-let ratio_start = i_start/iforce
+* output gate filter, from a ripple injected at vb_lna of the toggle copy
+ac dec 20 1meg 10g
+let filter = db(v(xbt.vbo)/v(xbt.vbp))
+meas ac f_filter when filter=-3 fall=1
+let tau_filter_ns = 1e9/(2*pi*f_filter)
+print tau_filter_ns
+
+* short run: forced reference, 1 us ramp, toggle, zero states
+tran 0.2n 4u
+let n_end = length(time) - 1
+let t_end = time[n_end]
+let iforce = v.xlr.vm1#branch[n_end]
+meas tran i_lna find i(v.xlr.vm1) at=3.9u
+meas tran i_vva find i(v.xlr.vm2) at=3.9u
+meas tran i_buf find i(v.xlr.vm3) at=3.9u
+meas tran i_det find i(v.xlr.vm4) at=3.9u
+meas tran vb_lna find v(vbr) at=3.9u
+meas tran vref find v(vrefr) at=3.9u
+meas tran i_total find i(vforce) at=3.9u
+meas tran i_pd avg i(vtog) from=2.5u to=2.95u
+meas tran i_04 find i(vl1) at=3.9u
+meas tran i_055 find i(vl2) at=3.9u
+meas tran i_07 find i(vl3) at=3.9u
+meas tran i_085 find i(vl4) at=3.9u
+
+* A start time is the last moment the output is more than 5 % away from the
+* forced current, counted from the reference edge. A copy still outside 5 %
+* at the end of the run never started, and the window length is printed.
+let tref_f = 100n + 0.95u
+let tref_t = 3u
+let tref_z = 0
+let tref_n = 0
+foreach copy f t z n
+  let err = abs(v.xl{$copy}.vm1#branch - iforce)/iforce
+  let bad = err gt 0.05
+  let t_last = vecmax(bad*time)
+  let i_end = v.xl{$copy}.vm1#branch[n_end]
+  let t_ref = tref_{$copy}
+  let start_ns = (t_last - t_ref)*1e9
+  let window_ns = (t_end - t_ref)*1e9
+  if bad[n_end] > 0.5
+    echo "copy $copy never started: window $&window_ns ns, current $&i_end"
+  else
+    echo "copy $copy start $&start_ns ns, current $&i_end"
+  end
+end
+
+let spread_pct = 100*(i_04 - i_085)/i_055
+let ipd_na = -i_pd*1e9
+let iforce_ua = iforce*1e6
+print iforce_ua ipd_na spread_pct
 set iforce = "$&iforce"
-print iforce settle_fast settle_toggle ratio_nostart ratio_start load_spread
-wrdata bias_short.txt i(v.xlr.vm1) i(v.xlf.vm1) i(v.xlt.vm1) i(v.xlz.vm1) i(v.xln.vm1) v(vbt)
 
-tran 20n 1.2m
-let err_slow = abs(v.xls.vm1#branch - $iforce)/$iforce
-meas tran t_slow when err_slow=0.05 cross=last
-let settle_slow = t_slow - (100n + 0.95m)
-print settle_slow
+* long run: 1 ms ramp, limited by its time step (at least 12000 points)
+tran 100n 1.2m
+let n_end = length(time) - 1
+let t_end = time[n_end]
+let err = abs(v.xls.vm1#branch - $iforce)/$iforce
+let bad = err gt 0.05
+let t_last = vecmax(bad*time)
+let t_ref = 100n + 0.95m
+let start_ns = (t_last - t_ref)*1e9
+let window_ns = (t_end - t_ref)*1e9
+let i_end = v.xls.vm1#branch[n_end]
+if bad[n_end] > 0.5
+  echo "copy s never started: window $&window_ns ns, current $&i_end"
+else
+  echo "copy s start $&start_ns ns, current $&i_end"
+end
+let points = length(time)
+print points
 .endc
 .end
