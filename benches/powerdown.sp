@@ -42,8 +42,10 @@ meas tran clk_edges_idle_0 max v(clk) from=620n to=1990n
 meas tran clk_edges_idle_1 max v(clk) from=2720n to=3700n
 let bias_off_ns = max(bias_off_0 - 600.1e-9, bias_off_1 - 2700.1e-9) * 1e9
 let rf_off_ns = max(rf_off_0 - 600.1e-9, rf_off_1 - 2700.1e-9) * 1e9
+let enables_off_ns = max(bias_off_ns, rf_off_ns)
 echo "bias_en_off_ns = $&bias_off_ns"
 echo "rf_en_off_ns = $&rf_off_ns"
+echo "enables_off_ns = $&enables_off_ns"
 echo "clk_idle_max_v = $&clk_edges_idle_0 $&clk_edges_idle_1"
 
 * idle current, after the supply has settled
