@@ -52,9 +52,15 @@ alter iz ac = 1
 ac dec 50 0.1G 5G
 let zmag = mag(v(vdda))
 let z_peak = vecmax(zmag)
-meas ac f_zpeak when zmag=z_peak
+let k = 0
+while k < length(zmag)
+  if zmag[k] >= z_peak
+    let f_peak = real(frequency[k])
+  end
+  let k = k + 1
+end
 echo "zvdda_peak_ohm = $&z_peak"
-echo "zvdda_peak_hz = $&f_zpeak"
+echo "zvdda_peak_hz = $&f_peak"
 alter iz ac = 0
 destroy all
 

@@ -1,34 +1,158 @@
 Design notes
 ============
 
-Each entry is a design failure met on the way, with its cause and fix.
-Figures come from the stand-alone block benches in benches/blocks at the
-corner named, run with ngspice on the schematic.
+Each entry is a design failure met on the way, with its cause and its fix.
+Figures come from ngspice on the schematic: the stand-alone block benches in
+benches/blocks at the corner named, or ``signoff sim signoff/lnvga.toml
+BENCH --corner tt --samples 0`` for the whole circuit.
+
+LNA
+---
+
+Two unity crossings in the boost loop
+  The gm-boost path is AC coupled and the DC block cuts the source off below
+  about 150 MHz, so the loop gain rose above one only between 14 and 54 MHz,
+  and a separate OTA loop held the boost node. We replaced the OTA with a
+  servo that compares X with a replica of R_s1 and steers M3's gate bias. The
+  loop through M1's gate now has gain at DC and one crossing (66 MHz, 140
+  degrees of margin at tt, stability bench).
+
+Boost PMOS out of headroom at ss_cold
+  With X at 0.3 V, M1's gate sat near 1.0 V on a 1.08 V supply. X was moved
+  to 0.2 V (R_s1 485 ohm at 0.4 mA).
+
+Series switch in ib cut the M2 bias at ss_cold
+  An NMOS passing 0.55 V has too little overdrive with body effect and let
+  10 uA through. The switch was removed and power-down moved to a load-side
+  PMOS in R_d2's branch.
+
+Boost gain halved
+  The boost PMOS's C_gd fed the signal into the PMOS reference diode. 2 pF
+  on that node keeps it at AC ground.
+
+CG drain drooped 3.4 dB at 2.5 GHz
+  The boost node pole and M2A's input capacitance give R_d1 C_d1 of about
+  37 ps at the required g_m ratio, above the 27 ps budget. A lumped 16 nH
+  coil in R_d1's branch peaks it out. Like every coil it sits outside the
+  drawn core.
+
+Cascode gate followed the tied node
+  The cascode's C_gs moved its gate by 23 % of the tied-node swing against
+  1 pF. The gate replica now runs at 100 uA with 2.5 pF (13 ns).
+
+Servo offset of 20 to 30 mV
+  Narrow single-finger diodes and PMOS mirrors of mixed length. Every PMOS
+  source is now a multiple of one 4u/0.2u unit and the M3 mirror diode is
+  one M3 finger. The offset is below 2 mV.
+
+Slow wake from the M2B coupling capacitor
+  Its 15 pF was charged from 50 uA, so M2B's gate slewed for about 190 ns.
+  The M2 gate bias now stays up whenever the bias block runs, and the
+  load-side switch gives power-down.
+
+X overshot at wake
+  M3's gate bias is now precharged from ib while en is low, the capacitor at
+  R_3's far end was cut to 8.2 pF (6 ns) and the servo pair was widened.
+
+Bias RC sized from the resistor alone
+  With the driving replica's 1/g_m counted, one time constant was 34 ns. All
+  are now 5 to 13 ns.
+
+Servo tail noise reached X
+  It coupled through the pair's C_gs. A 75 kohm resistor isolates the sense
+  input.
+
+Load switch leaked 1.4 uA at ff_hot
+  The cascode gate is pulled low in power-down, so the switch and cascode are
+  stacked.
+
+VVA
+---
+
+The second pair carried no signal (design review R13)
+  The first cut had the AC ground on M5, M6 and M7. The balun is now its own
+  subcircuit as section 2.3 of the SBCCI 2015 paper gives it, with the input
+  on M4 and M7 and the AC ground on M5 and M6.
+
+Balun B's full scale 1.19 times A's
+  The NMOS copy into the PMOS mirror ran 10 % high from V_DS mismatch. Both
+  tail references now come from the same PMOS mirror, and a dummy repeats
+  the steering device's V_DS.
+
+Balun B not fully off at vctrl 0
+  A degenerated steering pair in moderate inversion left f(0) at 2.4 % and
+  had not saturated at 1.2 V. It was replaced by a weak-inversion PMOS pair
+  on vctrl/2, which takes f from 0.1 % at 0 V to about 99 % at 0.9 V.
+
+Input coupling cost 1.6 dB
+  Balun B, although off, put 0.42 pF of the 1.07 pF on the coupled input.
+  The balun devices were scaled to 0.7 and R_L raised to 60 ohm.
+
+35 ns settling mode on vb and the coupled input
+  The replica's source resistance added to the coupling resistor. The replica
+  now runs at 300 uA over 0.85 kohm, and the worst time constant is 13.9 ns
+  at ss_cold.
+
+v_null moved from 0.52 to 0.99 V over the corners
+  The steering reference was I times R, which moves by -30 % to +45 % with
+  the bias. It is now 0.2 vdda, and v_null runs from 0.61 to 0.81 V.
+
+Power-down leaked 4 uA at ff_hot
+  The L = 0.5 um tails have V_th near 0.2 V, and one mirror path had a single
+  off device. A minimum-length tail switch per balun and a pull-up on the
+  switched rail bring it to 0.81 uA. Scaled copies of the switch sit in the
+  diode and replica sources, so the tail current is not cut.
+
+Mirror PMOS near triode at ss
+  It had 7 to 16 mV of margin. L = 0.5 um at a third of the density, a wider
+  header and a replica tail voltage of 0.28 V give at least 63 mV.
+
+Bias and buffer
+---------------
 
 Bias start-up too slow (212 ns at tt)
-  The start-up pull-down switched the kick device off while vb_lna was
-  only about 0.3 V, and 4 pF of PMOS gate capacitance slewed slowly. A
-  0.5u/1u trip device, a 2u kick device and 16u/1.5u mirror devices bring
-  it to 54 ns (bias_tb.sp, tt).
+  The start-up pull-down turned the kick device off while vb_lna was at
+  0.3 V, and 4 pF of PMOS gate slewed slowly. A 0.5u/1u trip device and a
+  2u kick device bring it to 57 ns after an en toggle (startup bench, tt).
 
-Bias current 43 uA instead of 50 uA
-  g_m/I of the 4u/1u reference unit was lower than estimated. The rppd
-  resistor was shortened from 11 um to 9.75 um.
+Bias loop PMOS in triode at 1.08 V and 85 C
+  The 16u/1.5u PMOS needed 0.73 V of V_SG, so the current followed vdda and
+  the 1 ms ramp settled 11 us late. 24u/1u devices of the same area fixed
+  it.
 
-Bias output switch dropped 190 mV
-  A 4u minimum-length PMOS switch barely turns on. It was widened to 16u,
-  which halves the drop and brings the output spread to 2.7 %.
+Bias power-down paths through one off device
+  Minimum-length switches and stacked pairs were added on each path.
 
-Buffer tail near triode at ss, 1.08 V, -20 C with 0.9 V input
-  The tail had 40 mV of margin with 40u followers. A 240u tail and 80u
-  followers give 69 mV while the input capacitance stays at 54 fF.
+Buffer tail current 11 % low at ss_cold
+  The tail diode ran at V_DS = V_GS while the tails sat at the VVA level
+  minus V_GS, and lv NMOS output conductance is about 40 %/V. The inputs are
+  now AC coupled with replica-biased gates, and the diode is cascoded by one
+  follower finger. The tail current at ss_cold is 1 % below tt.
 
-Buffer tail current 5 to 11 % low at ss, -20 C (open)
-  The diode runs at about 0.48 V of V_DS and the tails at 0.23 V with
-  L = 0.5 um. Not fixed yet.
+Detector
+--------
 
-Second transient of a d_cosim deck does not restart the logic
+Detector ib port left open
+  The diode and tails were drawn on an internal net, so the port carried no
+  current and the detector had no bias. The block bench showed det at 1.07 V
+  with both pairs off. The diode now sits on the ib port, and det minus ref
+  follows the square of the input (4.0, 16 and 60 mV at 0.1, 0.2 and 0.4 V
+  of differential amplitude, detector_tb.sp at tt).
+
+Benches and tools
+-----------------
+
+The lumped inductor was dropped from the netlist
+  A subcircuit of our own named ``inductor`` never reached the simulation
+  under signoff, which reported an unknown subcircuit. The same model named
+  ``coil`` works, so the coil is called that.
+
+A second transient of a d_cosim deck does not restart the logic
   An op, ac or second tran before the transient leaves the Icarus model
-  without events, so the enables never rise. The chain bench therefore
-  runs its gain search and each wake transient as separate ngspice runs
-  from a script (benches/chain.py).
+  without events, so the enables never rise. The chain bench runs its gain
+  search and each wake transient as separate ngspice runs from a script.
+
+Source resistor at 317 K in the noise bench
+  A resistor written with ``temp=16.85`` sat at 317 K whatever the circuit
+  temperature. The 50 ohm source is now silent and the noise figure adds the
+  290 K source noise as F = 1 + v_n^2 / (4 k T_0 R_s).

@@ -1,27 +1,118 @@
 # LNVGA
 
-A 0.4 to 2.5 GHz wideband low-noise variable-gain amplifier on IHP SG13G2 at
-1.2 V: a noise-cancelling LNA with gm-boosting, a two-balun voltage-variable
-attenuator with more than 30 dB of gain control, source-follower outputs, a
-square-law detector and test mux, and a serial test-mode controller that
-sequences the power-up.
+A wideband low-noise variable-gain amplifier for 0.4 to 2.5 GHz on IHP SG13G2
+at 1.2 V. One front end covers the 402 MHz implant band, the 608 MHz
+telemetry band and 2.4 GHz. A noise-cancelling common-gate LNA with gm-boosting
+sets the noise figure, and a voltage-variable attenuator built from two active
+baluns whose outputs subtract gives the gain control. Two source followers
+drive the next stage. A square-law detector and an analog test mux let a
+tester screen gain with a CW tone and a DC meter, and a small serial
+controller sequences the power-up so that the receiver can sleep between
+packets.
 
 ```
+          vdda (1 nH bond wire, damped 120 pF decoupling)
 rf_in -||-- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]-- out_p/n
-        Cdc                                ^ vctrl                         |
-[bias] -> ib_*, vb_lna          [ctrl.sv] -> bias_en, rf_en, det_en,   [detector]--[mux]-- test
-                                               mux_en, mux_sel
+       Cdc                                   ^ vctrl                         |
+[bias: beta multiplier] -> ib, vb    [ctrl.sv] -> bias_en, rf_en,     [detector]--[mux]-- test
+                                                  det_en, mux_en, mux_sel
 ```
 
-## Status
+| block | file | what it does |
+|---|---|---|
+| lna | design/lna.spice | CG match M1 with gm-boost M3, M2A/M2B noise-cancelling combiner under a cascode, X held at 0.2 V by a servo |
+| vva | design/vva.spice | balun A (fixed) and balun B (vctrl) in one cell, each balun as section 2.3 of the SBCCI 2015 paper, 60 ohm shared loads |
+| buffer | design/buffer.spice | two AC-coupled NMOS source followers, 1.5 mA each |
+| bias | design/bias.spice | constant-gm beta multiplier with start-up, power-down and four 50 uA outputs |
+| detector | design/detector.spice | square-law pair against a matched reference pair, 10 ns filters |
+| mux | design/mux.spice | eight transmission gates to the test pin, all open when disabled |
+| coil | design/coil.spice | lumped inductor, series L and R with Q = 8 at 2.5 GHz, outside the drawn core |
+| lnvga | design/lnvga.spice | top level: blocks, 20 pF DC block, damped decoupling, logic input buffers |
+| ctrl | rtl/ctrl.sv | serial test-mode register and enable sequencer |
 
-Every block exists as a first-cut transistor schematic in design/ and the
-controller in rtl/ctrl.sv. The whole circuit has not been simulated together
-yet, so there are no results to report. signoff/pending lists what is open.
+Gain is v(vout_p, vout_n)/v(rf_in), from the input pin where S11 is measured to
+the VVA output loaded by the buffer. vctrl = 0 V gives maximum gain, and the gain
+falls monotonically to the null at v_null (0.70 V at tt, 0.61 to 0.81 V over
+the corners), past which it stays more than 26 dB below maximum.
 
-## Sign-off
+## Results
 
-The project needs the `signoff` tool. Only a run whose last line is
-SIGNOFF PASS is signed off.
+Every figure is from the schematic (no layout is drawn yet), simulated by
+`signoff run signoff/lnvga.toml` with the controller in d_cosim where the bench
+needs it. The full specification table with its limits is in
+build/signoff/lnvga/spec/table.md after a run.
 
-    signoff run signoff/lnvga.toml
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 15.7 | **9.5** | 15.5 | 18.7 | ac |
+| gain at 1 GHz (dB) | | 17.0 | 10.3 | 16.4 | 21.1 | ac |
+| gain control range at 1 GHz (dB) | >= 30 | 120 | 123 | 130 | 121 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | | 55.6 (worst of all corners) | | | ac |
+| v_null (V) | | 0.70 | 0.61 | 0.69 | 0.81 | ac |
+| worst S11 over the band and vctrl (dB) | <= -7 | -11.1 | **-6.7** | -9.9 | -10.2 | ac |
+| noise figure at 1 GHz (dB) | <= 5 | 4.01 | 4.99 | 4.46 | 4.14 | noise |
+| LNA and VVA share of output noise | | 0.74, 0.25 | 0.57, 0.42 | 0.73, 0.26 | 0.81, 0.17 | noise |
+| 402 MHz gain in transient (dB) | >= 12 | 15.7 | **9.7** | 15.6 | 18.7 | chain |
+| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 308 | 347 | 321 | 294 | chain |
+| supply power at maximum gain (mW) | <= 24 | 21.8 | | | | power |
+| power-down current (uA) | <= 10 | | | | 3.2 | powerdown |
+| boost loop phase margin (deg) | >= 45 | 140 | 136 | 141 | 145 | stability |
+| peak of abs(Z(vdda)), 0.1 to 5 GHz (ohm) | | 3.7 | 3.6 | 3.6 | 3.9 | stability |
+| bias start against a forced start (ns) | <= 2000 | 57 | 70 | 71 | 52 | startup |
+| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 99 | **-4** | 66 | **5** | op |
+| enables low after en falls, clk stopped (ns) | <= 5 | | | | 1.2 | powerdown |
+| IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-12.8** | | | | iip3 |
+
+Bold figures miss their limit. They stand in signoff/pending with their
+reasons: the constant-gm bias runs at 32 uA at ss_cold and 79 uA at ff_hot,
+and the corners have not been closed yet. The model, the detector procedure,
+the controller's bench and flow, the layout, the planted faults and the
+datasheet are not built yet and are listed there too.
+
+The wall time of each bench in that run, on 8 cores with the runs in
+parallel:
+
+| bench | runs | longest run (s) | sum over runs (s) |
+|---|---|---|---|
+| ac | 4 corners and 40 mismatch samples | 50 | 1363 |
+| chain | 4 | 309 | 1164 |
+| startup | 4 | 105 | 383 |
+| iip3 | 1 | 219 | 219 |
+| powerdown | 1 | 182 | 182 |
+| stability | 4 | 22 | 67 |
+| power | 1 | 57 | 57 |
+| op | 4 | 4 | 15 |
+| noise | 4 | 2 | 7 |
+
+The whole run took 9 minutes of wall time and 60 CPU-minutes.
+
+## Using it
+
+The project needs the `signoff` tool, ngspice 45 with XSPICE d_cosim and
+Icarus Verilog, and Python 3 with numpy and pytest. Only a `signoff run` whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on signoff/pending.
+
+The whole circuit at the typical corner, every bench, printing its figures:
+
+    make typical
+
+The tests (the command that CI runs):
+
+    make test
+
+`make signoff` runs `signoff run signoff/lnvga.toml` over every corner and
+mismatch sample. `.ci/run` installs what it needs, builds the controller,
+runs the tests and then `signoff run` on each configuration in signoff/.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| design/ | one SPICE subcircuit per block |
+| rtl/ | the controller |
+| benches/ | ngspice decks for the signoff benches, the chain script, the measurement code |
+| benches/blocks/ | stand-alone block testbenches at tt |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| signoff/ | configuration, the copy of the locked limits, the pending list |
+| doc/ | design review and design notes |
