@@ -94,22 +94,6 @@ def run(folder, deck):
     return text
 
 
-def setting_for_loss(text, loss_db):
-    """vctrl at which the 402 MHz gain is loss_db below its value at vctrl = 0."""
-    points = []
-    for line in text.splitlines():
-        if line.startswith("point "):
-            _, vctrl, gain = line.split()
-            points.append((float(vctrl), float(gain)))
-    if len(points) < 2:
-        raise measure.MeasureError("gain search printed no points")
-    target = points[0][1] - loss_db
-    for (v0, g0), (v1, g1) in zip(points, points[1:]):
-        if g0 > target >= g1:
-            return v0 + (v1 - v0) * (g0 - target) / (g0 - g1), points[0][1]
-    raise measure.MeasureError(f"gain never falls {loss_db} dB")
-
-
 def wake(folder, vctrl):
     run(folder, WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, edge=EDGE_S,
                             edge_end=EDGE_S + 0.2e-9, vvp=VVP, stop=STOP_S, half=VDDD / 2, vddd=VDDD))
@@ -133,7 +117,8 @@ def main():
         print(f"chain: {VVP} is missing; run make rtl", file=sys.stderr)
         return 1
     try:
-        v30, search_gain = setting_for_loss(run(WORK / "search", SEARCH), SETTING_DB)
+        points = measure.sweep_points(run(WORK / "search", SEARCH))
+        v30, search_gain = measure.setting_for_loss(points, SETTING_DB)
         with ThreadPoolExecutor(max_workers=2) as pool:
             top = pool.submit(wake, WORK / "max_gain", 0.0)
             reduced = pool.submit(wake, WORK / "setting_30db", v30)

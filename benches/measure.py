@@ -106,6 +106,35 @@ def edge_time(time, value, threshold, rising=True):
     return float(time[k] + fraction * (time[k + 1] - time[k]))
 
 
+def sweep_points(text):
+    """(vctrl, gain_db) pairs from the "point VCTRL GAIN" lines of a gain sweep log."""
+    points = []
+    for line in text.splitlines():
+        if line.startswith("point "):
+            fields = line.split()
+            if len(fields) != 3:
+                raise MeasureError(f"unparsed sweep line: {line}")
+            try:
+                points.append((float(fields[1]), float(fields[2])))
+            except ValueError as error:
+                raise MeasureError(f"unparsed sweep line: {line}") from error
+    if len(points) < 2:
+        raise MeasureError("gain sweep printed fewer than two points")
+    return points
+
+
+def setting_for_loss(points, loss_db):
+    """First vctrl at which the gain is loss_db below its value at the first point, and that value.
+
+    The crossing is interpolated linearly between the two sweep points around it.
+    """
+    target = points[0][1] - loss_db
+    for (v0, g0), (v1, g1) in zip(points, points[1:]):
+        if g0 > target >= g1:
+            return v0 + (v1 - v0) * (g0 - target) / (g0 - g1), points[0][1]
+    raise MeasureError(f"gain never falls {loss_db} dB")
+
+
 def worst(values):
     """The largest of a set of times, refusing a missing one."""
     if not values or any(v is None or not math.isfinite(v) for v in values):

@@ -187,3 +187,35 @@ def test_two_tone_refuses_a_window_past_the_record():
     time, value = two_tone_record(1e-3, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.two_tone(time, value, (1.00e9, 1.01e9), 150e-9, 100e-9)
+
+
+# control setting for a given loss
+
+def test_setting_for_a_loss_between_two_points():
+    points = [(0.0, 15.0), (0.1, 10.0), (0.2, -10.0), (0.3, -20.0)]
+    vctrl, top = measure.setting_for_loss(points, 30.0)
+    assert top == 15.0
+    assert vctrl == pytest.approx(0.25)
+
+
+def test_setting_takes_the_first_crossing_of_a_gain_that_rises_again():
+    points = [(0.0, 15.0), (0.5, -20.0), (0.6, -40.0), (0.7, -10.0), (0.8, -30.0)]
+    vctrl, _ = measure.setting_for_loss(points, 30.0)
+    assert vctrl == pytest.approx(0.0 + 0.5 * 30.0 / 35.0)
+
+
+def test_setting_refuses_a_gain_that_never_falls_far_enough():
+    with pytest.raises(measure.MeasureError):
+        measure.setting_for_loss([(0.0, 15.0), (0.5, 0.0)], 30.0)
+
+
+def test_sweep_points_read_from_a_log():
+    text = (CASES / "chain_search.log").read_text()
+    assert measure.sweep_points(text) == [(0.0, 15.7), (0.02, 15.6), (0.04, 15.2)]
+
+
+def test_sweep_points_refuse_a_garbled_or_short_log():
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_points("point 0 15.7\npoint 0.02 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_points("point 0 15.7\n")
