@@ -69,22 +69,24 @@ and the corners have not been closed yet. The model, the detector procedure,
 the controller's bench and flow, the layout, the planted faults and the
 datasheet are not built yet and are listed there too.
 
-The wall time of each bench in that run, on 8 cores with the runs in
-parallel:
+The wall time of each bench in the CI run (`.ci/run` on a clean clone, 8
+cores, signoff running the benches in parallel):
 
 | bench | runs | longest run (s) | sum over runs (s) |
 |---|---|---|---|
-| ac | 4 corners and 40 mismatch samples | 50 | 1363 |
-| chain | 4 | 309 | 1164 |
-| startup | 4 | 105 | 383 |
-| iip3 | 1 | 219 | 219 |
-| powerdown | 1 | 182 | 182 |
-| stability | 4 | 22 | 67 |
-| power | 1 | 57 | 57 |
-| op | 4 | 4 | 15 |
-| noise | 4 | 2 | 7 |
+| ac | 4 corners and 40 mismatch samples | 41 | 1146 |
+| chain | 4 | 236 | 908 |
+| startup | 4 | 85 | 312 |
+| iip3 | 1 | 180 | 180 |
+| powerdown | 1 | 152 | 152 |
+| stability | 4 | 19 | 59 |
+| power | 1 | 44 | 44 |
+| op | 4 | 4 | 12 |
+| noise | 4 | 2 | 5 |
 
-The whole run took 9 minutes of wall time and 60 CPU-minutes.
+The spec check took 7.5 minutes of wall time, and its runs add up to 47
+minutes. The chain runs its two wake transients side by side, so each chain
+run keeps two cores busy.
 
 ## Using it
 
