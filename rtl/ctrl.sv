@@ -71,8 +71,9 @@ module ctrl (
   // wake sequencer
   // en low resets the sequencer directly, so power-down never waits for a clk
   // edge, and keep_bias lets bias_on ride through. The delay counter also waits
-  // for the synchroniser, so no flop but en_sync[0] sees its reset released
-  // with a moving input, even when keep_bias already holds bias_on.
+  // for the synchroniser, so when en rises only en_sync[0] can leave reset
+  // near a clk edge with a 1 at its input, even when keep_bias already holds
+  // bias_on, and en_sync[1] resolves it.
   wire sequence_rst_n = rst_n & en;
   wire bias_rst_n     = rst_n & (en | keep_bias);
 
