@@ -46,7 +46,8 @@ let enables_off_ns = max(bias_off_ns, rf_off_ns)
 echo "bias_en_off_ns = $&bias_off_ns"
 echo "rf_en_off_ns = $&rf_off_ns"
 echo "enables_off_ns = $&enables_off_ns"
-echo "clk_idle_max_v = $&clk_edges_idle_0 $&clk_edges_idle_1"
+let clk_idle_max_v = max(clk_edges_idle_0, clk_edges_idle_1)
+echo "clk_idle_max_v = $&clk_idle_max_v"
 
 * idle current, after the supply has settled
 meas tran i_idle_0 avg i(vsup_a) from=1500n to=1900n
