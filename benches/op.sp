@@ -19,17 +19,17 @@ foreach vc 0 1.0
   echo "vctrl $vc: device, V_GS - V_th, V_DS - V_dsat, I_D"
 
   foreach dev xm1 xm3 xm2b xm2a xmc
-    let overdrive = @n.xdut.xlna.{$dev}.nsg13_lv_nmos[vgs] - @n.xdut.xlna.{$dev}.nsg13_lv_nmos[vth]
-    let margin = @n.xdut.xlna.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xlna.{$dev}.nsg13_lv_nmos[vdss]
-    let current = @n.xdut.xlna.{$dev}.nsg13_lv_nmos[ids]
+    let overdrive = @n.xdut.xlna.xcore.{$dev}.nsg13_lv_nmos[vgs] - @n.xdut.xlna.xcore.{$dev}.nsg13_lv_nmos[vth]
+    let margin = @n.xdut.xlna.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xlna.xcore.{$dev}.nsg13_lv_nmos[vdss]
+    let current = @n.xdut.xlna.xcore.{$dev}.nsg13_lv_nmos[ids]
     echo "lna $dev $&overdrive $&margin $&current"
     if margin < lna_min
       let lna_min = margin
     end
   end
-  let overdrive = abs(@n.xdut.xlna.xmp.nsg13_lv_pmos[vgs]) - abs(@n.xdut.xlna.xmp.nsg13_lv_pmos[vth])
-  let margin = abs(@n.xdut.xlna.xmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xlna.xmp.nsg13_lv_pmos[vdss])
-  let current = abs(@n.xdut.xlna.xmp.nsg13_lv_pmos[ids])
+  let overdrive = abs(@n.xdut.xlna.xcore.xmp.nsg13_lv_pmos[vgs]) - abs(@n.xdut.xlna.xcore.xmp.nsg13_lv_pmos[vth])
+  let margin = abs(@n.xdut.xlna.xcore.xmp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xlna.xcore.xmp.nsg13_lv_pmos[vdss])
+  let current = abs(@n.xdut.xlna.xcore.xmp.nsg13_lv_pmos[ids])
   echo "lna xmp $&overdrive $&margin $&current"
   if margin < lna_min
     let lna_min = margin
@@ -41,9 +41,9 @@ foreach vc 0 1.0
   end
   foreach balun $baluns
     foreach dev xm4 xm5 xm6 xm7 xm8 xm9
-      let overdrive = @n.xdut.xvva.{$balun}.{$dev}.nsg13_lv_nmos[vgs] - @n.xdut.xvva.{$balun}.{$dev}.nsg13_lv_nmos[vth]
-      let margin = @n.xdut.xvva.{$balun}.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xvva.{$balun}.{$dev}.nsg13_lv_nmos[vdss]
-      let current = @n.xdut.xvva.{$balun}.{$dev}.nsg13_lv_nmos[ids]
+      let overdrive = @n.xdut.xvva.xcore.{$balun}.{$dev}.nsg13_lv_nmos[vgs] - @n.xdut.xvva.xcore.{$balun}.{$dev}.nsg13_lv_nmos[vth]
+      let margin = @n.xdut.xvva.xcore.{$balun}.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.xvva.xcore.{$balun}.{$dev}.nsg13_lv_nmos[vdss]
+      let current = @n.xdut.xvva.xcore.{$balun}.{$dev}.nsg13_lv_nmos[ids]
       echo "vva $balun $dev $&overdrive $&margin $&current"
       if margin < vva_min
         let vva_min = margin

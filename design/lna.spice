@@ -1,104 +1,22 @@
 * lna: gm-boosted common-gate match with noise-cancelling CS path
+* The drawn core (lna_core.spice) holds the transistors and resistors. The
+* coils, the coupling capacitors and the decoupling stay outside it, as they
+* would be placed around the core on the chip.
 
 .subckt lna vdda vss x out ib vb en boost gate
+xcore vdda vss x out ib vb en boost gate pbias pk1 drain1 g3 r3 vc g2b g2a pk2 pk3 lna_core
 
-* enable inverter
-xinvp enb en vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ; drives both switch gates
-xinvn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; drives both switch gates
-
-* switched rail for the PMOS sources
-xhdr vp enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 3 mV, matches the reference diode on vdda
-
-* PMOS reference, 25 uA from vb
-* The reference runs whenever the bias block does, so pbias and its decap are
-* settled before en rises. Its series switch follows vb for the same reason.
-xnref pbias vb nrs vss sg13_lv_nmos w=2.2u l=1u ng=1 ; half the bias unit plus the switch drop
-xnrefs nrs vb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; wide, vb leaves it little overdrive
-xpref pbias pbias vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 ; unit of every PMOS source
-
-* The gate of xmp must stay at AC ground. Without xcpb its gate-drain
-* capacitance feeds the boost signal back through the diode and halves the boost gain.
-xcpb pbias vdda cap_cmim w=36.5u l=36.5u ; 2 pF, 9 ns with the diode
-
-* common-gate match
-* L_d1 and L_d2 are the lumped inductor model (coil), placed outside the drawn core.
-xm1 drain1 gate x vss sg13_lv_nmos w=32u l=0.13u ng=8 ; gm1 about 4.7 mS at 0.4 mA
-xrd1 pk1 drain1 vss rppd w=4u l=3.45u b=0 ; 242 ohm, R_d1 273 ohm with L_d1
-xld1 vdda pk1 coil l=16n ; peaks the CG drain against M2A and the boost pole
-xrs1 x xs vss rppd w=2u l=3.47u b=0 ; R_s1 485 ohm, X near 0.2 V at 0.4 mA
-xsws xs en vss vss sg13_lv_nmos w=24u l=0.13u ng=6 ; about 20 ohm
-
-* gm boost
-xm3 boost g3 vss vss sg13_lv_nmos w=48u l=0.13u ng=24 ; gm3 about 7 mS at 0.6 mA
-xc3in x g3 cap_cmim w=25.8u l=25.8u ; 1 pF, ten times M3's input
-xrb3 g3 nb3 vss rppd w=0.5u l=13.3u b=0 ; 7 kohm, 11 ns with the servo diode
-xr3 boost r3 vss rppd w=2u l=5.5u b=0 ; R_3 750 ohm, boost gain about 3, G_m1 about 17 mS
+* decoupling
+xcpb pbias vdda cap_cmim w=36.5u l=36.5u ; 2 pF, 9 ns with the PMOS reference diode
 xc3 r3 vss cap_cmim w=74u l=74u ; 8.2 pF, 6 ns with R_3, small to settle fast
-xmp boost pbias vp vdda sg13_lv_pmos w=104u l=0.2u ng=26 ; 26 units, 0.6 mA
-xbstoff boost enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds M1 off
+xcvc vc vss cap_cmim w=40.8u l=40.8u ; 2.5 pF, 13 ns with the cascode gate replica
 
-* X servo
-* The pair compares X with the R_s1 replica and steers the M3 mirror, so X
-* does not depend on a threshold and the loop through M1's gate has gain
-* above one at DC. With en low xb3pre holds nb3 at ib, close to M3's own
-* V_GS, so M3 starts together with xmp and X does not overshoot at wake.
-xstail st pbias vp vdda sg13_lv_pmos w=8u l=0.2u ng=2 ; 2 units, 50 uA
-xrsen x xsen vss rppd w=0.5u l=146u b=0 ; 75 kohm, 5 ns, keeps servo noise and capacitance off X
-xsx sd xsen st vdda sg13_lv_pmos w=32u l=0.5u ng=4 ; wide for gain, the DC loop gain sets the wake
-xsr nb3 xref st vdda sg13_lv_pmos w=32u l=0.5u ng=4 ; matches xsx
-xsd sd sd vss vss sg13_lv_nmos w=2.15u l=0.13u ng=1 ; matches xm3r
-xm3r nb3 nb3 vss vss sg13_lv_nmos w=2.15u l=0.13u ng=1 ; one M3 finger, wider for its lower V_DS
-xb3pre nb3 enb ib vss sg13_lv_nmos w=4u l=0.13u ng=1 ; precharge switch, carries no DC
-
-* R_s1 replica, 25 uA into 16 times R_s1 sets X near 0.2 V
-xpx xref pbias vp vdda sg13_lv_pmos w=4u l=0.2u ng=1 ; one unit
-xrref xref xrs vss rppd w=0.5u l=14.82u b=0 ; 16 times R_s1
-xswr xrs en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; 16 times the R_s1 switch resistance
-
-* cascode gate, replica at the combiner current density
-* The cascode gate needs a few pF to stay at AC ground against the cascode's
-* C_gs, so the replica runs at 100 uA to keep that RC inside 15 ns.
-xpvc vc pbias vp vdda sg13_lv_pmos w=16u l=0.2u ng=4 ; 4 units, 100 uA
-xmvc vc vc vcs vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one cascode finger
-xrvc vcs vss vss rppd w=1u l=13.2u b=0 ; 3.5 kohm, tied node near 0.27 V
-xcvc vc vss cap_cmim w=40.8u l=40.8u ; 2.5 pF, 13 ns with the replica
-xvcoff vc enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacks the cascode with the load switch
-
-* combiner bias
-* M2A and M2B share one cascoded replica, so g_m2B/g_m2A is their width
-* ratio and the replica drain follows the tied node. The replica and its own
-* cascode gate vcr run whenever the bias block does, so M2B's coupling cap is
-* charged before en rises.
-xpvr vcr pbias vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 ; one unit
-xmvr vcr vcr vcrs vss sg13_lv_nmos w=1u l=0.13u ng=1 ; cascode density at 25 uA
-xrvr vcrs vss vss rppd w=0.5u l=22.9u b=0 ; 12 kohm, same drop as xrvc
-xpr2 ib pbias vp vdda sg13_lv_pmos w=16u l=0.2u ng=4 ; 4 units, lowers the replica impedance
-xcr2 ib vcr t2 vss sg13_lv_nmos w=6u l=0.13u ng=2 ; cascode density at 145 uA
-xr2 t2 ib vss vss sg13_lv_nmos w=12u l=0.13u ng=3 ; three fingers of M2A and M2B
-
-* cancelling path, M2B from X
-xm2b tied g2b vss vss sg13_lv_nmos w=384u l=0.13u ng=96 ; gm2B about 58 mS at 4.7 mA
+* coupling capacitors
+xc3in x g3 cap_cmim w=25.8u l=25.8u ; 1 pF, ten times M3's input
 xc2b x g2b cap_cmim w=81.6u l=81.6u ; 10 pF, twelve times M2B's input
-xrb2b g2b ib vss rppd w=1u l=1.86u b=0 ; 550 ohm, 12 ns with the replica
-
-* cancelling path, M2A from the CG drain
-xm2a tied g2a vss vss sg13_lv_nmos w=64u l=0.13u ng=16 ; M2B over 6, as R_d1 over R_s || R_s1
 xc2a drain1 g2a cap_cmim w=36.5u l=36.5u ; 2 pF, fifteen times M2A's input
-xrb2a g2a ib vss rppd w=0.5u l=8.19u b=0 ; 4.3 kohm, 10 ns with the replica
 
-* combiner cascode and load
-* M2B stays biased with en low, so the load-side switch breaks the supply
-* path. Its 4 ohm is part of R_d2.
-xmc out vc tied vss sg13_lv_nmos w=240u l=0.13u ng=60 ; keeps M2B Miller off X, low V_GS for ss_cold
-xrd2 out pk2 vss rppd w=20u l=4.5u b=0 ; 62 ohm, R_d2 74 ohm with L_d2 and the switch
+* coils
+xld1 vdda pk1 coil l=16n ; peaks the CG drain against M2A and the boost pole
 xld2 pk2 pk3 coil l=4n ; shunt peaking against the VVA input
-xswd2 pk3 enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 4 ohm at 5.5 mA
-
-* wire estimates
-cwx x vss 20f ; wire estimate
-cwb boost vss 10f ; wire estimate
-cwd drain1 vss 10f ; wire estimate
-cwt tied vss 15f ; wire estimate
-cwo out vss 20f ; wire estimate
-
 .ends lna

@@ -1,5 +1,9 @@
 * LNVGA top: blocks, DC block, damped decoupling, enable inverters
 
+* the LNA and the VVA around their drawn cores
+.include lna.spice
+.include vva.spice
+
 * enable input buffer, two inverters on vdda
 .subckt lnvga_inbuf vdda vss a y
 xp1 ab a vdda vdda sg13_lv_pmos w=1u l=0.13u

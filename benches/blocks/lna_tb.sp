@@ -1,6 +1,7 @@
 * lna block testbench
 .include ../../../benches/blocks/kit_tt.inc
 .include ../../../design/coil.spice
+.include ../../../design/lna_core.spice
 .include ../../../design/lna.spice
 
 * supply and enable, 200 ps edges
@@ -46,54 +47,54 @@ let kt0 = 1.380649e-23*290
 op
 set opplot = $curplot
 let idd_ma = -i(vsup)*1000
-let g_s1 = @n.xlna.xm1.nsg13_lv_nmos[ids]/v(x)
+let g_s1 = @n.xlna.xcore.xm1.nsg13_lv_nmos[ids]/v(x)
 print idd_ma
-print v(x) v(xlna.xref) v(gate) v(xlna.drain1) v(xlna.g3) v(xlna.tied) v(out) v(xlna.vc) v(ib) v(xlna.pbias) v(xlna.vp)
+print v(x) v(xlna.xcore.xref) v(gate) v(xlna.xcore.drain1) v(xlna.xcore.g3) v(xlna.xcore.tied) v(out) v(xlna.xcore.vc) v(ib) v(xlna.xcore.pbias) v(xlna.xcore.vp)
 echo "device   id_uA   gm_mS   vgs-vth   vds-vdsat"
 let margin_min = 1
 echo "signal path"
 foreach dev xm1 xm3 xm2b xm2a xmc
-  let idv = @n.xlna.{$dev}.nsg13_lv_nmos[ids]*1e6
-  let gmv = @n.xlna.{$dev}.nsg13_lv_nmos[gm]*1e3
-  let ov = @n.xlna.{$dev}.nsg13_lv_nmos[vgs] - @n.xlna.{$dev}.nsg13_lv_nmos[vth]
-  let sat = @n.xlna.{$dev}.nsg13_lv_nmos[vds] - @n.xlna.{$dev}.nsg13_lv_nmos[vdss]
+  let idv = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[ids]*1e6
+  let gmv = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[gm]*1e3
+  let ov = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vgs] - @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vth]
+  let sat = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vdss]
   echo "$dev  $&idv  $&gmv  $&ov  $&sat"
   if sat < margin_min
     let margin_min = sat
   end
 end
-let idv = abs(@n.xlna.xmp.nsg13_lv_pmos[ids])*1e6
-let gmv = @n.xlna.xmp.nsg13_lv_pmos[gm]*1e3
-let ov = abs(@n.xlna.xmp.nsg13_lv_pmos[vgs]) - abs(@n.xlna.xmp.nsg13_lv_pmos[vth])
-let sat = abs(@n.xlna.xmp.nsg13_lv_pmos[vds]) - abs(@n.xlna.xmp.nsg13_lv_pmos[vdss])
+let idv = abs(@n.xlna.xcore.xmp.nsg13_lv_pmos[ids])*1e6
+let gmv = @n.xlna.xcore.xmp.nsg13_lv_pmos[gm]*1e3
+let ov = abs(@n.xlna.xcore.xmp.nsg13_lv_pmos[vgs]) - abs(@n.xlna.xcore.xmp.nsg13_lv_pmos[vth])
+let sat = abs(@n.xlna.xcore.xmp.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.xmp.nsg13_lv_pmos[vdss])
 echo "xmp  $&idv  $&gmv  $&ov  $&sat"
 if sat < margin_min
   let margin_min = sat
 end
 echo "servo and bias"
 foreach dev xm3r xsd xr2 xcr2 xmvc xmvr xnref
-  let idv = @n.xlna.{$dev}.nsg13_lv_nmos[ids]*1e6
-  let gmv = @n.xlna.{$dev}.nsg13_lv_nmos[gm]*1e3
-  let ov = @n.xlna.{$dev}.nsg13_lv_nmos[vgs] - @n.xlna.{$dev}.nsg13_lv_nmos[vth]
-  let sat = @n.xlna.{$dev}.nsg13_lv_nmos[vds] - @n.xlna.{$dev}.nsg13_lv_nmos[vdss]
+  let idv = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[ids]*1e6
+  let gmv = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[gm]*1e3
+  let ov = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vgs] - @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vth]
+  let sat = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vds] - @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vdss]
   echo "$dev  $&idv  $&gmv  $&ov  $&sat"
 end
 foreach dev xsx xsr xstail xpref xpx xpvc xpvr xpr2
-  let idv = abs(@n.xlna.{$dev}.nsg13_lv_pmos[ids])*1e6
-  let gmv = abs(@n.xlna.{$dev}.nsg13_lv_pmos[gm])*1e3
-  let ov = abs(@n.xlna.{$dev}.nsg13_lv_pmos[vgs]) - abs(@n.xlna.{$dev}.nsg13_lv_pmos[vth])
-  let sat = abs(@n.xlna.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xlna.{$dev}.nsg13_lv_pmos[vdss])
+  let idv = abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[ids])*1e6
+  let gmv = abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[gm])*1e3
+  let ov = abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[vgs]) - abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[vth])
+  let sat = abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[vdss])
   echo "$dev  $&idv  $&gmv  $&ov  $&sat"
 end
 echo "switches, on"
 foreach dev xsws xswr xnrefs
-  let idv = @n.xlna.{$dev}.nsg13_lv_nmos[ids]*1e6
-  let vdsv = @n.xlna.{$dev}.nsg13_lv_nmos[vds]*1e3
+  let idv = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[ids]*1e6
+  let vdsv = @n.xlna.xcore.{$dev}.nsg13_lv_nmos[vds]*1e3
   echo "$dev  $&idv uA  $&vdsv mV"
 end
 foreach dev xhdr xswd2
-  let idv = abs(@n.xlna.{$dev}.nsg13_lv_pmos[ids])*1e6
-  let vdsv = abs(@n.xlna.{$dev}.nsg13_lv_pmos[vds])*1e3
+  let idv = abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[ids])*1e6
+  let vdsv = abs(@n.xlna.xcore.{$dev}.nsg13_lv_pmos[vds])*1e3
   echo "$dev  $&idv uA  $&vdsv mV"
 end
 print margin_min
@@ -170,17 +171,17 @@ print nf f_minus_1
 let norm = 4*kt0*50*(onoise_spectrum/inoise_spectrum)^2
 echo "share of F - 1"
 foreach dev xm1 xm3 xm2b xm2a xmc xm3r xsd xr2 xmvc xsws
-  set pn = "onoise_n.xlna.{$dev}.nsg13_lv_nmos"
+  set pn = "onoise_n.xlna.xcore.{$dev}.nsg13_lv_nmos"
   let share = $pn^2/norm
   echo "$dev $&share"
 end
 foreach dev xmp xsx xsr xstail xpvc xhdr
-  set pn = "onoise_n.xlna.{$dev}.nsg13_lv_pmos"
+  set pn = "onoise_n.xlna.xcore.{$dev}.nsg13_lv_pmos"
   let share = $pn^2/norm
   echo "$dev $&share"
 end
 foreach res xrs1 xrd1 xrd2 xr3 xrb2b xrb2a xrb3 xrref xrvc
-  set pn = "onoise_n.xlna.{$res}.nr1"
+  set pn = "onoise_n.xlna.xcore.{$res}.nr1"
   let share = $pn^2/norm
   echo "$res $&share"
 end

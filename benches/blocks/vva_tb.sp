@@ -1,5 +1,6 @@
 * vva block testbench
 .include ../../../benches/blocks/kit_tt.inc
+.include ../../../design/vva_core.spice
 .include ../../../design/vva.spice
 
 * supply, bias current and enable
@@ -79,32 +80,32 @@ let idd_off_early_ua = 0
 op
 echo
 echo "=== DC levels at vctrl = 0 V"
-print v(in) v(xvva.in_ac) v(xvva.vb) v(xvva.replica_tail) v(xvva.xba.tail4) v(xvva.xba.tail6) v(outp) v(outn)
-print v(ib) v(xvva.pgate) v(xvva.vdp) v(xvva.vrefp) v(xvva.steer) v(xvva.tail_a) v(xvva.tail_b)
+print v(in) v(xvva.in_ac) v(xvva.vb) v(xvva.xcore.replica_tail) v(xvva.xcore.xba.tail4) v(xvva.xcore.xba.tail6) v(outp) v(outn)
+print v(ib) v(xvva.xcore.pgate) v(xvva.xcore.vdp) v(xvva.xcore.vrefp) v(xvva.xcore.steer) v(xvva.xcore.tail_a) v(xvva.xcore.tail_b)
 let vb_block = v(xvva.vb)
-let itail_ref = @n.xvva.xmna.nsg13_lv_nmos[ids]
-let itail_b = itail_ref*@n.xvva.xmpt.nsg13_lv_pmos[ids]/@n.xvva.xmpa.nsg13_lv_pmos[ids]
+let itail_ref = @n.xvva.xcore.xmna.nsg13_lv_nmos[ids]
+let itail_b = itail_ref*@n.xvva.xcore.xmpt.nsg13_lv_pmos[ids]/@n.xvva.xcore.xmpa.nsg13_lv_pmos[ids]
 
 echo
 echo "=== operating points at vctrl = 0 V (maximum gain)"
 echo "device          id             vgs-vth        vds-vdsat"
 foreach device xba.xm4 xba.xm5 xba.xm6 xba.xm7 xba.xm8 xba.xm9 xbb.xm4 xbb.xm5 xbb.xm6 xbb.xm7 xbb.xm8 xbb.xm9 xmr xmn0 xmn1 xmna xmnb
-  let drain_current = @n.xvva.{$device}.nsg13_lv_nmos[ids]
-  let overdrive = @n.xvva.{$device}.nsg13_lv_nmos[vgs] - @n.xvva.{$device}.nsg13_lv_nmos[vth]
-  let saturation = @n.xvva.{$device}.nsg13_lv_nmos[vds] - @n.xvva.{$device}.nsg13_lv_nmos[vdss]
+  let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_nmos[ids]
+  let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vth]
+  let saturation = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vdss]
   echo "nmos $device $&drain_current $&overdrive $&saturation"
 end
 foreach device xmp0 xmp1 xmpa xmra xmpt xmc xmrf
-  let drain_current = @n.xvva.{$device}.nsg13_lv_pmos[ids]
-  let overdrive = @n.xvva.{$device}.nsg13_lv_pmos[vgs] - @n.xvva.{$device}.nsg13_lv_pmos[vth]
-  let saturation = @n.xvva.{$device}.nsg13_lv_pmos[vds] - @n.xvva.{$device}.nsg13_lv_pmos[vdss]
+  let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_pmos[ids]
+  let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vth]
+  let saturation = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vdss]
   echo "pmos $device $&drain_current $&overdrive $&saturation"
 end
-let header_drop = v(vdda) - v(xvva.vdp)
-let switch_a = v(xvva.xba.tail_source)
-let switch_b = v(xvva.xbb.tail_source)
-let switch_diode = v(xvva.tail_a_source)
-let switch_replica = v(xvva.replica_switch)
+let header_drop = v(vdda) - v(xvva.xcore.vdp)
+let switch_a = v(xvva.xcore.xba.tail_source)
+let switch_b = v(xvva.xcore.xbb.tail_source)
+let switch_diode = v(xvva.xcore.tail_a_source)
+let switch_replica = v(xvva.xcore.replica_switch)
 echo "switch drops: header $&header_drop, tail A $&switch_a, tail B $&switch_b, diode A $&switch_diode, replica $&switch_replica V"
 
 * band at maximum gain
@@ -209,20 +210,20 @@ echo
 echo "=== operating points at vctrl = v_null (minimum gain)"
 echo "device          id             vgs-vth        vds-vdsat"
 foreach device xba.xm4 xba.xm5 xba.xm6 xba.xm7 xba.xm8 xba.xm9 xbb.xm4 xbb.xm5 xbb.xm6 xbb.xm7 xbb.xm8 xbb.xm9 xmr xmn0 xmn1 xmna xmnb
-  let drain_current = @n.xvva.{$device}.nsg13_lv_nmos[ids]
-  let overdrive = @n.xvva.{$device}.nsg13_lv_nmos[vgs] - @n.xvva.{$device}.nsg13_lv_nmos[vth]
-  let saturation = @n.xvva.{$device}.nsg13_lv_nmos[vds] - @n.xvva.{$device}.nsg13_lv_nmos[vdss]
+  let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_nmos[ids]
+  let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vth]
+  let saturation = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vdss]
   echo "nmos $device $&drain_current $&overdrive $&saturation"
 end
 foreach device xmp0 xmp1 xmpa xmra xmpt xmc xmrf
-  let drain_current = @n.xvva.{$device}.nsg13_lv_pmos[ids]
-  let overdrive = @n.xvva.{$device}.nsg13_lv_pmos[vgs] - @n.xvva.{$device}.nsg13_lv_pmos[vth]
-  let saturation = @n.xvva.{$device}.nsg13_lv_pmos[vds] - @n.xvva.{$device}.nsg13_lv_pmos[vdss]
+  let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_pmos[ids]
+  let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vth]
+  let saturation = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vdss]
   echo "pmos $device $&drain_current $&overdrive $&saturation"
 end
-print v(outp) v(outn) v(xvva.xbb.tail4) v(xvva.steer)
-let switch_a = v(xvva.xba.tail_source)
-let switch_b = v(xvva.xbb.tail_source)
+print v(outp) v(outn) v(xvva.xcore.xbb.tail4) v(xvva.xcore.steer)
+let switch_a = v(xvva.xcore.xba.tail_source)
+let switch_b = v(xvva.xcore.xbb.tail_source)
 echo "switch drops: tail A $&switch_a, tail B $&switch_b V"
 
 * supply currents
