@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac noise power powerdown stability startup chain iip3
 
-.PHONY: all rtl test typical signoff clean
+.PHONY: all rtl test typical signoff layout clean
 
 all: rtl
 
@@ -21,6 +21,11 @@ typical: rtl
 
 signoff: rtl
 	$(SIGNOFF) run signoff/lnvga.toml
+
+# drawn core: build/gds/lna_core.gds and build/gds/vva_core.gds
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 clean:
 	rm -rf build
