@@ -168,11 +168,12 @@ def main():
     try:
         plan = probes(Path(netlist).read_text())
         (work / "op.sp").write_text(deck(plan, header, netlist, root))
-        with open(work / "op.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+        # ngspice's notes go to stderr and can land inside an echoed line, so the two are kept apart
+        with open(work / "op.log", "w") as log, open(work / "op.err", "w") as notes:
+            result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, stdout=log, stderr=notes)
         text = (work / "op.log").read_text(errors="replace")
-        if result.returncode != 0 or "rror" in text:
-            raise OpError(f"ngspice failed, see {work / 'op.log'}")
+        if result.returncode != 0 or "rror" in text or "rror" in (work / "op.err").read_text(errors="replace"):
+            raise OpError(f"ngspice failed, see {work / 'op.log'} and op.err")
         worst, report = margins(text, plan)
     except (OSError, OpError) as error:
         print(f"op: {error}", file=sys.stderr)
