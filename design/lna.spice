@@ -7,7 +7,7 @@
 xcore vdda vss x out ib vb en boost gate pbias pk1 drain1 g3 r3 vc g2b g2a pk2 pk3 lna_core
 
 * decoupling
-xcpb pbias vdda cap_cmim w=36.5u l=36.5u ; 2 pF, 9 ns with the PMOS reference diode
+xcpb pbias vdda cap_cmim w=36.5u l=36.5u ; 2 pF, 5 ns with the PMOS reference diode
 xc3 r3 vss cap_cmim w=74u l=74u ; 8.2 pF, 6 ns with R_3, small to settle fast
 xcvc vc vss cap_cmim w=40.8u l=40.8u ; 2.5 pF, 13 ns with the cascode gate replica
 

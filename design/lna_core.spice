@@ -10,12 +10,15 @@ xinvn enb en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; drives both switch gates
 * switched rail for the PMOS sources
 xhdr vp enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 3 mV, matches the reference diode on vdda
 
-* PMOS reference, 25 uA from vb
+* PMOS reference, 25 uA per unit from vb
 * The reference runs whenever the bias block does, so pbias and its decap are
-* settled before en rises. Its series switch follows vb for the same reason.
-xnref pbias vb nrs vss sg13_lv_nmos w=2.2u l=1u ng=1 ; half the bias unit plus the switch drop
-xnrefs nrs vb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ; wide, vb leaves it little overdrive
-xpref pbias pbias vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 ; unit of every PMOS source
+* settled before en rises. xnrefs is one bias unit and the wide xnref above it
+* holds its drain near the unit's own, since a lone short copy with its drain
+* at pbias ran 10 % off over the corners. Both gates on vb also give the two
+* off devices of power-down.
+xnref pbias vb nrs vss sg13_lv_nmos w=64u l=0.13u ng=16 ; wide, holds the unit's V_DS on xnrefs
+xnrefs nrs vb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one bias unit, 44 uA
+xpref pbias pbias vdda vdda sg13_lv_pmos w=7u l=0.2u ng=2 ; 1.75 units, 25 uA per unit
 
 * The gate of xmp must stay at AC ground: the 2 pF on pbias (lna.spice) keeps
 * its gate-drain capacitance from feeding the boost signal back through the diode.

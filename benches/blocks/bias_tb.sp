@@ -86,7 +86,7 @@ alter @n.xbn.xsu.nsg13_lv_nmos[delvto]=3
 * operating point of the toggle copy, which starts with en high
 op
 echo "device  ids  vgs-vth  vds-vdsat"
-foreach dev xm1 xm2 xm2s xsdn xsu
+foreach dev xm1 xc1 xm2 xc2 xm2s xsdn xsu
   let ids = @n.xbt.{$dev}.nsg13_lv_nmos[ids]
   let vov = @n.xbt.{$dev}.nsg13_lv_nmos[vgs] - @n.xbt.{$dev}.nsg13_lv_nmos[vth]
   let vsat = @n.xbt.{$dev}.nsg13_lv_nmos[vds] - @n.xbt.{$dev}.nsg13_lv_nmos[vdss]
@@ -99,7 +99,7 @@ foreach dev xp1 xp1s xp2 xo1 xs1 xsup1
   echo "$dev $&ids $&vov $&vsat"
 end
 let gm_unit = @n.xbt.xm1.nsg13_lv_nmos[gm]
-print v(vbt) v(xbt.vbp) v(vreft) v(xbt.start) v(xbt.s1) v(t1) gm_unit
+print v(vbt) v(xbt.vcn) v(xbt.vbp) v(vreft) v(xbt.start) v(xbt.s1) v(t1) gm_unit
 
 * output gate filter, from a ripple injected at vb_lna of the toggle copy
 ac dec 20 1meg 10g

@@ -9,10 +9,13 @@ vsup vdda 0 {vdd}
 vss vss 0 0
 ven en 0 dc {vdd} pwl(0 0 20n 0 20.2n {vdd})
 
-* bias block stand-in on its own supply: reference NMOS for vb, PMOS mirror into ib
+* bias block stand-in on its own supply: the cascoded reference unit for vb,
+* PMOS mirror into ib
 vbias bsup 0 {vdd}
-iref bsup vb dc 50u pwl(0 50u 1 50u)
-xref vb vb 0 0 sg13_lv_nmos w=4u l=1u ng=1
+iref bsup vbc dc 50u pwl(0 50u 1 50u)
+xrefr vbc vb 0 rppd w=1u l=14u b=0
+xrefc vb vbc vbd 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xref vbd vb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
 iprf pd 0 dc 50u pwl(0 50u 1 50u)
 xprd pd pd bsup bsup sg13_lv_pmos w=8u l=1u ng=1
 xprm ib pd bsup bsup sg13_lv_pmos w=8u l=1u ng=1
