@@ -110,6 +110,41 @@ Mirror PMOS near triode at ss
 Bias and buffer
 ---------------
 
+Gain collapsed at ss_cold (9.5 dB, S11 -6.7 dB)
+  The beta multiplier's 4u/1u unit sat in strong inversion (V_GS - V_th
+  0.27 V) while every signal device runs in moderate or weak inversion, so
+  the bias current (32 uA at ss_cold, 79 uA at ff_hot) did not hold the signal
+  devices' g_m times rppd. The unit is now one M2B finger (4u/0.13u) at M2B's
+  current density, and gain at ss_cold is 14.1 dB with S11 at -9.6 dB
+  (ac bench, schematic).
+
+Short-channel reference followed vdda
+  With the short unit at V_DS = V_GS and its partner's drain at the PMOS
+  diode, DIBL moved the current by -7.5 % and +6.6 % over the supply range. A
+  cascode pair, biased I times R_c above the unit's gate, gives both devices
+  the same drain voltage and brings it to about 1.8 %.
+
+Start-up kick never turned off with the short unit
+  The trip device was sized for the old vb_lna near 0.51 V and stayed off at
+  the new, lower level, so the kick kept feeding the loop. It is now a quarter
+  of the unit, a short device that trips at the new level at every corner.
+
+LNA reference copy ran -8 % to +6 % over process
+  A 2u bottom finger copied the 4u unit, and narrow-width effects and a
+  different V_DS moved it. The bottom is now one full unit under a wide top
+  device, and the copy stays within 2.4 % of the bias current.
+
+Start-up at ss_cold stopped on a 1 ms ramp
+  ngspice stopped with "timestep too small" near 0.59 V of vdda while the
+  new cascode gate node had no capacitance. Its 20 fF wire estimate lets the
+  run finish (120 ns at ss_cold).
+
+Current within 20 % of tt is not the aim
+  Holding g_m times rppd needs the current at 0.76, 0.90 and 1.32 of tt at
+  ss_cold, ss_hot and ff_hot, because g_m over I_D of the signal devices moves
+  by 1.21, 1.00 and 0.83 there and rppd by 1.09, 1.11 and 0.91. The bias gives
+  0.75, 0.88 and 1.32, so M2B runs from 3.4 to 6.8 mA against 4.8 mA at tt.
+
 Bias start-up too slow (212 ns at tt)
   The start-up pull-down turned the kick device off while vb_lna was at
   0.3 V, and 4 pF of PMOS gate slewed slowly. A 0.5u/1u trip device and a
@@ -156,3 +191,13 @@ Source resistor at 317 K in the noise bench
   A resistor written with ``temp=16.85`` sat at 317 K whatever the circuit
   temperature. The 50 ohm source is now silent and the noise figure adds the
   290 K source noise as F = 1 + v_n^2 / (4 k T_0 R_s).
+
+Notes of ngspice inside a parsed line
+  ngspice writes its gmin-stepping notes to stderr, and with both streams in
+  one file a note landed in the middle of an echoed device line. The
+  operating-point bench keeps stderr apart.
+
+Device probes on the extracted core
+  The extracted core renumbers its devices, so the operating-point report
+  finds each signal device by its drain, gate and source nets and probes every
+  finger drawn for it.
