@@ -26,7 +26,7 @@ xpref pbias pbias vdda vdda sg13_lv_pmos w=7u l=0.2u ng=2 ; 1.75 units, 25 uA pe
 * common-gate match
 * R_d1 and R_d2 end on ports pk1 and pk2, where lna.spice adds the coils L_d1 and L_d2.
 xm1 drain1 gate x vss sg13_lv_nmos w=32u l=0.13u ng=8 ; gm1 about 4.7 mS at 0.4 mA
-xrd1 pk1 drain1 vss rppd w=4u l=3.45u b=0 ; 242 ohm, R_d1 273 ohm with L_d1
+xrd1 pk1 drain1 vss rppd w=4u l=4.2u b=0 ; 290 ohm, R_d1 321 ohm with L_d1
 xrs1 x xs vss rppd w=2u l=3.47u b=0 ; R_s1 485 ohm, X near 0.2 V at 0.4 mA
 xsws xs en vss vss sg13_lv_nmos w=24u l=0.13u ng=6 ; about 20 ohm
 
@@ -60,7 +60,7 @@ xswr xrs en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; 16 times the R_s1 switch 
 * C_gs, so the replica runs at 100 uA to keep that RC inside 15 ns.
 xpvc vc pbias vp vdda sg13_lv_pmos w=16u l=0.2u ng=4 ; 4 units, 100 uA
 xmvc vc vc vcs vss sg13_lv_nmos w=4u l=0.13u ng=1 ; one cascode finger
-xrvc vcs vss vss rppd w=1u l=13.2u b=0 ; 3.5 kohm, tied node near 0.27 V
+xrvc vcs vss vss rppd w=1u l=14.2u b=0 ; 3.7 kohm, tied node near 0.29 V for M2B at ss_cold
 xvcoff vc enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacks the cascode with the load switch
 
 * combiner bias
@@ -70,25 +70,28 @@ xvcoff vc enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; stacks the cascode with t
 * charged before en rises.
 xpvr vcr pbias vdda vdda sg13_lv_pmos w=4u l=0.2u ng=1 ; one unit
 xmvr vcr vcr vcrs vss sg13_lv_nmos w=1u l=0.13u ng=1 ; cascode density at 25 uA
-xrvr vcrs vss vss rppd w=0.5u l=22.9u b=0 ; 12 kohm, same drop as xrvc
+xrvr vcrs vss vss rppd w=0.5u l=24.6u b=0 ; 12.6 kohm, same drop as xrvc
 xpr2 ib pbias vp vdda sg13_lv_pmos w=16u l=0.2u ng=4 ; 4 units, lowers the replica impedance
 xcr2 ib vcr t2 vss sg13_lv_nmos w=6u l=0.13u ng=2 ; cascode density at 145 uA
 xr2 t2 ib vss vss sg13_lv_nmos w=12u l=0.13u ng=3 ; three fingers of M2A and M2B
 
 * cancelling path, M2B from X
-xm2b tied g2b vss vss sg13_lv_nmos w=384u l=0.13u ng=96 ; gm2B about 58 mS at 4.7 mA
+xm2b tied g2b vss vss sg13_lv_nmos w=416u l=0.13u ng=104 ; gm2B about 64 mS at 5.2 mA
 xrb2b g2b ib vss rppd w=1u l=1.86u b=0 ; 550 ohm, 12 ns with the replica
 
 * cancelling path, M2A from the CG drain
-xm2a tied g2a vss vss sg13_lv_nmos w=64u l=0.13u ng=16 ; M2B over 6, as R_d1 over R_s || R_s1
+* R_d1 is 7.1 times R_s || R_s1 against a width ratio of 6.5. The extra gain
+* through M2A lowers the noise figure more than the uncancelled part of M1's
+* noise raises it.
+xm2a tied g2a vss vss sg13_lv_nmos w=64u l=0.13u ng=16 ; M2B over 6.5
 xrb2a g2a ib vss rppd w=0.5u l=8.19u b=0 ; 4.3 kohm, 10 ns with the replica
 
 * combiner cascode and load
 * M2B stays biased with en low, so the load-side switch breaks the supply
 * path. Its 4 ohm is part of R_d2.
 xmc out vc tied vss sg13_lv_nmos w=240u l=0.13u ng=60 ; keeps M2B Miller off X, low V_GS for ss_cold
-xrd2 out pk2 vss rppd w=20u l=4.5u b=0 ; 62 ohm, R_d2 74 ohm with L_d2 and the switch
-xswd2 pk3 enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 4 ohm at 5.5 mA
+xrd2 out pk2 vss rppd w=20u l=4.5u b=0 ; 62 ohm, R_d2 78 ohm with L_d2 and the switch
+xswd2 pk3 enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 4 ohm at 6 mA
 
 * wire estimates
 cwx x vss 20f ; wire estimate
