@@ -66,6 +66,32 @@ Load switch leaked 1.4 uA at ff_hot
   The cascode gate is pulled low in power-down, so the switch and cascode are
   stacked.
 
+NF at ss_hot 4.73 dB after the bias rebuild
+  At ss_hot F - 1 was 1.97: M2B 0.48, R_d1 0.21, R_d2 0.14, R_s1 0.10, M2A
+  0.08, the boost devices 0.13 and the VVA 0.58. Temperature alone gives most
+  of the rise from tt, and M2B's g_m was 49 mS against 59 mS at tt. Each
+  attempt was run as the noise bench at ss_hot on the schematic:
+
+  ==========================================  =========  ========
+  change                                      NF (dB)    kept
+  ==========================================  =========  ========
+  M2A 56u (nearer the cancelling ratio)       4.81       no
+  M2A 72u                                     4.71       no
+  M2B current +10 %                           4.58       yes
+  R_d2 +13 %                                  4.62       no
+  L_d2 5 nH, 6 nH                             4.61, 4.50 6 nH
+  R_d1 +15 %                                  4.63       yes
+  M2A 72u with R_d1 3.8u                      4.31       no
+  M2A 64u, R_d1 4.2u, M2B 104 fingers         4.24       yes
+  ==========================================  =========  ========
+
+  The M2A path's gain lowers the share of M2B, R_d2 and the VVA more than the
+  uncancelled boost noise that a ratio off the cancelling point adds, so M2A
+  stays at 6.5 times below M2B against the ideal 7.1. R_d2 was not raised
+  because it would take most of the cascode's headroom at ff_hot. With the
+  tied node raised 15 mV for M2B's margin at ss_cold, NF is 4.20 dB at ss_hot
+  and 3.51 dB at tt.
+
 VVA
 ---
 
