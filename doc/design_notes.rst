@@ -72,18 +72,18 @@ NF at ss_hot 4.73 dB after the bias rebuild
   of the rise from tt, and M2B's g_m was 49 mS against 59 mS at tt. Each
   attempt was run as the noise bench at ss_hot on the schematic:
 
-  ==========================================  =========  ========
-  change                                      NF (dB)    kept
-  ==========================================  =========  ========
-  M2A 56u (nearer the cancelling ratio)       4.81       no
-  M2A 72u                                     4.71       no
-  M2B current +10 %                           4.58       yes
-  R_d2 +13 %                                  4.62       no
-  L_d2 5 nH, 6 nH                             4.61, 4.50 6 nH
-  R_d1 +15 %                                  4.63       yes
-  M2A 72u with R_d1 3.8u                      4.31       no
-  M2A 64u, R_d1 4.2u, M2B 104 fingers         4.24       yes
-  ==========================================  =========  ========
+  ==========================================  ===========  ========
+  change                                      NF (dB)      kept
+  ==========================================  ===========  ========
+  M2A 56u (nearer the cancelling ratio)       4.81         no
+  M2A 72u                                     4.71         no
+  M2B current +10 %                           4.58         yes
+  R_d2 +13 %                                  4.62         no
+  L_d2 5 nH, 6 nH                             4.61, 4.50   6 nH
+  R_d1 +15 %                                  4.63         yes
+  M2A 72u with R_d1 3.8u                      4.31         no
+  M2A 64u, R_d1 4.2u, M2B 104 fingers         4.24         yes
+  ==========================================  ===========  ========
 
   The M2A path's gain lowers the share of M2B, R_d2 and the VVA more than the
   uncancelled boost noise that a ratio off the cancelling point adds, so M2A
