@@ -22,29 +22,31 @@ cloadn outn 0 60f
 
 * each balun alone on its own supply
 * The gate and tail bias copy the block's operating point (set in the control section),
-* and the diodes carry the same source switch as the block's.
+* and the diodes carry the same cascode and source switch as the block's.
 * A second, unbiased balun sits on the loads as its partner does in the block.
 vsolo_supply solo_vdda 0 dc {vdd}
 vsolo_ground solo_ground 0 dc 0.8
 vsolo_gate solo_gate 0 dc 0.8 ac 1
 
 isolo_a 0 solo_tail_a dc 50u
-xsolo_diode_a solo_tail_a solo_tail_a solo_source_a 0 sg13_lv_nmos w=5u l=0.5u ng=1
-xsolo_switch_a solo_source_a solo_vdda 0 0 sg13_lv_nmos w=2.85u l=0.13u ng=1
+xsolo_diode_a solo_diode_a solo_tail_a solo_source_a 0 sg13_lv_nmos w=10u l=0.7u ng=1
+xsolo_cascode_a solo_tail_a solo_ground solo_diode_a 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xsolo_switch_a solo_source_a solo_vdda 0 0 sg13_lv_nmos w=5.7u l=0.13u ng=1
 xsolo_a solo_vdda 0 solo_gate solo_ground solo_ap solo_an solo_tail_a solo_vdda vva_balun
 xsolo_a_partner solo_vdda 0 solo_gate solo_ground solo_an solo_ap 0 solo_vdda vva_balun
-xsolo_a_rlp solo_vdda solo_ap 0 rppd w=12u l=2.5u b=0
-xsolo_a_rln solo_vdda solo_an 0 rppd w=12u l=2.5u b=0
+xsolo_a_rlp solo_vdda solo_ap 0 rppd w=12u l=3.65u b=0
+xsolo_a_rln solo_vdda solo_an 0 rppd w=12u l=3.65u b=0
 csolo_ap solo_ap 0 75f
 csolo_an solo_an 0 75f
 
 isolo_b 0 solo_tail_b dc 50u
-xsolo_diode_b solo_tail_b solo_tail_b solo_source_b 0 sg13_lv_nmos w=5u l=0.5u ng=1
-xsolo_switch_b solo_source_b solo_vdda 0 0 sg13_lv_nmos w=2.85u l=0.13u ng=1
+xsolo_diode_b solo_diode_b solo_tail_b solo_source_b 0 sg13_lv_nmos w=10u l=0.7u ng=1
+xsolo_cascode_b solo_tail_b solo_ground solo_diode_b 0 sg13_lv_nmos w=16u l=0.13u ng=4
+xsolo_switch_b solo_source_b solo_vdda 0 0 sg13_lv_nmos w=5.7u l=0.13u ng=1
 xsolo_b solo_vdda 0 solo_gate solo_ground solo_bp solo_bn solo_tail_b solo_vdda vva_balun
 xsolo_b_partner solo_vdda 0 solo_gate solo_ground solo_bn solo_bp 0 solo_vdda vva_balun
-xsolo_b_rlp solo_vdda solo_bp 0 rppd w=12u l=2.5u b=0
-xsolo_b_rln solo_vdda solo_bn 0 rppd w=12u l=2.5u b=0
+xsolo_b_rlp solo_vdda solo_bp 0 rppd w=12u l=3.65u b=0
+xsolo_b_rln solo_vdda solo_bn 0 rppd w=12u l=3.65u b=0
 csolo_bp solo_bp 0 75f
 csolo_bn solo_bn 0 75f
 
@@ -89,19 +91,21 @@ let itail_b = itail_ref*@n.xvva.xcore.xmpt.nsg13_lv_pmos[ids]/@n.xvva.xcore.xmpa
 echo
 echo "=== operating points at vctrl = 0 V (maximum gain)"
 echo "device          id             vgs-vth        vds-vdsat"
-foreach device xba.xm4 xba.xm5 xba.xm6 xba.xm7 xba.xm8 xba.xm9 xbb.xm4 xbb.xm5 xbb.xm6 xbb.xm7 xbb.xm8 xbb.xm9 xmr xmn0 xmn1 xmna xmnb
+foreach device xba.xm4 xba.xm5 xba.xm6 xba.xm7 xba.xm8 xba.xm9 xbb.xm4 xbb.xm5 xbb.xm6 xbb.xm7 xbb.xm8 xbb.xm9 xmr xmn0 xmn1 xmc0 xmc1 xmna xmnb xmca xmcb
   let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_nmos[ids]
   let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vth]
   let saturation = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vdss]
   echo "nmos $device $&drain_current $&overdrive $&saturation"
 end
-foreach device xmp0 xmp1 xmpa xmra xmpt xmc xmrf
+foreach device xmp0 xmr0 xmp1 xmpa xmra xmpt xmc xmrf
   let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_pmos[ids]
   let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vth]
   let saturation = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vdss]
   echo "pmos $device $&drain_current $&overdrive $&saturation"
 end
 let header_drop = v(vdda) - v(xvva.xcore.vdp)
+let tail_a_ratio = @n.xvva.xcore.xba.xm8.nsg13_lv_nmos[ids]/@n.xvva.xcore.xmn0.nsg13_lv_nmos[ids]
+echo "balun A tail, one pair, against ib: $&tail_a_ratio"
 let switch_a = v(xvva.xcore.xba.tail_source)
 let switch_b = v(xvva.xcore.xbb.tail_source)
 let switch_diode = v(xvva.xcore.tail_a_source)
@@ -209,19 +213,24 @@ op
 echo
 echo "=== operating points at vctrl = v_null (minimum gain)"
 echo "device          id             vgs-vth        vds-vdsat"
-foreach device xba.xm4 xba.xm5 xba.xm6 xba.xm7 xba.xm8 xba.xm9 xbb.xm4 xbb.xm5 xbb.xm6 xbb.xm7 xbb.xm8 xbb.xm9 xmr xmn0 xmn1 xmna xmnb
+foreach device xba.xm4 xba.xm5 xba.xm6 xba.xm7 xba.xm8 xba.xm9 xbb.xm4 xbb.xm5 xbb.xm6 xbb.xm7 xbb.xm8 xbb.xm9 xmr xmn0 xmn1 xmc0 xmc1 xmna xmnb xmca xmcb
   let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_nmos[ids]
   let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vth]
   let saturation = @n.xvva.xcore.{$device}.nsg13_lv_nmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_nmos[vdss]
   echo "nmos $device $&drain_current $&overdrive $&saturation"
 end
-foreach device xmp0 xmp1 xmpa xmra xmpt xmc xmrf
+foreach device xmp0 xmr0 xmp1 xmpa xmra xmpt xmc xmrf
   let drain_current = @n.xvva.xcore.{$device}.nsg13_lv_pmos[ids]
   let overdrive = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vgs] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vth]
   let saturation = @n.xvva.xcore.{$device}.nsg13_lv_pmos[vds] - @n.xvva.xcore.{$device}.nsg13_lv_pmos[vdss]
   echo "pmos $device $&drain_current $&overdrive $&saturation"
 end
 print v(outp) v(outn) v(xvva.xcore.xbb.tail4) v(xvva.xcore.steer)
+alter vctrl dc = 1.0
+op
+let tail_b_ratio = @n.xvva.xcore.xbb.xm8.nsg13_lv_nmos[ids]/@n.xvva.xcore.xmn0.nsg13_lv_nmos[ids]
+let margin_b = @n.xvva.xcore.xbb.xm8.nsg13_lv_nmos[vds] - @n.xvva.xcore.xbb.xm8.nsg13_lv_nmos[vdss]
+echo "balun B tail at vctrl = 1.0 V, one pair, against ib: $&tail_b_ratio, tail margin $&margin_b V"
 let switch_a = v(xvva.xcore.xba.tail_source)
 let switch_b = v(xvva.xcore.xbb.tail_source)
 echo "switch drops: tail A $&switch_a, tail B $&switch_b V"
