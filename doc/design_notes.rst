@@ -133,6 +133,26 @@ Mirror PMOS near triode at ss
   It had 7 to 16 mV of margin. L = 0.5 um at a third of the density, a wider
   header and a replica tail voltage of 0.28 V give at least 63 mV.
 
+Tails 14 % low at ss_cold and 10 % high at ff_hot against the bias
+  Three copies ran at unequal V_DS: the NMOS input mirror's output at the
+  PMOS gate, which follows vdda (+4 to +18 %), the PMOS diode against the
+  copy under the steering device (-4 to +3 %), and the tail diodes at
+  V_DS = V_GS against tails near 0.3 V (-3 to -9 %). Cascodes on the input
+  mirror, a copy of the steering device over the PMOS diode and cascodes over
+  the tail diodes bring the tails within -1.3 % and +4.1 % of tt against ib
+  (op bench and vva_tb, schematic).
+
+Balun B's tails at 30 mV of margin at ss_hot
+  Once the tails tracked, balun B at full scale lost its margin. The tails are
+  now 0.7 um long at twice the width, with tail switches twice as wide, which
+  gives 66 mV. A 0.5 um tail of the same W/L gave the same margin but cost
+  0.25 dB of amplitude balance.
+
+Load resistors were half of the VVA's noise at ss_hot
+  R_L went from 60 to 85 ohm and balun A from 7.3 to 7.8 mA. The VVA's
+  share of the output noise at ss_hot fell from 0.29 to 0.20, and NF at ss_hot
+  is 4.09 dB (noise bench, schematic).
+
 Bias and buffer
 ---------------
 
