@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac noise power powerdown stability startup chain iip3
 
-.PHONY: all rtl test typical signoff layout crossings clean
+.PHONY: all rtl test typical signoff layout extract crossings clean
 
 all: rtl
 
@@ -16,10 +16,10 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # whole circuit at the typical corner, every bench, no mismatch
-typical: rtl
+typical: rtl extract
 	$(SIGNOFF) sim signoff/lnvga.toml $(BENCHES) --corner tt --samples 0
 
-signoff: rtl
+signoff: rtl extract
 	$(SIGNOFF) run signoff/lnvga.toml
 
 # corner crossings, once and outside CI; writes doc/crossings.rst
@@ -34,6 +34,13 @@ crossings: rtl
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# extracted core: Magic's netlist (C only) with the gate fingers merged, for the whole-circuit benches
+CORE = lna_core vva_core
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml $(CORE) --to build/magic
+	mkdir -p build/extracted
+	for cell in $(CORE); do $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice > build/extracted/$$cell.spice || exit 1; done
 
 clean:
 	rm -rf build

@@ -26,6 +26,7 @@ VDDD = float(os.environ["SIGNOFF_VDDD"])
 
 COMMON = f""".include {HEADER}
 .include {NETLIST}
+.include {ROOT}/design/lnvga.spice
 .include {ROOT}/benches/common/fixture.inc
 """
 

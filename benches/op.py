@@ -119,7 +119,8 @@ def probes(netlist_text):
 
 
 def deck(plan, header, netlist, root):
-    text = [f"LNVGA operating point of the signal devices\n.include {header}\n.include {netlist}",
+    text = [f"LNVGA operating point of the signal devices\n.include {header}\n.include {netlist}\n"
+            f".include {root}/design/lnvga.spice",
             f".include {root}/benches/common/fixture.inc\n.include {root}/benches/common/static_on.inc",
             "vsrc src 0 dc 0\nvvc vctrl 0 dc 0\n.control\nset num_threads=1"]
     for vctrl, skip in SETTINGS:

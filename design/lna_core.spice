@@ -93,11 +93,4 @@ xmc out vc tied vss sg13_lv_nmos w=240u l=0.13u ng=60 ; keeps M2B Miller off X, 
 xrd2 out pk2 vss rppd w=20u l=4.5u b=0 ; 62 ohm, R_d2 78 ohm with L_d2 and the switch
 xswd2 pk3 enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 4 ohm at 6 mA
 
-* wire estimates
-cwx x vss 20f ; wire estimate
-cwb boost vss 10f ; wire estimate
-cwd drain1 vss 10f ; wire estimate
-cwt tied vss 15f ; wire estimate
-cwo out vss 20f ; wire estimate
-
 .ends lna_core

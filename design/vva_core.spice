@@ -22,9 +22,6 @@ XM9 tail6 tail_bias tail_source vss sg13_lv_nmos w=700u l=0.7u ng=70  $ equal to
 * tail diodes copy.
 XMS tail_source en vss vss sg13_lv_nmos w=800u l=0.13u ng=160   $ 0.8 ohm
 
-Cwtail4 tail4 vss 10f    $ wire estimate
-Cwtail6 tail6 vss 10f    $ wire estimate
-
 .ends vva_balun
 
 .subckt vva_core vdda vss in_ac vctrl ib outp outn en vb
@@ -59,17 +56,13 @@ XMR vb vb replica_tail vss sg13_lv_nmos w=48u l=0.13u ng=12     $ same density a
 XRT replica_tail replica_switch vss rppd w=2u l=6.3u b=0        $ 0.85 k, tail voltage 0.3 V
 XMRS replica_switch en vss vss sg13_lv_nmos w=32u l=0.13u ng=8  $ MS scaled to the replica current
 XMDV vb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Cwvb vb vss 20f                                                 $ wire estimate
 
 * input bias, shared by both baluns (the coupling capacitor is in vva.spice)
 XRG in_ac vb vss rppd w=0.5u l=2.2u b=0                         $ 1.25 k, high-pass corner 19 MHz
-Cwin in_ac vss 20f                                              $ wire estimate
 
 * loads shared by both baluns
 XRLP vdda outp vss rppd w=12u l=3.65u b=0                       $ 85 ohm, load noise below the pairs'
 XRLN vdda outn vss rppd w=12u l=3.65u b=0                       $ 85 ohm
-Cwoutp outp vss 15f                                             $ wire estimate
-Cwoutn outn vss 15f                                             $ wire estimate
 
 * balun A, tails from a fixed copy
 * MRA repeats MRF fully on, so that MPA and MPT see the same V_DS near the null.
