@@ -5,7 +5,8 @@ The plan was reviewed before any transistor was drawn, by reading the
 specification and the plan and working each case by hand from the SG13G2
 Process Specification. Two findings came later: R12 from a second reading of
 the enable sequence, and R13 from reading the first balun netlist against
-equations 4 and 5 of the SBCCI 2015 paper. Each row below gives the failing
+equations 4 and 5 of the SBCCI 2015 paper. The first whole circuit was then
+reviewed the same way, by running it at each corner, which gave F1 to F7. Each row below gives the failing
 case, how much it matters, what we changed, and the run that now shows it.
 "Later" marks coverage that needs the corners, the layout or the logic bench,
 which are not built yet; those items are also on signoff/pending.
@@ -128,3 +129,61 @@ documentation or bookkeeping fault.
        on M5 and M6, M5 and M7 drains at vdda, M4 = M6, M5 = M7.
      - Now: VVA block bench prints the amplitude and phase imbalance of each
        balun at 1 and 2.5 GHz. The noise bench prints the VVA's share.
+   * - F1
+     - Gain over the band fell from 14.9 dB at 0.4 GHz to 10.4 dB at 2.5 GHz
+       at tt, because R_d2 worked against the VVA's input capacitance.
+     - blocks
+     - A 16 nH coil in R_d1's branch and a 6 nH shunt-peaking coil in
+       R_d2's, both outside the core.
+     - ac bench, gain_min_db at every corner (row max_gain).
+   * - F2
+     - M6 and M7 of both baluns had their gates at vb, so that pair carried
+       half of each balun's current with no signal.
+     - margin
+     - The balun of R13.
+     - VVA block bench, amplitude and phase imbalance of each balun at 1 and
+       2.5 GHz.
+   * - F3
+     - The null sat at 1.05 V at tt, and at ss_cold there was none, so the
+       range row failed there.
+     - blocks
+     - Steering reference at 0.2 vdda and a weak-inversion steering pair that
+       saturates by 0.9 V.
+     - ac bench, v_null_v and far_branch_down_db at every corner, and 10
+       mismatch samples at every corner (row gain_range_mismatch).
+   * - F4
+     - NF was 4.17 dB at 1 GHz at tt and rose to 6.8 dB at ss_hot, with the
+       VVA's loads and devices about 20 % of the output noise.
+     - margin
+     - The bias rebuild of F6, a wider M2B with a larger R_d1 and L_d2, and
+       R_L raised to 85 ohm with balun A at 7.8 mA.
+     - noise bench with block shares at every corner (row noise_figure).
+   * - F5
+     - Wake took 436 ns at the 30 dB setting, because the output drifted for
+       about 300 ns after rf_en.
+     - margin
+     - Every bias and coupling time constant between 4 and 15 ns, M2B's gate
+       bias kept up while the bias runs, M3's gate precharged.
+     - chain bench, worse of maximum gain and the 30 dB setting with the
+       register at reset, at every corner (row wake).
+   * - F6
+     - Gain and NF collapsed at the slow corners. M2B's bias passed an NMOS
+       series switch with no overdrive at ss_cold, and the beta multiplier's
+       strong-inversion unit did not hold the weak-inversion signal devices'
+       g_m. At ff_hot the combiner cascode was in triode.
+     - blocks
+     - The series switch removed (power-down moved to a load-side switch),
+       and the beta multiplier's unit made one M2B finger at M2B's current
+       density, cascoded. M2B then runs at 0.70 to 1.41 times its tt
+       current, which is what holding g_m times rppd needs, rather than
+       within 20 % of tt.
+     - op bench, V_GS - V_th and V_DS - V_dsat of every signal device at
+       every corner (row signal_path_headroom).
+   * - F7
+     - ngspice put a resistor written with temp=16.85 at 317 K at every
+       corner, so the noise deck's source was 27 K too hot.
+     - minor
+     - A silent source (noisy=0) and F = 1 + v_n^2 / (4 k 290 K 50 ohm).
+     - tests/test_noise_reference.py: a lone 50 ohm load at 290 K gives
+       3.01 dB, a kit rppd load gives 1 + R_s/R_L, and a noisy source
+       4.77 dB.
