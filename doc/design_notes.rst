@@ -93,11 +93,11 @@ NF at ss_hot 4.73 dB after the bias rebuild
   and 3.51 dB at tt.
 
 Combiner cascode at 25 mV of margin at ff, 1.08 V and 85 C
-  The crossing ff_low_hot (doc/crossings.rst, ``make crossings`` on the
+  The crossing ff_low_hot (Corner crossings, ``make crossings`` on the
   extracted core) draws 7.35 mA through R_d2, L_d2's series resistance and the
   load switch, and the 1.08 V supply leaves the cascode 0.26 V of V_DS. The
   mend is a wider cascode or a lower R_d2 with a larger L_d2, and both change
-  the drawn core. It is not made yet and stands in signoff/pending.
+  the drawn core. It is not made yet and stands on the pending list.
 
 VVA
 ---
