@@ -20,10 +20,12 @@ rf_in -||-- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]
 
 | block | file | what it does |
 |---|---|---|
-| lna | design/lna.spice | CG match M1 with gm-boost M3, M2A/M2B noise-cancelling combiner under a cascode, X held at 0.2 V by a servo |
-| vva | design/vva.spice | balun A (fixed) and balun B (vctrl) in one cell, each balun as section 2.3 of the SBCCI 2015 paper, 60 ohm shared loads |
+| lna_core | design/lna_core.spice | drawn: CG match M1 with gm-boost M3, M2A/M2B noise-cancelling combiner under a cascode, X held at 0.2 V by a servo |
+| lna | design/lna.spice | lna_core with its coils (16 nH, 6 nH), coupling capacitors and decoupling |
+| vva_core | design/vva_core.spice | drawn: balun A (fixed) and balun B (vctrl), each balun as section 2.3 of the SBCCI 2015 paper, 85 ohm shared loads, cascoded tail mirrors |
+| vva | design/vva.spice | vva_core with its input coupling capacitor and the decoupling of the AC-ground node |
 | buffer | design/buffer.spice | two AC-coupled NMOS source followers, 1.5 mA each |
-| bias | design/bias.spice | constant-gm beta multiplier with start-up, power-down and four 50 uA outputs |
+| bias | design/bias.spice | beta multiplier whose unit is one M2B finger at M2B's current density, cascoded, with start-up, power-down and four 50 uA outputs (at tt) |
 | detector | design/detector.spice | square-law pair against a matched reference pair, 10 ns filters |
 | mux | design/mux.spice | eight transmission gates to the test pin, all open when disabled |
 | coil | design/coil.spice | lumped inductor, series L and R with Q = 8 at 2.5 GHz, outside the drawn core |
@@ -91,7 +93,8 @@ run keeps two cores busy.
 ## Using it
 
 The project needs the `signoff` tool, ngspice 45 with XSPICE d_cosim and
-Icarus Verilog, and Python 3 with numpy and pytest. Only a `signoff run` whose
+Icarus Verilog, KLayout 0.30 with the kit's PCells, and Python 3 with numpy and
+pytest. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on signoff/pending.
 
@@ -103,18 +106,24 @@ The tests (the command that CI runs):
 
     make test
 
-`make signoff` runs `signoff run signoff/lnvga.toml` over every corner and
-mismatch sample. `.ci/run` installs what it needs, builds the controller,
-runs the tests and then `signoff run` on each configuration in signoff/.
+`make layout` draws the core into build/gds/, and `make extract` extracts it
+(Magic, C only) and merges the parallel gate fingers into one instance each,
+which the whole-circuit benches then simulate. `make signoff` runs `signoff
+run signoff/lnvga.toml` over every corner and mismatch sample; signoff/core.toml
+judges the core's DRC, LVS and its own row. `make crossings` runs the corner
+crossings once and rewrites their table. `.ci/run` installs what it needs,
+builds the controller, draws and extracts the core, runs the tests and then
+`signoff run` on each configuration in signoff/.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | design/ | one SPICE subcircuit per block |
+| layout/ | the KLayout script that draws the core, and the finger merge for its extracted netlist |
 | rtl/ | the controller |
 | benches/ | ngspice decks for the signoff benches, the chain script, the measurement code |
 | benches/blocks/ | stand-alone block testbenches at tt |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
+| tests/ | tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, corner crossings and the core's picture |
