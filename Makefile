@@ -38,7 +38,7 @@ layout:
 # extracted core: Magic's netlist (C only) with the gate fingers merged, for the whole-circuit benches
 CORE = lna_core vva_core
 extract: layout
-	$(SIGNOFF) extract signoff/core.toml $(CORE) --to build/magic
+	$(SIGNOFF) extract layout/extract.toml $(CORE) --to build/magic
 	mkdir -p build/extracted
 	for cell in $(CORE); do $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice > build/extracted/$$cell.spice || exit 1; done
 
