@@ -87,10 +87,12 @@ wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en)
 def run(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # ngspice's notes go to stderr and can land inside a printed line, so the two are kept apart
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
     text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "rror:" in text:
+    errors = (folder / "run.err").read_text(errors="replace")
+    if result.returncode != 0 or "rror" in text or "rror" in errors:
         raise measure.MeasureError(f"ngspice failed in {folder}")
     return text
 
