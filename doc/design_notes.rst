@@ -254,3 +254,27 @@ Device probes on the extracted core
   The extracted core renumbers its devices, so the operating-point report
   finds each signal device by its drain, gate and source nets and probes every
   finger drawn for it.
+
+Extracted core twenty times slower than its schematic
+  Magic extracts every gate finger as a transistor, about 1,500 in the VVA,
+  and the ac bench took some 20 minutes a corner. ``make extract`` merges the
+  parallel fingers of each device into one instance with m set to their count
+  and the mean junction areas, which the kit's model multiplies exactly
+  (drain current and gate capacitance agree with the separate fingers to the
+  printed digits). A merge into ng fingers was tried first and dropped: with
+  pre_layout=0 the kit divides the gate fringe by ng, so a 32u, ng=8 device
+  showed 27 fF of gate capacitance against 38 fF for its eight fingers.
+
+Extraction waited on its own output
+  Once the core's configuration named the merged netlist, ``signoff extract``
+  on that configuration refused to run until the file existed. The extraction
+  now runs from a configuration of its own in layout/.
+
+A mismatch sample lost its operating point
+  One mismatch sample of the extracted core at ss_cold failed gmin and source
+  stepping at vctrl 1.05 V, with the VVA mirror nodes at nan. A 1 Tohm shunt
+  on every node (rshunt) lets it converge and moves no figure.
+
+Chain's sweep line broken by a note
+  As in the operating-point bench, a gmin-stepping note on stderr landed inside
+  a printed sweep line. The chain keeps stderr apart.
