@@ -227,6 +227,39 @@ Detector ib port left open
   follows the square of the input (4.0, 16 and 60 mV at 0.1, 0.2 and 0.4 V
   of differential amplitude, detector_tb.sp at tt).
 
+Layout
+------
+
+Overlapping substrate ties
+  Two ptap1 cells placed over each other merged their contacts into contact
+  bars (CntB). Ties now abut.
+
+Metal1 notches at the ties
+  The tie cells inset their Metal1 by 0.14 um in x and 0.09 um in y, so our
+  own Metal1 left 0.01 um notches (M1.b). Each tie is covered with Metal1
+  inset exactly 0.09 um.
+
+Vias of one net too close
+  Two wires of the same net side by side got via arrays 0.15 um apart (V2.b,
+  V3.b, V4.b). Wires now keep clear of every existing wire, not only of other
+  nets'.
+
+Tail nodes split in two
+  The upper and lower slices of a balun pair reached only their own tail unit,
+  so LVS saw each tail node in two pieces. Tail buses join both halves.
+
+Substrate ties off vss
+  The tie ring had no path to the vss port. Wires from a tie strip to the vss
+  bus join them.
+
+Signal nets far above the wire estimates
+  The first drawn core put 218 fF on each VVA output (estimate 15 fF), 244 fF
+  on in_ac and 78 fF on M2B's gate net, and the extracted circuit lost 5 dB at
+  2.5 GHz with S11 at -6.5 dB at ss_hot. Shorter trunks that stop where their
+  drops land, buses kept off the tie strips, one trunk per output and the
+  gate nets' ports beside M2B and M3 bring them to 137, 149 and 38 fF, and
+  the extracted circuit meets every row at every corner (ac bench).
+
 Benches and tools
 -----------------
 
