@@ -2,6 +2,7 @@
 """Whole LNVGA with the controller in d_cosim: wake from en and gain with a 402 MHz tone."""
 
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +11,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+# an ngspice error, not a node name such as mirror_out
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 TONE_HZ = 402e6
 TONE_EMF_V = 2e-3
 EDGE_S = 100e-9
@@ -92,7 +95,7 @@ def run(folder, deck):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
     text = (folder / "run.log").read_text(errors="replace")
     errors = (folder / "run.err").read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text or "rror" in errors:
+    if result.returncode != 0 or ERROR.search(text) or ERROR.search(errors):
         raise measure.MeasureError(f"ngspice failed in {folder}")
     return text
 

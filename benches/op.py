@@ -12,6 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+# an ngspice error, not a node name such as mirror_out
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 # block instance under xdut, subcircuit, devices: name, type, drain, gate, source
 BLOCKS = [
     ("lna", "xlna.xcore", "lna_core", [
@@ -173,7 +175,7 @@ def main():
         with open(work / "op.log", "w") as log, open(work / "op.err", "w") as notes:
             result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, stdout=log, stderr=notes)
         text = (work / "op.log").read_text(errors="replace")
-        if result.returncode != 0 or "rror" in text or "rror" in (work / "op.err").read_text(errors="replace"):
+        if result.returncode != 0 or ERROR.search(text) or ERROR.search((work / "op.err").read_text(errors="replace")):
             raise OpError(f"ngspice failed, see {work / 'op.log'} and op.err")
         worst, report = margins(text, plan)
     except (OSError, OpError) as error:
