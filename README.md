@@ -39,56 +39,49 @@ the corners), past which it stays more than 26 dB below maximum.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/lnvga.toml` with the controller in d_cosim where the bench
-needs it. The full specification table with its limits is in
+The LNA and VVA core is drawn (doc/core.png, LNA left, VVA right) and passes
+DRC and LVS in signoff/core.toml. Every figure below is from the whole circuit
+with that core extracted (Magic, C only, fingers merged by `make extract`) and
+every other block on its schematic, simulated by `signoff run
+signoff/lnvga.toml` in `.ci/run` on a clean clone, with the controller in
+d_cosim where the bench needs it. The full specification table is in
 build/signoff/lnvga/spec/table.md after a run.
+
+![drawn core](doc/core.png)
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 15.7 | **9.5** | 15.5 | 18.7 | ac |
-| gain at 1 GHz (dB) | | 17.0 | 10.3 | 16.4 | 21.1 | ac |
-| gain control range at 1 GHz (dB) | >= 30 | 120 | 123 | 130 | 121 | ac |
-| same, worst of 10 mismatch samples (dB) | >= 30 | | 55.6 (worst of all corners) | | | ac |
-| v_null (V) | | 0.70 | 0.61 | 0.69 | 0.81 | ac |
-| worst S11 over the band and vctrl (dB) | <= -7 | -11.1 | **-6.7** | -9.9 | -10.2 | ac |
-| noise figure at 1 GHz (dB) | <= 5 | 4.01 | 4.99 | 4.46 | 4.14 | noise |
-| LNA and VVA share of output noise | | 0.74, 0.25 | 0.57, 0.42 | 0.73, 0.26 | 0.81, 0.17 | noise |
-| 402 MHz gain in transient (dB) | >= 12 | 15.7 | **9.7** | 15.6 | 18.7 | chain |
-| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 308 | 347 | 321 | 294 | chain |
-| supply power at maximum gain (mW) | <= 24 | 21.8 | | | | power |
-| power-down current (uA) | <= 10 | | | | 3.2 | powerdown |
-| boost loop phase margin (deg) | >= 45 | 140 | 136 | 141 | 145 | stability |
-| peak of abs(Z(vdda)), 0.1 to 5 GHz (ohm) | | 3.7 | 3.6 | 3.6 | 3.9 | stability |
-| bias start against a forced start (ns) | <= 2000 | 57 | 70 | 71 | 52 | startup |
-| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 99 | **-4** | 66 | **5** | op |
+| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 16.6 | 13.8 | 13.2 | 19.3 | ac |
+| gain control range at 1 GHz (dB) | >= 30 | 56.9 | 55.8 | 55.8 | 58.0 | ac |
+| same, 10 mismatch samples at each corner (dB) | >= 30 | 37.3 to 77.6 over 39 samples; ss_cold sample 4 finds no operating point | | | | ac |
+| worst S11 over the band and vctrl (dB) | <= -7 | -8.7 | -7.2 | -7.1 | -10.6 | ac |
+| noise figure at 1 GHz (dB) | <= 5 | 3.45 | 3.27 | 4.20 | 3.80 | noise |
+| 402 MHz gain in transient (dB) | >= 12 | 19.7 | 18.9 | 18.2 | 20.1 | chain |
+| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 367 | 373 | 368 | 377 | chain |
+| supply power at maximum gain (mW) | <= 24 | 22.9 | | | | power |
+| power-down current (uA) | <= 10 | | | | 3.5 | powerdown |
+| boost loop phase margin (deg) | >= 45 | 139 | 138 | 140 | 141 | stability |
+| bias start against a forced start (ns) | <= 2000 | 74 | 120 | 102 | 61 | startup |
+| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 109 | 65 | 66 | 102 | op |
 | enables low after en falls, clk stopped (ns) | <= 5 | | | | 1.2 | powerdown |
-| IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-12.8** | | | | iip3 |
+| IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-13.5** | | | | iip3 |
 
-Bold figures miss their limit. They stand in signoff/pending with their
-reasons: the constant-gm bias runs at 32 uA at ss_cold and 79 uA at ff_hot,
-and the corners have not been closed yet. The model, the detector procedure,
-the controller's bench and flow, the layout, the planted faults and the
-datasheet are not built yet and are listed there too.
+The core's own row, the VVA alone from the LNA's output impedance into the
+buffer (vva_range, at least 30 dB), gives 55.9, 56.6 and 56.4 dB at tt, ss_cold and ff_hot on the
+same extraction. The corner crossings (ff at 1.08 V and 85 C, ff at 1.32 V and
+-20 C, ss with bcs passives, ff with wcs passives) are in doc/crossings.rst,
+from `make crossings`; the combiner cascode keeps only 25 mV of margin at ff,
+1.08 V and 85 C, which stands in signoff/pending.
 
-The wall time of each bench in the CI run (`.ci/run` on a clean clone, 8
-cores, signoff running the benches in parallel):
+Bold figures miss their limit. The model, the detector procedure, the
+controller's bench and flow, and the datasheet are not built yet and are on
+signoff/pending too, with the one mismatch sample that finds no operating
+point.
 
-| bench | runs | longest run (s) | sum over runs (s) |
-|---|---|---|---|
-| ac | 4 corners and 40 mismatch samples | 41 | 1146 |
-| chain | 4 | 236 | 908 |
-| startup | 4 | 85 | 312 |
-| iip3 | 1 | 180 | 180 |
-| powerdown | 1 | 152 | 152 |
-| stability | 4 | 19 | 59 |
-| power | 1 | 44 | 44 |
-| op | 4 | 4 | 12 |
-| noise | 4 | 2 | 5 |
-
-The spec check took 7.5 minutes of wall time, and its runs add up to 47
-minutes. The chain runs its two wake transients side by side, so each chain
-run keeps two cores busy.
+The spec check of signoff/lnvga.toml took 635 s of wall time in that CI run
+(8 cores, signoff running the benches in parallel), and the core's
+configuration about 1.5 minutes. Per-bench times of this run were not
+recorded.
 
 ## Using it
 
