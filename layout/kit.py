@@ -199,7 +199,8 @@ class Canvas:
 
     def poly_contacts(self, box):
         """Contacts in one row along a poly box, with Metal1 over them."""
-        count = max(1, int((box.width - 2 * 0.07 + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-6))
+        # one grid step on each side is kept for the snap of the first contact
+        count = max(1, int((box.width - 2 * (0.07 + GRID) + CONT_SPACE) / (CONT + CONT_SPACE) + 1e-6))
         span = count * CONT + (count - 1) * CONT_SPACE
         x0 = snap_down(box.xc - span / 2)
         y0 = snap_down(box.yc - CONT / 2)
