@@ -18,5 +18,5 @@ xc2a drain1 g2a cap_cmim w=36.5u l=36.5u ; 2 pF, fifteen times M2A's input
 
 * coils
 xld1 vdda pk1 coil l=16n ; peaks the CG drain against M2A and the boost pole
-xld2 pk2 pk3 coil l=6n ; shunt peaking against the VVA input, holds the gain at ss_hot
+xld2 pk2 pk3 coil l=7.5n ; shunt peaking against the VVA input, holds the gain at ss_hot
 .ends lna

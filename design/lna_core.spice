@@ -90,7 +90,7 @@ xrb2a g2a ib vss rppd w=0.5u l=8.19u b=0 ; 4.3 kohm, 10 ns with the replica
 * M2B stays biased with en low, so the load-side switch breaks the supply
 * path. Its 4 ohm is part of R_d2.
 xmc out vc tied vss sg13_lv_nmos w=240u l=0.13u ng=60 ; keeps M2B Miller off X, low V_GS for ss_cold
-xrd2 out pk2 vss rppd w=20u l=4.5u b=0 ; 62 ohm, R_d2 78 ohm with L_d2 and the switch
-xswd2 pk3 enb vdda vdda sg13_lv_pmos w=512u l=0.13u ng=128 ; 4 ohm at 6 mA
+xrd2 out pk2 vss rppd w=20u l=3.63u b=0 ; 50 ohm, R_d2 67 ohm with L_d2 and the switch, leaves the cascode 50 mV at ff, 1.08 V, 85 C
+xswd2 pk3 enb vdda vdda sg13_lv_pmos w=1024u l=0.13u ng=256 ; 2 ohm at 6 mA, its drop comes off the cascode's V_DS
 
 .ends lna_core

@@ -94,10 +94,36 @@ NF at ss_hot 4.73 dB after the bias rebuild
 
 Combiner cascode at 25 mV of margin at ff, 1.08 V and 85 C
   The crossing ff_low_hot (Corner crossings, ``make crossings`` on the
-  extracted core) draws 7.35 mA through R_d2, L_d2's series resistance and the
-  load switch, and the 1.08 V supply leaves the cascode 0.26 V of V_DS. The
-  mend is a wider cascode or a lower R_d2 with a larger L_d2, and both change
-  the drawn core. It is not made yet and stands on the pending list.
+  extracted core) drew 7.35 mA through R_d2 (78 ohm with L_d2's series
+  resistance and the load switch), which left the combiner output at 0.53 V
+  and the cascode 25 mV over V_dsat (limit 50 mV). M2B had 87 mV there, so
+  the two devices shared 113 mV. Attempts, each on the op bench at the eight
+  corners (``signoff sim benches/crossings.toml op --corner ...``):
+
+  ==============================================  ==========  =========================
+  change                                          cascode at  outcome
+                                                  ff_low_hot
+  ==============================================  ==========  =========================
+  cascode 480u with its gate replica at the same  23 mV       V_GS - V_th fell from 209
+  density (schematic)                                         to 141 mV but V_dsat only
+                                                              to 0.20 V, and the tied
+                                                              node rose
+  the same with the tied node 8 % lower           57 mV       lowest gain at ss_hot
+                                                              12.05 dB extracted (limit
+                                                              12): the wider cascode's
+                                                              capacitance; dropped
+  load switch 1024u (2 ohm), cascode 240u         38.6 mV     kept
+  R_d2's resistor 62 to 50 ohm and L_d2 6 to      88.7 mV     kept: lowest gain at
+  7.5 nH, with the 1024u switch                               ss_hot 13.2 to 13.9 dB
+                                                              extracted, NF at ss_hot
+                                                              4.21 to 4.12 dB
+  ==============================================  ==========  =========================
+
+  The larger L_d2 peaks the output against the VVA input, so the lower R_d2
+  costs gain only below 1 GHz (chain gain at 402 MHz 19.7 to 18.9 dB at tt).
+  The case is now a row of the sign-off configuration, headroom_low_supply_hot
+  (op bench at ff_hot with 1.08 V). The wider switch leaks more in power-down:
+  4.3 uA at ff_hot against 3.5 uA.
 
 VVA
 ---
@@ -307,6 +333,31 @@ A mismatch sample lost its operating point
   One mismatch sample of the extracted core at ss_cold failed gmin and source
   stepping at vctrl 1.05 V, with the VVA mirror nodes at nan. A 1 Tohm shunt
   on every node (rshunt) lets it converge and moves no figure.
+
+  With the combiner mend, samples 4 and 10 at ss_cold (``signoff sim
+  signoff/lnvga.toml ac --corner ss_cold --samples 10``) fail at one point of
+  the coarse vctrl sweep each (sample 4 at 0.30 V): the direct Newton
+  iteration, dynamic gmin stepping, true gmin stepping, source stepping and
+  the transient operating point all fail, and every node reads nan. A DC
+  sweep of vctrl from 0 to 1.2 V in 10 mV steps on the same sample converges
+  at every point in 3.5 s, so the circuit has an operating point there and
+  the failure is the cold start that each ``ac`` makes. Options tried on
+  sample 4's deck, each a whole run of the ac deck:
+
+  ==================================  ========================================
+  option                              result
+  ==================================  ========================================
+  itl1=500                            fails at 0.30 V as before
+  itl1=1000 gminsteps=100             fails at the first operating point
+  srcsteps=100
+  optran 1 1 1 1n 2u 0                fails at 0.30 V, timestep too small
+  optran 1 1 1 10p 10n 0              fails at 0.30 V
+  noopiter                            fails at 0.30 V, range 51.2 dB from the
+                                      other points
+  gminsteps=20, gminsteps=5           fail at the first points
+  ==================================  ========================================
+
+  The row stays on the pending list with its figure from the samples that run.
 
 Chain's sweep line broken by a note
   As in the operating-point bench, a gmin-stepping note on stderr landed inside

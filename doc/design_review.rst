@@ -133,8 +133,8 @@ documentation or bookkeeping fault.
      - Gain over the band fell from 14.9 dB at 0.4 GHz to 10.4 dB at 2.5 GHz
        at tt, because R_d2 worked against the VVA's input capacitance.
      - blocks
-     - A 16 nH coil in R_d1's branch and a 6 nH shunt-peaking coil in
-       R_d2's, both outside the core.
+     - A 16 nH coil in R_d1's branch and a shunt-peaking coil in
+       R_d2's (now 7.5 nH, see F6), both outside the core.
      - ac bench, gain_min_db at every corner (row max_gain).
    * - F2
      - M6 and M7 of both baluns had their gates at vb, so that pair carried
@@ -176,9 +176,12 @@ documentation or bookkeeping fault.
        and the beta multiplier's unit made one M2B finger at M2B's current
        density, cascoded. M2B then runs at 0.70 to 1.41 times its tt
        current, which is what holding g_m times rppd needs, rather than
-       within 20 % of tt.
+       within 20 % of tt. At ff, 1.08 V and 85 C the cascode then kept
+       25 mV, so R_d2 was lowered to 67 ohm with L_d2 raised to 7.5 nH and a
+       wider load switch (88 mV).
      - op bench, V_GS - V_th and V_DS - V_dsat of every signal device at
-       every corner (row signal_path_headroom).
+       every corner (row signal_path_headroom) and at ff_hot with 1.08 V
+       (row headroom_low_supply_hot).
    * - F7
      - ngspice put a resistor written with temp=16.85 at 317 K at every
        corner, so the noise deck's source was 27 K too hot.

@@ -21,7 +21,7 @@ rf_in -||-- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]
 | block | file | what it does |
 |---|---|---|
 | lna_core | design/lna_core.spice | drawn: CG match M1 with gm-boost M3, M2A/M2B noise-cancelling combiner under a cascode, X held at 0.2 V by a servo |
-| lna | design/lna.spice | lna_core with its coils (16 nH, 6 nH), coupling capacitors and decoupling |
+| lna | design/lna.spice | lna_core with its coils (16 nH, 7.5 nH), coupling capacitors and decoupling |
 | vva_core | design/vva_core.spice | drawn: balun A (fixed) and balun B (vctrl), each balun as section 2.3 of the SBCCI 2015 paper, 85 ohm shared loads, cascoded tail mirrors |
 | vva | design/vva.spice | vva_core with its input coupling capacitor and the decoupling of the AC-ground node |
 | buffer | design/buffer.spice | two AC-coupled NMOS source followers, 1.5 mA each |
