@@ -60,6 +60,20 @@ corners.
 """
 
 
+PINNED = """
+Rows that set their own supply or temperature override the crossing's, so
+they are listed with the conditions that were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - run at
+     - limit
+     - value
+"""
+
+
 class TableError(Exception):
     pass
 
@@ -90,7 +104,9 @@ def read_values(path):
 
 
 def render(values, bounds):
-    rows = sorted({row for row, _ in values})
+    # a row that sets its own supply or temperature is one case, shown apart
+    pinned = sorted({(row, where) for row, where in values if " " in where})
+    rows = sorted({row for row, where in values if " " not in where})
     missing = [(row, corner) for row in rows for corner in CORNERS if (row, corner) not in values]
     if missing:
         raise TableError(f"no figure for {missing}")
@@ -98,14 +114,25 @@ def render(values, bounds):
     text += "".join(f"     - {corner}\n" for corner in CORNERS)
     for row in rows:
         low, high, unit = bounds.get(row, (None, None, ""))
-        limit = (f">= {low}" if low is not None else "") + (f"<= {high}" if high is not None else "")
-        text += f"   * - {row}\n     - {limit} {unit}".rstrip() + "\n"
+        text += f"   * - {row}\n     - {limit_text(low, high)} {unit}".rstrip() + "\n"
         for corner in CORNERS:
-            value = values[(row, corner)]
-            missed = (low is not None and value < low) or (high is not None and value > high)
-            cell = f"{value:.4g}"
-            text += f"     - **{cell}**\n" if missed else f"     - {cell}\n"
+            text += cell(values[(row, corner)], low, high)
+    if pinned:
+        text += PINNED
+        for row, where in pinned:
+            low, high, unit = bounds.get(row, (None, None, ""))
+            text += f"   * - {row}\n     - {where}\n     - {limit_text(low, high)} {unit}".rstrip() + "\n"
+            text += cell(values[(row, where)], low, high)
     return text
+
+
+def limit_text(low, high):
+    return (f">= {low}" if low is not None else "") + (f"<= {high}" if high is not None else "")
+
+
+def cell(value, low, high):
+    missed = (low is not None and value < low) or (high is not None and value > high)
+    return f"     - **{value:.4g}**\n" if missed else f"     - {value:.4g}\n"
 
 
 def main(argv):

@@ -33,3 +33,11 @@ def test_each_row_has_one_figure_per_crossing_in_order():
 def test_a_bad_values_file_fails(name):
     with pytest.raises((crossings_table.TableError, OSError)):
         table(name)
+
+
+def test_a_row_with_its_own_supply_is_listed_apart_with_its_conditions():
+    text = table("crossings_values_pinned.csv")
+    main, pinned = text.split("Rows that set their own supply")
+    assert "headroom_low_supply_hot" not in main
+    assert "     - ff_low_hot vdd=1.08 vddd=1.08\n     - >= 50 mV\n     - **40.5**\n" in pinned
+    assert "     - ss_bcs vdd=1.08 vddd=1.08\n     - >= 50 mV\n     - 61.2\n" in pinned
