@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Whole LNVGA with the controller in d_cosim: wake from en and gain with a 402 MHz tone."""
+"""Whole LNVGA with the controller in d_cosim: wake from en, gain with a 402 MHz tone, and sleep.
 
+After the wake record en falls and clk stops 1 ns later, as between packets when
+the host stops the clock (design review R12); the record then shows both enables
+low and the output silent without a clk edge.
+"""
+
+import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,13 +15,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-# an ngspice error, not a node name such as mirror_out
-ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 TONE_HZ = 402e6
 TONE_EMF_V = 2e-3
 EDGE_S = 100e-9
 STOP_S = 900e-9
 FINAL_WINDOW_S = 100e-9
+SLEEP_S = STOP_S
+CLK_STOP_S = SLEEP_S + 1e-9
+END_S = SLEEP_S + 100e-9
+SLEEP_WINDOW_S = 30e-9
 SETTING_DB = 30.0
 
 ROOT = Path.cwd()
@@ -60,9 +66,11 @@ vsrc src 0 sin(0 {emf} {tone})
 vvc vctrl 0 dc {vctrl:.4f}
 
 * controller inputs, 200 ps edges
-vclk clk 0 pulse(0 {{vddd}} 5n 0.2n 0.2n 15.425n 31.25n)
+vclkraw clk_raw 0 pulse(0 {{vddd}} 5n 0.2n 0.2n 15.425n 31.25n)
+vclkrun clk_run 0 pwl(0 1 {clk_stop} 1 {clk_stop_end} 0)
+bclk clk 0 v = v(clk_raw) * v(clk_run)
 vrst rst_n 0 pwl(0 0 20n 0 20.2n {{vddd}})
-ven en 0 pwl(0 0 {edge} 0 {edge_end} {{vddd}})
+ven en 0 pwl(0 0 {edge} 0 {edge_end} {{vddd}} {sleep} {{vddd}} {sleep_end} 0)
 vsclk sclk 0 0
 vsdi sdi 0 0
 vcsb csb 0 {{vddd}}
@@ -88,29 +96,30 @@ wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en)
 
 
 def run(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    # ngspice's notes go to stderr and can land inside a printed line, so the two are kept apart
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = (folder / "run.err").read_text(errors="replace")
-    if result.returncode != 0 or ERROR.search(text) or ERROR.search(errors):
-        raise measure.MeasureError(f"ngspice failed in {folder}")
-    return text
+    return measure.run_ngspice(folder, "run", deck)
 
 
 def wake(folder, vctrl):
     run(folder, WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, edge=EDGE_S,
-                            edge_end=EDGE_S + 0.2e-9, vvp=VVP, stop=STOP_S, half=VDDD / 2, vddd=VDDD))
+                            edge_end=EDGE_S + 0.2e-9, sleep=SLEEP_S, sleep_end=SLEEP_S + 0.2e-9,
+                            clk_stop=CLK_STOP_S, clk_stop_end=CLK_STOP_S + 0.2e-9,
+                            vvp=VVP, stop=END_S, half=VDDD / 2, vddd=VDDD))
     data = measure.read_wrdata(folder / "wave.txt", 5)
-    time = data[:, 0]
-    en_edge, bias_edge, rf_edge = (measure.edge_time(time, data[:, column], VDDD / 2) for column in (3, 4, 5))
-    grid, out_env = measure.envelope(time, data[:, 2], TONE_HZ)
-    _, in_env = measure.envelope(time, data[:, 1], TONE_HZ)
+    awake = data[data[:, 0] <= SLEEP_S]
+    time = awake[:, 0]
+    en_edge, bias_edge, rf_edge = (measure.edge_time(time, awake[:, column], VDDD / 2) for column in (3, 4, 5))
+    grid, out_env = measure.envelope(time, awake[:, 2], TONE_HZ)
+    _, in_env = measure.envelope(time, awake[:, 1], TONE_HZ)
     out_final = measure.final_amplitude(grid, out_env, FINAL_WINDOW_S)
     in_final = measure.final_amplitude(grid, in_env, FINAL_WINDOW_S)
+    asleep = data[data[:, 0] >= SLEEP_S - 1e-9]
+    sleep_edge, bias_off, rf_off = (measure.edge_time(asleep[:, 0], asleep[:, column], VDDD / 2, rising=False)
+                                    for column in (3, 4, 5))
+    sleep_grid, sleep_env = measure.envelope(asleep[:, 0], asleep[:, 2], TONE_HZ)
+    out_asleep = measure.final_amplitude(sleep_grid, sleep_env, SLEEP_WINDOW_S)
     return {
+        "enables_off_ns": measure.worst([bias_off - sleep_edge, rf_off - sleep_edge]) * 1e9,
+        "asleep_db": 20 * math.log10(max(out_asleep, 1e-12) / out_final),
         "wake_ns": measure.settle_time(grid, out_env, en_edge, out_final) * 1e9,
         "gain_db": measure.gain_db(out_final, in_final),
         "bias_en_ns": (bias_edge - en_edge) * 1e9,
@@ -142,6 +151,8 @@ def main():
     print(f"gain_30db_db = {reduced['gain_db']:.3f}")
     print(f"wake_ns = {measure.worst([top['wake_ns'], reduced['wake_ns']]):.2f}")
     print(f"gain_db = {top['gain_db']:.3f}")
+    print(f"sleep_enables_off_ns = {measure.worst([top['enables_off_ns'], reduced['enables_off_ns']]):.2f}")
+    print(f"sleep_output_db = {max(top['asleep_db'], reduced['asleep_db']):.1f}")
     return 0
 
 

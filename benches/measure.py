@@ -1,12 +1,35 @@
 """Waveform measurements for the LNVGA benches: tone envelope, wake time, gain and IIP3."""
 
 import math
+import re
+import subprocess
 
 import numpy as np
 
 
 class MeasureError(Exception):
     pass
+
+
+# an ngspice error, not a node name such as mirror_out
+NGSPICE_ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+def run_ngspice(folder, name, deck):
+    """Run deck as folder/name.sp in batch mode and return its stdout.
+
+    ngspice's notes go to stderr and can land inside a printed line, so stderr is
+    kept apart in name.err. A non-zero exit or the word error in either stream fails.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    errors = (folder / f"{name}.err").read_text(errors="replace")
+    if result.returncode != 0 or NGSPICE_ERROR.search(text) or NGSPICE_ERROR.search(errors):
+        raise MeasureError(f"ngspice failed, see {folder / name}.log and {name}.err")
+    return text
 
 
 def read_wrdata(path, columns):

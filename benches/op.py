@@ -8,12 +8,12 @@ drain, gate and source nets, and every finger drawn for it is probed.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-# an ngspice error, not a node name such as mirror_out
-ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
 # block instance under xdut, subcircuit, devices: name, type, drain, gate, source
 BLOCKS = [
     ("lna", "xlna.xcore", "lna_core", [
@@ -170,15 +170,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         plan = probes(Path(netlist).read_text())
-        (work / "op.sp").write_text(deck(plan, header, netlist, root))
-        # ngspice's notes go to stderr and can land inside an echoed line, so the two are kept apart
-        with open(work / "op.log", "w") as log, open(work / "op.err", "w") as notes:
-            result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=work, stdout=log, stderr=notes)
-        text = (work / "op.log").read_text(errors="replace")
-        if result.returncode != 0 or ERROR.search(text) or ERROR.search((work / "op.err").read_text(errors="replace")):
-            raise OpError(f"ngspice failed, see {work / 'op.log'} and op.err")
+        text = measure.run_ngspice(work, "op", deck(plan, header, netlist, root))
         worst, report = margins(text, plan)
-    except (OSError, OpError) as error:
+    except (OSError, OpError, measure.MeasureError) as error:
         print(f"op: {error}", file=sys.stderr)
         return 1
 

@@ -219,3 +219,37 @@ def test_sweep_points_refuse_a_garbled_or_short_log():
         measure.sweep_points("point 0 15.7\npoint 0.02 abc\n")
     with pytest.raises(measure.MeasureError):
         measure.sweep_points("point 0 15.7\n")
+
+
+# run_ngspice: a divider with a known answer, a deck ngspice rejects, and a node
+# whose name holds the word only inside it
+
+DIVIDER = """divider
+v1 a 0 dc 1
+r1 a {node} 1k
+r2 {node} 0 3k
+.control
+op
+print v({node})
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("node", ["mid", "mirror_out"])
+def test_run_ngspice_returns_the_printed_answer(tmp_path, node):
+    text = measure.run_ngspice(tmp_path, "divider", DIVIDER.format(node=node))
+    value = float(text.split(f"v({node}) = ")[1].split()[0])
+    assert value == pytest.approx(0.75, rel=1e-6)
+
+
+def test_run_ngspice_fails_on_a_deck_it_cannot_read(tmp_path):
+    broken = DIVIDER.format(node="mid").replace("r2 mid 0 3k", "r2 mid 0 3k 4k 5k junk")
+    with pytest.raises(measure.MeasureError):
+        measure.run_ngspice(tmp_path, "broken", broken)
+
+
+def test_run_ngspice_fails_on_a_missing_include(tmp_path):
+    deck = DIVIDER.format(node="mid").replace("v1 a 0 dc 1", ".include nothing_here.spice\nv1 a 0 dc 1")
+    with pytest.raises(measure.MeasureError):
+        measure.run_ngspice(tmp_path, "missing", deck)
