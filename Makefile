@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac noise power powerdown stability startup chain iip3
 
-.PHONY: all rtl test typical signoff layout extract crossings clean
+.PHONY: all rtl test logic typical signoff layout extract crossings plots clean
 
 all: rtl
 
@@ -14,6 +14,14 @@ build/rtl/ctrl.vvp: rtl/ctrl.sv
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+# controller bench and reset test in Icarus
+logic: rtl
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# datasheet plots from the last whole sign-off run
+plots:
+	$(PYTHON) benches/plots.py build/signoff/lnvga/spec --out doc
 
 # whole circuit at the typical corner, every bench, no mismatch
 typical: rtl extract

@@ -253,6 +253,22 @@ Detector ib port left open
   follows the square of the input (4.0, 16 and 60 mV at 0.1, 0.2 and 0.4 V
   of differential amplitude, detector_tb.sp at tt).
 
+Controller
+----------
+
+The sequencer was unknown after reset in simulation
+  The resets of the sequencer flops were continuous assigns of rst_n and en.
+  With en low from time 0, asserting rst_n made no falling edge on them, so
+  rf_en stayed unknown in Icarus from reset until the first clk edge, and
+  again while clk was stopped (reset test, ``make logic``). The two resets are
+  now always_comb, which evaluates at time 0. Synthesis gives the same cells.
+
+When keep_bias already holds bias_en
+  A rising en then raises rf_en rf_delay cycles after the synchroniser's
+  output, one clk earlier than a wake from full power-down. The bias is
+  already settled in that case, so the controller's bench takes this as the
+  intended timing.
+
 Layout
 ------
 

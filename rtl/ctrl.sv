@@ -74,8 +74,12 @@ module ctrl (
   // for the synchroniser, so when en rises only en_sync[0] can leave reset
   // near a clk edge with a 1 at its input, even when keep_bias already holds
   // bias_on, and en_sync[1] resolves it.
-  wire sequence_rst_n = rst_n & en;
-  wire bias_rst_n     = rst_n & (en | keep_bias);
+  // Written as always_comb, so that both resets see an edge at time 0 when en
+  // starts low; a continuous assign left the sequencer unknown in simulation
+  // until the first clk edge.
+  logic sequence_rst_n, bias_rst_n;
+  always_comb sequence_rst_n = rst_n & en;
+  always_comb bias_rst_n = rst_n & (en | keep_bias);
 
   always_ff @(posedge clk or negedge sequence_rst_n) begin
     if (!sequence_rst_n) begin
