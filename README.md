@@ -51,37 +51,51 @@ build/signoff/lnvga/spec/table.md after a run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 16.6 | 13.8 | 13.2 | 19.3 | ac |
-| gain control range at 1 GHz (dB) | >= 30 | 56.9 | 55.8 | 55.8 | 58.0 | ac |
-| same, 10 mismatch samples at each corner (dB) | >= 30 | 37.3 to 77.6 over 39 samples; ss_cold sample 4 finds no operating point | | | | ac |
-| worst S11 over the band and vctrl (dB) | <= -7 | -8.7 | -7.2 | -7.1 | -10.6 | ac |
-| noise figure at 1 GHz (dB) | <= 5 | 3.45 | 3.27 | 4.20 | 3.80 | noise |
-| 402 MHz gain in transient (dB) | >= 12 | 19.7 | 18.9 | 18.2 | 20.1 | chain |
+| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 17.1 | 14.4 | 13.9 | 19.6 | ac |
+| gain control range at 1 GHz (dB) | >= 30 | 56.9 | 55.9 | 55.9 | 58.0 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 50.2 | **37.3 of 8; samples 4 and 10 find no operating point** | 48.9 | 52.6 | ac |
+| worst S11 over the band and vctrl (dB) | <= -7 | -8.8 | -7.2 | -7.1 | -10.7 | ac |
+| noise figure at 1 GHz (dB) | <= 5 | 3.38 | 3.21 | 4.12 | 3.72 | noise |
+| 402 MHz gain in transient (dB) | >= 12 | 18.9 | 18.0 | 17.3 | 19.5 | chain |
 | wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 367 | 373 | 368 | 377 | chain |
 | supply power at maximum gain (mW) | <= 24 | 22.9 | | | | power |
-| power-down current (uA) | <= 10 | | | | 3.5 | powerdown |
+| power-down current (uA) | <= 10 | | | | 4.3 | powerdown |
 | boost loop phase margin (deg) | >= 45 | 139 | 138 | 140 | 141 | stability |
 | bias start against a forced start (ns) | <= 2000 | 74 | 120 | 102 | 61 | startup |
-| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 109 | 65 | 66 | 102 | op |
+| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 109 | 67 | 66 | 135 | op |
+| same at ff_hot with 1.08 V (mV) | >= 50 | | | | 88 | op |
 | enables low after en falls, clk stopped (ns) | <= 5 | | | | 1.2 | powerdown |
-| IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-13.5** | | | | iip3 |
+| IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-14.0** | | | | iip3 |
 
-The core's own row, the VVA alone from the LNA's output impedance into the
-buffer (vva_range, at least 30 dB), gives 55.9, 56.6 and 56.4 dB at tt, ss_cold and ff_hot on the
-same extraction. The corner crossings (ff at 1.08 V and 85 C, ff at 1.32 V and
--20 C, ss with bcs passives, ff with wcs passives) are in doc/crossings.rst,
-from `make crossings`; the combiner cascode keeps only 25 mV of margin at ff,
-1.08 V and 85 C, which stands in signoff/pending.
+Every figure in the table is from the extracted core (the run folders' cells
+name build/extracted/ for lna_core and vva_core). The core's own row, the VVA
+alone from the LNA's output impedance into the buffer (vva_range, at least
+30 dB), passed at tt, ss_cold and ff_hot in the same run. The corner
+crossings (ff at 1.08 V and 85 C, ff at 1.32 V and -20 C, ss with bcs
+passives, ff with wcs passives) are in doc/crossings.rst, from `make
+crossings`, and every row holds there.
 
-Bold figures miss their limit. The model, the detector procedure, the
-controller's bench and flow, and the datasheet are not built yet and are on
-signoff/pending too, with the one mismatch sample that finds no operating
-point.
+Bold figures miss their limit. The mismatch samples that find no operating
+point, the IIP3 stretch row, and the parts not built yet (the model, the
+detector procedure, the controller's flow and the datasheet) are on
+signoff/pending with their figures.
 
-The spec check of signoff/lnvga.toml took 635 s of wall time in that CI run
-(8 cores, signoff running the benches in parallel), and the core's
-configuration about 1.5 minutes. Per-bench times of this run were not
-recorded.
+Wall time of each bench in that CI run, the longest of its runs (from the
+first to the last file written in its run folder; benches run in parallel
+on 8 cores, so the spec check as a whole took 773 s and the whole of .ci/run
+14 min 16 s):
+
+| bench | runs | longest run (s) |
+|---|---|---|
+| ac | 44 (4 corners, 40 mismatch samples) | 166 |
+| noise | 4 | 2 |
+| op | 5 | 7 |
+| power | 1 | 64 |
+| powerdown | 1 | 669 |
+| stability | 4 | 39 |
+| startup | 4 | 116 |
+| chain | 4 | 371 |
+| iip3 | 1 | 233 |
 
 ## Using it
 
