@@ -37,6 +37,12 @@ echo "gain_min_db = $&gain_min_db"
 echo "gain_max_band_db = $&gain_max_db"
 echo "gain_1ghz_db = $&g0"
 
+* band record for the datasheet plots
+let s11_db = db(2 * v(rf_in) - 1)
+set wr_singlescale
+set wr_vecnames
+wrdata band.txt gain s11_db
+
 * capacitance at X and at the pin, 2.5 GHz
 let w = 2 * pi * frequency[21]
 let iin = (1 - v(rf_in)[21]) / 50

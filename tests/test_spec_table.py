@@ -1,0 +1,84 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import spec_table  # noqa: E402
+
+ROWS = [
+    {"name": "max_gain", "figure": "ac.gain_min_db", "min": 12, "unit": "dB", "about": "lowest gain"},
+    {"name": "s11", "figure": "ac.s11_max_db", "max": -7, "unit": "dB", "about": "worst S11"},
+    {"name": "supply_power", "figure": "power.power_mw", "max": 24, "unit": "mW", "corners": ["tt"]},
+    {"name": "logic_bench", "figure": "logic.failures", "max": 0, "corners": ["tt"]},
+]
+
+
+def folder(tmp_path, extracted=True):
+    for bench in ("ac", "power"):
+        for corner in spec_table.CORNERS:
+            run = tmp_path / bench / corner
+            run.mkdir(parents=True)
+            note = "* lna_core, extracted by the project\n" if extracted else "* lna_core\n"
+            (run / "cells.spice").write_text(note)
+    return tmp_path
+
+
+def lines_of(text, name):
+    return text.split(f"({name})\n")[1].split("   * -")[0].splitlines()
+
+
+@pytest.mark.parametrize("order", [(11.5, 14.0), (14.0, 11.5)])
+def test_a_lower_bound_takes_the_smallest_sample_in_either_order(tmp_path, order):
+    values = {("max_gain", "tt sample 1"): order[0], ("max_gain", "tt sample 2"): order[1]}
+    text = spec_table.render(values, ROWS[:1], folder(tmp_path), "test")
+    assert lines_of(text, "max_gain")[1] == "     - **11.5**"
+
+
+@pytest.mark.parametrize("order", [(-6.5, -9.0), (-9.0, -6.5)])
+def test_an_upper_bound_takes_the_largest_in_either_order(tmp_path, order):
+    values = {("s11", "ss_hot sample 1"): order[0], ("s11", "ss_hot sample 2"): order[1]}
+    text = spec_table.render(values, ROWS[1:2], folder(tmp_path), "test")
+    assert lines_of(text, "s11")[3] == "     - **-6.5**"
+
+
+def test_each_figure_says_what_was_simulated(tmp_path):
+    values = {("max_gain", "tt"): 17.1, ("supply_power", "tt"): 22.9, ("logic_bench", "tt"): 0}
+    text = spec_table.render(values, [ROWS[0], ROWS[2], ROWS[3]], folder(tmp_path, extracted=False), "test")
+    assert lines_of(text, "max_gain")[-1] == "     - schematic"
+    assert lines_of(text, "logic_bench")[-1] == "     - RTL in Icarus"
+
+
+def test_a_row_not_run_and_a_corner_not_measured_are_written_as_such(tmp_path):
+    values = {("max_gain", "tt"): 17.1}
+    text = spec_table.render(values, ROWS[:2], folder(tmp_path), "test")
+    assert lines_of(text, "max_gain")[1:3] == ["     - 17.1", "     - not measured"]
+    assert lines_of(text, "s11")[-1] == "     - not run"
+
+
+def test_conditions_of_a_pinned_row_are_shown(tmp_path):
+    values = {("supply_power", "tt vdd=1.08"): 20.0}
+    text = spec_table.render(values, ROWS[2:3], folder(tmp_path), "test")
+    assert lines_of(text, "supply_power")[1:3] == ["     - 20 (vdd=1.08)", "     -"]
+
+
+def test_a_run_folder_without_its_cells_fails(tmp_path):
+    with pytest.raises(spec_table.TableError):
+        spec_table.render({("max_gain", "tt"): 17.1}, ROWS[:1], tmp_path, "test")
+
+
+def test_a_row_without_figures_on_the_pending_list_says_so(tmp_path):
+    text = spec_table.render({}, ROWS[:1], folder(tmp_path), "test", pending={"max_gain"})
+    assert lines_of(text, "max_gain")[1] == "     - open, see pending"
+
+
+def test_pending_rows_are_read_from_their_keys(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("lnvga:spec:gain_range_mismatch   two samples\nlnvga:spec:flow_*  not run\nmodel  not built\n")
+    assert spec_table.pending_rows(path) == {"gain_range_mismatch", "flow_*"}
+
+
+def test_a_pending_key_with_a_wildcard_covers_its_rows(tmp_path):
+    text = spec_table.render({}, ROWS[3:4], folder(tmp_path), "test", pending={"logic_*"})
+    assert lines_of(text, "logic_bench")[1] == "     - open, see pending"
