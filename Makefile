@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac noise power powerdown stability startup chain iip3
 
-.PHONY: all rtl test logic typical signoff layout extract crossings plots clean
+.PHONY: all rtl test logic flow typical signoff layout extract crossings datasheet clean
 
 all: rtl
 
@@ -19,8 +19,14 @@ test: rtl
 logic: rtl
 	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
 
-# datasheet plots from the last whole sign-off run
-plots:
+# controller through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
+# datasheet table and plots from the last whole sign-off run
+datasheet:
+	$(PYTHON) benches/spec_table.py build/signoff/lnvga/spec > doc/datasheet_table.rst.new
+	mv doc/datasheet_table.rst.new doc/datasheet_table.rst
 	$(PYTHON) benches/plots.py build/signoff/lnvga/spec --out doc
 
 # whole circuit at the typical corner, every bench, no mismatch
