@@ -100,8 +100,9 @@ on 8 cores, so the spec check as a whole took 773 s and the whole of .ci/run
 ## Using it
 
 The project needs the `signoff` tool, ngspice 45 with XSPICE d_cosim and
-Icarus Verilog, KLayout 0.30 with the kit's PCells, and Python 3 with numpy and
-pytest. Only a `signoff run` whose
+Icarus Verilog, KLayout 0.30 with the kit's PCells, yosys and OpenROAD with
+the OpenROAD flow scripts, and Python 3 with numpy and pytest (matplotlib for
+the datasheet plots). Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on signoff/pending.
 
@@ -112,6 +113,12 @@ The whole circuit at the typical corner, every bench, printing its figures:
 The tests (the command that CI runs):
 
     make test
+
+`make logic` runs the controller's self-checking bench and reset test in
+Icarus, and `make flow` takes the controller through the stock OpenROAD flow
+(ORFS under $FLOW_HOME) into build/flow/ and times the routed design at the
+slow and fast Liberty corners. After a `make signoff`, `make datasheet`
+rewrites the datasheet's table and plots from its run folders.
 
 `make layout` draws the core into build/gds/, and `make extract` extracts it
 (Magic, C only) and merges the parallel gate fingers into one instance each,
@@ -128,9 +135,10 @@ builds the controller, draws and extracts the core, runs the tests and then
 |---|---|
 | design/ | one SPICE subcircuit per block |
 | layout/ | the KLayout script that draws the core, and the finger merge for its extracted netlist |
-| rtl/ | the controller |
-| benches/ | ngspice decks for the signoff benches, the chain script, the measurement code |
+| rtl/ | the controller, and its self-checking bench and reset test in rtl/tb/ |
+| flow/ | the stock OpenROAD flow's configuration for the controller, its constraints and the slack script |
+| benches/ | the sign-off benches (ngspice decks and command scripts), the measurement code, and the table and plot writers |
 | benches/blocks/ | stand-alone block testbenches at tt |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | configuration, the copy of the locked limits, the pending list |
-| doc/ | design review, design notes, corner crossings and the core's picture |
+| doc/ | datasheet, design review, design notes, corner crossings, plots and the core's picture |
