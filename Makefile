@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac noise power powerdown stability startup chain iip3
 
-.PHONY: all rtl test logic flow typical signoff layout extract crossings datasheet clean
+.PHONY: all rtl test logic flow typical signoff layout extract crossings model-records datasheet clean
 
 all: rtl
 
@@ -22,6 +22,13 @@ logic: rtl
 # controller through the stock OpenROAD flow, into build/flow
 flow:
 	bash flow/run.sh
+
+# model records at every corner, once and outside CI; writes doc/model_records.rst
+MODEL_RUN = $(SIGNOFF) sim signoff/lnvga.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/model
+model-records: extract
+	rm -rf build/model
+	-$(MODEL_RUN) > build/model.log 2>&1
+	$(PYTHON) -m model.records build/model/spec/model doc/model_records.rst --command "$(MODEL_RUN)"
 
 # datasheet table and plots from the last whole sign-off run
 datasheet:

@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""LNVGA model against the transistors: fit from the LNA and VVA block runs, then compare at 1 GHz.
+
+The block runs give the model its parameters (see model/chain.py). The whole
+circuit's gain at 1 GHz against vctrl, as benches/ac.sp computes it, is run last
+and used only for the comparison.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+# the package first: op puts benches/, where this file lives, ahead on the path
+from model.chain import Model, fit_lna, fit_vva, frequency_index, gain_error  # noqa: E402
+from model.runs import BlockRun, ModelError  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import op  # noqa: E402
+
+FREQUENCIES = "lin 22 0.4G 2.5G"
+VCTRL_STEP = 0.01
+VCTRL_MAX = 1.0
+LOSS_DB = 20.0
+SUPPLY_CELLS = 8
+
+LNA_DEVICES = [entry for entry in op.BLOCKS[0][3] if entry[0] in ("xm1", "xm3", "xm2a", "xm2b", "xmp")]
+# the load switch, whose on-resistance is part of R_d2
+LNA_DEVICES.append(("xswd2", "p", "pk3", "enb", "vdda"))
+VVA_DEVICES = [entry for entry in op.BLOCKS[1][3]
+               if entry[0].split(".")[1] in ("xm4", "xm5", "xm6", "xm7", "xm8", "xm9")]
+
+# name, cell, model, nets
+ELEMENTS = [
+    ("rd1", "lna_core", "rppd", ("drain1", "pk1")),
+    ("r3", "lna_core", "rppd", ("boost", "r3")),
+    ("rd2", "lna_core", "rppd", ("out", "pk2")),
+    ("coil_d1", "lna", "coil", ("vdda", "pk1")),
+    ("coil_d2", "lna", "coil", ("pk2", "pk3")),
+]
+
+
+def settings():
+    count = int(round(VCTRL_MAX / VCTRL_STEP))
+    return [(f"{k * VCTRL_STEP:.3f}", k * VCTRL_STEP) for k in range(count + 1)]
+
+
+def device_paths(cells, cell, instance, table):
+    devices = op.flatten(cells, cell)
+    found = []
+    for name, kind, drain, gate, source in table:
+        paths = op.find(devices, kind, drain, gate, source)
+        if not paths:
+            raise ModelError(f"{cell}: no {op.MODELS[kind]} {name} from {drain} to {source} with gate {gate}")
+        found.append((name, kind, [f"{instance}.{path}" for path in paths]))
+    return found
+
+
+def parameters(cells, cell, model, nets):
+    """Parameters of the one `model` instance of a cell whose first two terminals are `nets`."""
+    matches = []
+    for words in cells[cell][1]:
+        # design/lna.spice is read as written, with its end-of-line comments
+        comment = [k for k, w in enumerate(words) if w[0] in ";$"]
+        words = words[:comment[0]] if comment else words
+        terminals = [w.lower() for w in words[1:] if "=" not in w]
+        if terminals[-1] == model and set(terminals[:2]) == set(nets):
+            matches.append(" ".join(w for w in words[1:] if "=" in w))
+    if len(matches) != 1:
+        raise ModelError(f"{cell}: {len(matches)} {model} between {nets[0]} and {nets[1]}, one expected")
+    return matches[0]
+
+
+def echo_devices(setting, devices):
+    lines = []
+    for name, kind, paths in devices:
+        sign = "" if kind == "n" else "abs"
+        for index, path in enumerate(paths):
+            device = f"@n.{path}.n{op.MODELS[kind]}"
+            lines.append(f"let gm = {sign}({device}[gm])\nlet gmb = {sign}({device}[gmb])\n"
+                         f"let gds = {device}[gds]\nlet ids = abs({device}[ids])\nlet sid = {device}[sid]\n"
+                         f"let vds = {device}[vds]\n"
+                         f"echo model op {setting} {name} {index} $&gm $&gmb $&gds $&ids $&sid $&vds")
+    return "\n".join(lines)
+
+
+def echo_response(setting, quantity, expression):
+    return (f"let response = {expression}\nlet part = real(response)\n"
+            f"echo model ac {setting} {quantity} re $&part\nlet part = imag(response)\n"
+            f"echo model ac {setting} {quantity} im $&part")
+
+
+def common(title, header, netlist):
+    decaps = "\n".join(f"xd{k} vdda 0 lnvga_decap" for k in range(1, SUPPLY_CELLS + 1))
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT}/design/lnvga.spice
+
+* supply as in the bench fixture, with the top level's decoupling
+vsup_a vdda_pin 0 {{vdd}}
+lbond_a vdda_pin vdda_w 1n
+rbond_a vdda_w vdda 0.2
+{decaps}
+
+* the enables sit at vdda as the top level's input buffers drive them
+xbias vdda 0 vdda ib_lna ib_vva ib_buf ib_det vb_lna vref bias
+"""
+
+
+def lna_deck(header, netlist, devices, elements):
+    tests, measured = [], []
+    for name, model, values in elements:
+        terminals = "0 rppd" if model == "rppd" else model
+        tests.append(f"vtest_{name} test_{name} 0 dc 0.1\nxtest_{name} test_{name} 0 {terminals} {values}")
+        measured.append(f"let ohms = 0.1 / abs(i(vtest_{name}))\necho model res {name} $&ohms")
+    return common("LNVGA model: LNA block", header, netlist) + f"""
+* source, pad and DC block as in the fixture and the top level
+vsrc src 0 dc 0 ac 1
+rsrc src rf_in 50 noisy=0
+cpad rf_in 0 100f
+xcdc rf_in x cap_cmim w=115u l=116u
+cw1 x 0 30f
+
+* LNA with its output wire and a test current for its output impedance
+xlna vdda 0 x lna_out ib_lna vb_lna vdda boost boost lna
+cw2 lna_out 0 20f
+itest 0 lna_out dc 0 ac 0
+
+* the LNA's resistors and coils alone, at the corner
+{chr(10).join(tests)}
+
+.control
+set num_threads=1
+op
+let level = v(lna_out)
+echo model dc lna_out $&level
+{echo_devices("lna", devices)}
+{chr(10).join(measured)}
+
+ac {FREQUENCIES}
+let hz = real(frequency)
+echo model freq $&hz
+{echo_response("lna", "source", "v(rf_in) / v(src)")}
+{echo_response("lna", "input", "v(x) / v(rf_in)")}
+{echo_response("lna", "drain", "v(xlna.drain1) / v(x)")}
+{echo_response("lna", "open", "v(lna_out) / v(x)")}
+
+alter vsrc ac = 0
+alter itest ac = 1
+ac {FREQUENCIES}
+{echo_response("lna", "output_impedance", "v(lna_out)")}
+.endc
+.end
+"""
+
+
+def vva_deck(header, netlist, devices, lna_level, points):
+    steps = []
+    for label, vctrl in points:
+        steps.append(f"""alter vvc dc = {vctrl:.4f}
+op
+{echo_devices(label, devices)}
+ac {FREQUENCIES}
+{echo_response(label, "gain", "(v(vout_p) - v(vout_n)) / v(lna_out)")}
+{echo_response(label, "admittance", "-i(vin) / v(lna_out)")}
+{echo_response(label, "drive", "(v(xvva.in_ac) - v(xvva.vb)) / v(lna_out)")}
+noise v(vout_p, vout_n) vin lin 1 1G 1G 1
+setplot noise1
+let density = onoise_spectrum^2
+echo model noise {label} output $&density
+destroy all""")
+    return common("LNVGA model: VVA block into the buffer", header, netlist) + f"""
+* driven at its input with the LNA's DC level
+vin lna_out 0 dc {lna_level:.4f} ac 1
+vvc vctrl 0 dc 0
+xvva vdda 0 lna_out vctrl ib_vva vout_p vout_n vdda vva
+xbuf vdda 0 vout_p vout_n out_p out_n ib_buf vdda buffer
+
+* top-level wires, the mux's common-mode tap and the next stage
+cw3 vout_p 0 20f
+cw4 vout_n 0 20f
+cw5 out_p 0 30f
+cw6 out_n 0 30f
+xrcp vout_p vcm 0 rppd w=0.5u l=20u
+xrcn vout_n vcm 0 rppd w=0.5u l=20u
+cload_p out_p 0 300f
+cload_n out_n 0 300f
+.options sparse
+
+.control
+set num_threads=1
+ac {FREQUENCIES}
+let hz = real(frequency)
+echo model freq $&hz
+destroy all
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def reference_deck(header, netlist, points):
+    steps = "\n".join(f"""alter vvc dc = {vctrl:.4f}
+ac lin 1 1G 1G
+let gain = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+echo point {label} $&gain
+destroy all""" for label, vctrl in points)
+    return f"""LNVGA model reference: whole-circuit gain at 1 GHz against vctrl
+.include {header}
+.include {netlist}
+.include {ROOT}/design/lnvga.spice
+.include {ROOT}/benches/common/fixture.inc
+.include {ROOT}/benches/common/static_on.inc
+vsrc src 0 dc 0 ac 1
+vvc vctrl 0 dc 0
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    points = settings()
+    try:
+        temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        cells = op.subcircuits(Path(netlist).read_text())
+        cells.update(op.subcircuits((ROOT / "design/lna.spice").read_text()))
+        for cell in ("lna_core", "vva_core", "lna"):
+            if cell not in cells:
+                raise ModelError(f"no subcircuit {cell}")
+        lna_devices = device_paths(cells, "lna_core", "xlna.xcore", LNA_DEVICES)
+        vva_devices = device_paths(cells, "vva_core", "xvva.xcore", VVA_DEVICES)
+        elements = [(name, model, parameters(cells, cell, model, nets)) for name, cell, model, nets in ELEMENTS]
+
+        # block runs and the fit
+        deck = lna_deck(header, netlist, lna_devices, elements)
+        lna_run = BlockRun(measure.run_ngspice(work, "lna", deck), "LNA block")
+        lna = fit_lna(lna_run, temp_k)
+        deck = vva_deck(header, netlist, vva_devices, lna_run.level("lna_out"), points)
+        vva_run = BlockRun(measure.run_ngspice(work, "vva", deck), "VVA block")
+        model = Model(corner, lna, fit_vva(vva_run, points, lna.frequencies))
+        model.save(work / "model.json")
+
+        # transistor reference
+        deck = reference_deck(header, netlist, points)
+        reference = measure.sweep_points(measure.run_ngspice(work, "reference", deck))
+        if [label for label, _ in points] != [f"{v:.3f}" for v, _ in reference]:
+            raise ModelError("the reference sweep does not match the model's settings")
+        vctrl = [v for v, _ in reference]
+        transistor_db = [g for _, g in reference]
+        v_limit, _ = measure.setting_for_loss(reference, LOSS_DB)
+        model_db = model.gain_db(1e9)
+        error_db, where = gain_error(vctrl, model_db, transistor_db, v_limit)
+
+        index = frequency_index(lna.frequencies, 1e9)
+        vva_model = [20 * math.log10(abs(model.vva.gain(k, index))) for k in range(len(points))]
+        vva_block = [20 * math.log10(abs(g[index])) for g in model.vva.block_gain]
+        vva_error_db, _ = gain_error(vctrl, vva_model, vva_block, v_limit)
+        lna_gain_db = 20 * math.log10(abs(lna.gain(index, model.vva.y_in[0][index])))
+        (work / "comparison.json").write_text(json.dumps({
+            "vctrl": vctrl, "model_db": list(model_db), "transistor_db": transistor_db,
+            "gain_error_db": error_db, "gain_error_vctrl_v": where, "vctrl_20db_v": v_limit}, indent=1))
+    except (OSError, ValueError, ModelError, measure.MeasureError, op.OpError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print("vctrl (V), model and transistor gain at 1 GHz (dB)")
+    for v, m, t in zip(vctrl, model_db, transistor_db):
+        if v <= v_limit + VCTRL_STEP:
+            print(f"  {v:.3f} {m:8.3f} {t:8.3f} {m - t:+7.3f}")
+    print(f"gain_error_db = {error_db:.4f}")
+    print(f"gain_error_vctrl_v = {where:.4f}")
+    print(f"vctrl_20db_v = {v_limit:.4f}")
+    print(f"vva_error_db = {vva_error_db:.4f}")
+    print(f"nf_db = {10 * math.log10(lna.noise_factor):.4f}")
+    print(f"nf_chain_db = {10 * math.log10(model.noise_factor(0)):.4f}")
+    print(f"cancellation_error = {lna.cancellation_error:.4f}")
+    print(f"gm1_boosted_ms = {lna.gm1_boosted * 1e3:.3f}")
+    print(f"gm2a_ms = {lna.gm2a * 1e3:.3f}")
+    print(f"gm2b_ms = {lna.gm2b * 1e3:.3f}")
+    print(f"lna_gain_db = {lna_gain_db:.3f}")
+    print(f"model_gain_db = {model_db[0]:.3f}")
+    print(f"transistor_gain_db = {transistor_db[0]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

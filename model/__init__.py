@@ -1,0 +1,1 @@
+"""Behavioural model of the LNVGA, fitted from block runs at each corner."""

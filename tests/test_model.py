@@ -1,0 +1,210 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import lna, records, vva  # noqa: E402
+from model.chain import Model, fit_lna, fit_vva, gain_error, worst_difference  # noqa: E402
+from model.runs import BlockRun, ModelError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SETTINGS = [("0.000", 0.0), ("0.500", 0.5)]
+
+
+def run_of(name):
+    return BlockRun((CASES / name).read_text(), name)
+
+
+# equations against hand-computed values
+
+def test_boosted_gm():
+    assert lna.boosted_gm(5e-3, 7e-3, 500) == pytest.approx(22.5e-3, rel=1e-9)
+
+
+def test_cancellation_error_in_the_project_naming():
+    # M2A from the drain: g_m2A G_m1 R_d1 = 10m * 20m * 300 = 0.06 against g_m2B = 64m
+    assert lna.cancellation_error(20e-3, 300, 10e-3, 64e-3) == pytest.approx(0.0625, rel=1e-9)
+    # swapped devices or a doubled R_d1 land far away
+    assert lna.cancellation_error(20e-3, 300, 64e-3, 10e-3) < -10
+    assert lna.cancellation_error(20e-3, 600, 10e-3, 64e-3) == pytest.approx(-0.875, rel=1e-9)
+
+
+def test_noise_factor_of_equation_2():
+    # 1 + 0.25 (M2B) + 0.0390625 (M2A) + 0.15625 (R_d1) + 0.0728778 (R_d2)
+    f = lna.noise_factor(10e-3, 64e-3, 320, 67, 0.8, 0.8, temp_k=290)
+    assert f == pytest.approx(1.5181903, abs=1e-6)
+    assert lna.noise_factor(64e-3, 10e-3, 320, 67, 0.8, 0.8, temp_k=290) > 3
+    # the resistor terms scale with temperature, the device terms carry their own
+    hot = lna.noise_factor(10e-3, 64e-3, 320, 67, 0.8, 0.8, temp_k=2 * 290)
+    assert hot == pytest.approx(f + 0.15625 + 0.0728778, abs=1e-6)
+
+
+def test_excess_noise_from_drain_noise():
+    sid = 4 * lna.BOLTZMANN * lna.T0 * 0.8 * 64e-3
+    assert lna.excess_noise(sid, 64e-3) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_balun_of_ideal_devices_is_the_series_gm_of_each_pair():
+    m4, m5 = vva.Device(20e-3), vva.Device(30e-3)
+    b = vva.balun(m4, m5, m4, m5, vva.Device(0), vva.Device(0))
+    assert b.negative == pytest.approx(12e-3)
+    assert b.positive == pytest.approx(-12e-3)
+    assert b.gm == pytest.approx(24e-3)
+    assert b.negative_admittance == 0
+
+
+def test_balun_drain_conductance_degenerated_by_the_tail():
+    m4 = vva.Device(20e-3, gds=1e-3)
+    b = vva.balun(m4, vva.Device(30e-3), m4, vva.Device(30e-3), vva.Device(0), vva.Device(0))
+    assert b.negative == pytest.approx(20e-3 * 30 / 51)
+    assert b.negative_admittance == pytest.approx(1e-3 * 30 / 51)
+
+
+def test_balun_b_subtracts_through_crossed_outputs():
+    a = vva.Balun(12e-3, -12e-3, 0, 0)
+    b = vva.Balun(4e-3, -4e-3, 0, 0)
+    assert vva.vva_gain(a, b, 1 / 100) == pytest.approx(100 * 16e-3)
+    assert vva.vva_gain(a, a, 1 / 100) == pytest.approx(0)
+
+
+def test_load_admittance_inverts_the_gain():
+    a = vva.Balun(12e-3, -11e-3, 0.6e-3, 0.5e-3)
+    b = vva.Balun(3e-3, -2.5e-3, 0.2e-3, 0.1e-3)
+    y = 1 / 85 + 2j * math.pi * 1e9 * 0.4e-12
+    assert vva.load_admittance(vva.vva_gain(a, b, y), a, b) == pytest.approx(y, rel=1e-9)
+
+
+# fit from block runs
+
+def model_of(lna_log="model_lna.log", vva_log="model_vva.log"):
+    lna_fit = fit_lna(run_of(lna_log), 290)
+    return Model("tt", lna_fit, fit_vva(run_of(vva_log), SETTINGS, lna_fit.frequencies))
+
+
+def test_lna_fit_of_a_known_run():
+    fit = model_of().lna
+    # R_3 in parallel with 0.1 mS each of M3 and its source: 454.5 ohm
+    assert fit.r3 == pytest.approx(1 / 0.0022)
+    assert fit.gm1_boosted == pytest.approx(5e-3 * (1 + 7e-3 / 0.0022))
+    # fingers add up: g_m2B = 64 mS; R_d1 = 290 + 30 ohm
+    assert fit.gm2b == pytest.approx(64e-3)
+    assert fit.rd1 == pytest.approx(320)
+    # R_d2 = 50 + 15 + 12 mV / 6 mA
+    assert fit.rd2 == pytest.approx(67)
+    assert fit.cancellation_error == pytest.approx(1 - 10e-3 * fit.gm1_boosted * 320 / 64e-3)
+    assert fit.cancellation_error == pytest.approx(-0.045454, abs=1e-5)
+    assert fit.noise_factor == pytest.approx(1.5181903, abs=1e-5)
+    # 1 GHz: Z_t = 5.64 / (64m + 10m * 3) = 60 ohm
+    assert fit.zt[1] == pytest.approx(60)
+    assert fit.zd1[1] == pytest.approx(3 / fit.gm1_boosted)
+
+
+def test_chain_gain_of_a_known_run():
+    model = model_of()
+    # balun A 24 mS, balun B 0.24 mS then 12 mS, drive 0.7, load 85 ohm
+    assert model.vva.y_load[1] == pytest.approx(1 / 85, rel=1e-5)
+    assert model.vva.gain(1, 1) == pytest.approx(0.7 * 85 * 12e-3, rel=1e-5)
+    assert model.gain(1, 1) == pytest.approx(-5.64 * 0.714, rel=1e-5)
+    assert model.gain_db(1e9)[1] == pytest.approx(20 * math.log10(5.64 * 0.714), abs=1e-4)
+
+
+def test_parameters_survive_the_json_file(tmp_path):
+    model = model_of()
+    model.save(tmp_path / "model.json")
+    again = Model.load(tmp_path / "model.json")
+    assert again.gain_db(1e9) == pytest.approx(model.gain_db(1e9))
+    assert again.lna.noise_factor == pytest.approx(model.lna.noise_factor)
+
+
+def test_garbled_operating_point_line_fails():
+    with pytest.raises(ModelError, match="operating-point"):
+        run_of("model_lna_garbled.log")
+
+
+def test_non_finite_operating_point_fails():
+    with pytest.raises(ModelError, match="non-finite"):
+        run_of("model_vva_garbled.log")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(ModelError, match="output_impedance"):
+        fit_lna(run_of("model_lna_missing.log"), 290)
+
+
+def test_missing_setting_fails():
+    with pytest.raises(ModelError, match="0.600"):
+        fit_vva(run_of("model_vva.log"), SETTINGS + [("0.600", 0.6)], np.array([4e8, 1e9]))
+
+
+def test_half_a_complex_response_fails():
+    with pytest.raises(ModelError, match="imaginary"):
+        BlockRun("model freq 1E+09\nmodel ac lna open re -5\n")
+
+
+def test_unknown_model_line_fails():
+    with pytest.raises(ModelError, match="unparsed"):
+        BlockRun("model gain 5\n")
+
+
+# worst difference
+
+@pytest.mark.parametrize("model_db, transistor_db, index", [
+    ([20.0, 15.0, 10.0], [20.1, 15.0, 10.8], 2),
+    ([10.0, 15.0, 20.0], [10.8, 15.0, 20.1], 0),
+    ([20.0, 15.0, 10.8], [20.1, 15.0, 10.0], 2),
+])
+def test_worst_difference_in_either_order(model_db, transistor_db, index):
+    error, where = worst_difference(model_db, transistor_db)
+    assert error == pytest.approx(0.8)
+    assert where == index
+
+
+def test_gain_error_stops_at_the_limit_and_interpolates_it():
+    vctrl = [0.0, 0.1, 0.2, 0.3]
+    model_db = [20.0, 19.0, 10.0, 0.0]
+    transistor_db = [20.0, 19.5, 11.0, 5.0]
+    # at 0.15 V: 14.5 against 15.25; past it the larger differences do not count
+    error, where = gain_error(vctrl, model_db, transistor_db, 0.15)
+    assert error == pytest.approx(0.75)
+    assert where == pytest.approx(0.15)
+    error, where = gain_error(vctrl, model_db, transistor_db, 0.2)
+    assert error == pytest.approx(1.0)
+
+
+def test_gain_error_refuses_a_limit_outside_the_sweep():
+    with pytest.raises(ModelError):
+        gain_error([0.0, 0.1], [20.0, 19.0], [20.0, 19.0], 0.3)
+
+
+def test_unequal_sweeps_fail():
+    with pytest.raises(ModelError):
+        worst_difference([1.0, 2.0], [1.0])
+
+
+# records
+
+def test_records_list_every_corner_without_a_run(tmp_path):
+    output = tmp_path / "records.rst"
+    assert records.write(tmp_path, output, "make model-records") == 1
+    text = output.read_text()
+    assert "make model-records" in text
+    for corner in records.CORNERS:
+        assert f"- {corner}: " in text
+
+
+def test_records_refuse_a_garbled_parameter_file(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "model.json").write_text('{"corner": "tt", "lna": {"gm1": "x"}}')
+    output = tmp_path / "records.rst"
+    assert records.write(tmp_path, output, "") == 1
+    assert "- tt: unreadable model parameters" in output.read_text()
+
+
+def test_records_table():
+    text = records.table(["corner", "NF (dB)"], [["tt", "2.38"], ["ss_cold", "12.40"]])
+    assert text.splitlines() == ["=======  =======", "corner   NF (dB)", "=======  =======",
+                                 "tt          2.38", "ss_cold    12.40", "=======  ======="]
