@@ -269,6 +269,37 @@ When keep_bias already holds bias_en
   already settled in that case, so the controller's bench takes this as the
   intended timing.
 
+Model
+-----
+
+The paper's G_m1 with the drawn R_3 was 30 percent high
+  G_m1 = g_m1 (1 + g_m3 R_3) with R_3 at its drawn 750 ohm gave 30 mS at tt,
+  against 22 mS from the LNA's own run. M3's and the boost PMOS's output
+  resistances sit in parallel with R_3, so the model takes R_3 as that
+  parallel value.
+
+The VVA from g_m alone missed by 0.65 dB
+  Balun A minus balun B from the balun equations with each device's g_m
+  reached 0.65 dB of error at tt near the 20 dB point. Balun B's drain
+  conductance on the shared loads grows as its tails open, and the baluns'
+  drive (v(in_ac) - v(vb)) falls with the input admittance. With both taken
+  from the VVA block run at each vctrl, the error is 0.06 to 0.09 dB at the
+  four corners (``make model-records``).
+
+Equation 2 reads about 1 dB below the noise bench
+  The terms that equation 2 holds (M2B, R_d1, R_d2, M2A) agree with the
+  noise bench's contributions at tt. It leaves out R_s1 (0.10 of F - 1), the
+  gate noise of M2B (0.06), the boost PMOS (0.05) and M3 (0.04), so the
+  noise figure row stays on the noise bench, and the model's NF is printed
+  beside it only.
+
+R_d1 at half its value passed the noise figure row
+  With R_d1's resistor drawn at half length, NF at tt rose from 3.38 to
+  4.10 dB, still inside 5 dB, and equation 2's NF even fell, because it
+  assumes full cancellation. The cancellation error moves from -0.11 to
+  +0.36, so the model's row noise_cancellation holds it, with the fault
+  rd1_half as its check.
+
 Layout
 ------
 
