@@ -55,8 +55,8 @@ def gain_sweep(log_path):
         raise PlotError(f"{log_path}: {error}") from error
 
 
-def note(axes, bench):
-    axes.text(0.0, -0.2, f"{SOURCE}, {bench} bench", transform=axes.transAxes, fontsize=7, color="0.35")
+def note(axes, benches):
+    axes.text(0.0, -0.2, f"{SOURCE}, {benches}", transform=axes.transAxes, fontsize=7, color="0.35")
 
 
 def plot_gain_control(spec, out):
@@ -68,7 +68,7 @@ def plot_gain_control(spec, out):
     axes.set_ylabel("gain at 1 GHz (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    note(axes, "ac")
+    note(axes, "ac bench")
     figure.tight_layout()
     figure.savefig(out / "gain_vctrl.png", dpi=110)
     plt.close(figure)
@@ -89,7 +89,7 @@ def plot_band(spec, out):
     for axes in (gain_axes, nf_axes, s11_axes):
         axes.grid(True, alpha=0.3)
     gain_axes.legend(fontsize=8, ncol=4)
-    note(s11_axes, "ac and noise")
+    note(s11_axes, "ac and noise benches")
     s11_axes.texts[-1].set_y(-0.45)
     figure.tight_layout()
     figure.savefig(out / "band.png", dpi=110)
@@ -110,7 +110,7 @@ def plot_wake(spec, out, corner="tt"):
     out_axes.set_xlabel(f"time (ns), {corner}, 402 MHz tone, maximum gain, clk stopped after en falls")
     for axes in (logic_axes, out_axes):
         axes.grid(True, alpha=0.3)
-    note(out_axes, "chain")
+    note(out_axes, "chain bench")
     out_axes.texts[-1].set_y(-0.32)
     figure.tight_layout()
     figure.savefig(out / "wake.png", dpi=110)
