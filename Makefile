@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = ac noise power powerdown stability startup chain iip3
+BENCHES = ac noise power powerdown stability startup chain iip3 detector model
 
 .PHONY: all rtl test logic flow typical signoff layout extract crossings model-records datasheet clean
 

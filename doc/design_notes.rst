@@ -300,6 +300,26 @@ R_d1 at half its value passed the noise figure row
   +0.36, so the model's row noise_cancellation holds it, with the fault
   rd1_half as its check.
 
+Production screen
+-----------------
+
+The lowest screening point read 0.8 dB low
+  At each corner the detector-derived gain agreed within 0.1 dB at the upper
+  four points and missed by 0.5 to 0.9 dB at the lowest (detector bench at
+  tt, ss_cold and ff_hot). The calibration holds its square law within
+  0.6 % from 5 to 311 mV, so the detector is not the cause. The tone raises
+  the supply current, vdda drops about 5 uV, and det follows it, which takes
+  about 1.1 dB off a 19 uV reading at tt. Reading det_ref with the tone on
+  would remove it, but needs a second serial frame and five more tone
+  windows, which the record's length does not allow in CI, so the row
+  (a stretch row) stands at its figures.
+
+The tone level at the pin is read, not assumed
+  Taking the level at rf_in as half the source EMF was off by up to 1.4 dB,
+  because S11 at 1 GHz is -14 to -19 dB over the corners. The procedure
+  reads the level at the pin, as a tester that levels its source there
+  would.
+
 Layout
 ------
 
