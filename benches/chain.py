@@ -75,12 +75,7 @@ vsclk sclk 0 0
 vsdi sdi 0 0
 vcsb csb 0 {{vddd}}
 
-aadc [clk rst_n en sclk sdi csb] [d_clk d_rst d_en d_sclk d_sdi d_csb] ctrl_in
-.model ctrl_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
-actrl [d_clk d_rst d_en d_sclk d_sdi d_csb] [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] ctrl_rtl
-.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]
-adac [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] [sdo bias_en rf_en det_en mux_en mux_sel2 mux_sel1 mux_sel0] ctrl_out
-.model ctrl_out dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
+{controller}
 
 .control
 set num_threads=1
@@ -103,7 +98,7 @@ def wake(folder, vctrl):
     run(folder, WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, edge=EDGE_S,
                             edge_end=EDGE_S + 0.2e-9, sleep=SLEEP_S, sleep_end=SLEEP_S + 0.2e-9,
                             clk_stop=CLK_STOP_S, clk_stop_end=CLK_STOP_S + 0.2e-9,
-                            vvp=VVP, stop=END_S, half=VDDD / 2, vddd=VDDD))
+                            controller=measure.controller(VVP, VDDD), stop=END_S, vddd=VDDD))
     data = measure.read_wrdata(folder / "wave.txt", 5)
     awake = data[data[:, 0] <= SLEEP_S]
     time = awake[:, 0]
