@@ -1,0 +1,256 @@
+LNVGA datasheet
+===============
+
+The LNVGA is a wideband low-noise variable-gain amplifier for 0.4 to 2.5 GHz
+on IHP SG13G2 at 1.2 V. One front end covers the 402 MHz implant band, the
+608 MHz telemetry band and 2.4 GHz, with more than 30 dB of gain control, a
+noise figure under 5 dB at 1 GHz and a wake from power-down in under 400 ns,
+so the receiver can sleep between packets. A square-law detector and an
+analog test mux let a tester screen the gain with a CW tone and a DC meter.
+
+The input stage is a common-gate LNA whose matching device has its
+transconductance raised by a local common-source feedback transistor
+(gm-boosting), with a common-source path that cancels the matching device's
+channel noise at the combiner. A voltage-variable attenuator (VVA) follows,
+made of two active baluns whose cross-connected outputs subtract, and two
+source followers drive the next stage (300 fF on each output). A beta
+multiplier biases every block, and a small controller loads a serial test
+register and sequences the power-up.
+
+Block diagram
+-------------
+
+::
+
+             vdda (1 nH bond wire, damped on-chip decoupling)
+   rf_in -||-- X --[LNA]-- lna_out --[VVA: balun A - balun B]-- vout_p/n --[buffer]-- out_p/n
+          Cdc                                  ^ vctrl                          |
+   [bias: beta multiplier] -> ib, vb    [ctrl] -> bias_en, rf_en,         [detector]--[mux]-- test
+                                                  det_en, mux_en, mux_sel
+
+Gain is the voltage gain v(vout_p, vout_n)/v(rf_in), from the input pin
+where S11 is measured to the VVA's differential output loaded by the buffer.
+vctrl = 0 V gives maximum gain. The gain falls monotonically to a null at
+v_null (0.61 to 0.80 V over the corners), past which it stays more than 26 dB
+below maximum. The usable control range is 0 V to v_null.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 78
+
+   * - pin
+     - type
+     - description
+   * - rf_in
+     - in
+     - RF input, 50 ohm match, DC blocked on chip
+   * - out_p, out_n
+     - out
+     - buffer outputs, each for a 300 fF load
+   * - vctrl
+     - in
+     - gain control, 0 V for maximum gain
+   * - test
+     - out
+     - analog test pin through the mux, high impedance when mux_en is low
+   * - en
+     - in
+     - wake request, asynchronous
+   * - clk
+     - in
+     - 32 MHz reference clock, running whenever en can rise, may stop while en
+       is low
+   * - rst_n
+     - in
+     - asynchronous reset, active low, every block powered down
+   * - sclk, sdi, csb
+     - in
+     - serial port, sampled by clk
+   * - sdo
+     - out
+     - serial readback
+   * - vdda
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - vddd
+     - supply
+     - logic supply, equal to vdda
+   * - vss
+     - supply
+     - ground
+
+Test register
+-------------
+
+One 8-bit register, reset value 0x40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 66
+
+   * - bits
+     - name
+     - reset
+     - function
+   * - 2:0
+     - mux_sel
+     - 0
+     - test pin source: 0 detector, 1 detector reference, 2 bias vref,
+       3 vctrl sense, 4 node X (through 10 kohm), 5 VVA common mode, 6 vss,
+       7 vdda/2
+   * - 3
+     - mux_en
+     - 0
+     - connects the selected source to the test pin
+   * - 4
+     - det_en
+     - 0
+     - powers the detector
+   * - 5
+     - keep_bias
+     - 0
+     - keeps the bias running while en is low (standby)
+   * - 7:6
+     - rf_delay
+     - 1
+     - clk cycles from bias_en to rf_en, 2(n + 1)
+
+Serial port
+~~~~~~~~~~~
+
+The port is sampled by clk through two-stage synchronisers, so sclk must stay
+at or below clk/4 (8 MHz), and sdi must be stable from one clk period before
+to one clk period after each rising sclk edge. A frame starts when csb falls. Each rising sclk
+edge while csb is low shifts sdi in, MSB first, and the old register contents
+shift out on sdo, MSB first, with sdo changing two to three clk periods after
+each rising sclk edge. When csb rises the frame is latched only if it held
+exactly 8 rising sclk edges; a frame of any other length is dropped and the
+register keeps its contents. rst_n returns the register to 0x40 at any time,
+also in the middle of a frame.
+
+Wake and sleep
+~~~~~~~~~~~~~~
+
+A rising en passes a two-stage synchroniser and raises bias_en (3 clk
+periods, 94 ns at 32 MHz), which starts the beta multiplier. rf_en follows
+rf_delay later (4 clk periods at reset, 125 ns), which powers the LNA, the VVA
+and the buffer. The gain is within 1 dB of its final value 367 to 377 ns after
+en rises (chain bench, register at reset, worse of maximum gain and the 30 dB
+setting). If keep_bias already holds the bias, rf_en follows the synchroniser
+by rf_delay alone.
+
+A falling en clears rf_en and bias_en at once, without a clk edge, so clk may
+stop as soon as en is low. keep_bias holds bias_en (and only bias_en) through
+the idle slot. Both enables are low about 1.2 ns after en falls in the
+whole-circuit benches, with clk stopped 1 ns after the edge.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the whole circuit in ngspice with the LNA and
+VVA core drawn and extracted (Magic, capacitance only, as ``make extract``
+writes it) and every other block on its schematic, from the last whole
+``signoff run signoff/lnvga.toml`` in CI, and the table is written from that
+run by ``make datasheet`` (benches/spec_table.py). The corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdda, vddd (V)
+     - temperature (C)
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08
+     - -20
+     - wcs
+   * - ss_hot
+     - slow
+     - 1.08
+     - 85
+     - wcs
+   * - ff_hot
+     - fast
+     - 1.32
+     - 85
+     - bcs
+
+.. include:: datasheet_table.rst
+
+Further crossings of process, supply, temperature and passives, run once
+outside CI with ``make crossings``, are in Corner crossings. Every row holds
+there too.
+
+Typical curves
+--------------
+
+The plots are written by ``make datasheet`` (benches/plots.py) from the run
+folders of the same sign-off run, and each names its bench.
+
+.. image:: gain_vctrl.png
+
+.. image:: band.png
+
+The noise figure is specified at 1 GHz. It rises below about 600 MHz, to
+4.7 dB at 400 MHz at tt; the cause has not been analysed yet.
+
+.. image:: wake.png
+
+Drawn core
+~~~~~~~~~~
+
+.. image:: core.png
+
+The LNA core (left) and the VVA core (right) pass DRC and LVS in
+``signoff run signoff/core.toml``, which also holds the VVA alone to 30 dB of
+range from the LNA's output impedance into the buffer.
+
+Production gain screen
+----------------------
+
+The gain is screened without an RF tester slot. With the tone off, the tester
+writes the register through the serial port (detector powered, mux on, the
+detector selected) and raises en. It then drives a 1 GHz CW tone into rf_in
+and reads the test pin with a DC meter at five control voltages over the
+upper 20 dB of control. At each point the tone level is stepped up as the
+gain falls, so the detector stays in its square-law range. The detector's DC
+shift is mapped to the output amplitude by the detector's own calibration,
+and the gain follows from the ratio of output to input amplitude. A reading
+that is missing, garbled or outside the calibrated range stops the screen.
+
+The procedure is in tester/ and is run on the whole circuit in transient by
+the detector bench at every corner.
+
+Application notes
+-----------------
+
+Duty-cycling between packets
+  Lower en for each idle slot. Both enables fall without a clk edge, so the
+  clock can stop with en. The analog supply then draws the power-down current
+  of the table. Raise en with clk running at least 400 ns before the packet.
+
+Standby with keep_bias
+  With keep_bias set, the beta multiplier and its mirrors stay on while en is
+  low, and only the LNA, VVA and buffer sleep. This trades the bias current for
+  a wake that skips the bias start-up.
+
+Gain control
+  Keep vctrl between 0 V and the null. Past the null the gain rises again by a
+  few dB but stays 26 dB or more below maximum, so a gain loop must not cross
+  it.
+
+Known limits
+------------
+
+The rows still open, with their best figures and reasons, are listed in
+signoff/pending and printed by every CI run.
