@@ -52,9 +52,11 @@ crossings: rtl
 	mv doc/crossings.rst.new doc/crossings.rst
 
 # drawn core: build/gds/lna_core.gds and build/gds/vva_core.gds
+# The kit's PCell library writes its preprocessed modules under a fixed name in
+# the temporary folder, so two layouts built at once (fault builds) need one each.
 layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	mkdir -p build/gds build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # extracted core: Magic's netlist (C only) with the gate fingers merged, for the whole-circuit benches
 CORE = lna_core vva_core

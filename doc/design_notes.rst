@@ -391,6 +391,14 @@ Extracted core twenty times slower than its schematic
   pre_layout=0 the kit divides the gate fringe by ng, so a 32u, ng=8 device
   showed 27 fF of gate capacitance against 38 fF for its eight fingers.
 
+Two layouts built at once broke a fault build
+  The planted faults rd1_half and m2a_ratio both rebuild the layout, and
+  signoff builds them together. The kit's PCell library writes each
+  preprocessed module to a fixed name in the temporary folder and removes it
+  afterwards, so one KLayout removed the other's file and rd1_half's build
+  failed (FileNotFoundError on via_stack_code_pre.py). ``make layout`` now
+  gives KLayout a temporary folder under build/.
+
 Extraction waited on its own output
   Once the core's configuration named the merged netlist, ``signoff extract``
   on that configuration refused to run until the file existed. The extraction
