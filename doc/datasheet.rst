@@ -202,7 +202,11 @@ folders of the same sign-off run, and each names its bench.
 .. image:: band.png
 
 The noise figure is specified at 1 GHz. It rises below about 600 MHz, to
-4.7 dB at 400 MHz at tt; the cause has not been analysed yet.
+4.7 dB at 400 MHz at tt. A noise run at 400 MHz (the noise bench's deck with
+its frequency moved, tt, outside CI) gives the VVA 37 % of the output noise
+against 21 % at 1 GHz. The largest single part is the PMOS that sources the
+baluns' AC-ground node vb, whose 2.2 pF decoupling is a higher impedance at
+the lower frequency.
 
 .. image:: wake.png
 
@@ -215,21 +219,53 @@ The LNA core (left) and the VVA core (right) pass DRC and LVS in
 ``signoff run signoff/core.toml``, which also holds the VVA alone to 30 dB of
 range from the LNA's output impedance into the buffer.
 
+Model
+-----
+
+model/ holds a Python model of the chain that is fitted at each corner from
+block runs on the extracted core: the LNA's G_m1 = g_m1 (1 + g_m3 R_3), its
+cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B, gain and noise factor after
+section 2.2 of the SBCCI 2015 paper "Wideband Low Noise Variable Gain
+Amplifier", and the VVA as balun A minus balun B after its section 2.3. It
+matches the whole circuit's gain at 1 GHz over the upper 20 dB of control
+within about 0.1 dB at every corner (row model_gain), and its gain against
+vctrl and frequency at each corner is in Model records (``make
+model-records``). Its noise figure keeps only the terms of equation 2 and the
+VVA's, so it reads about 1 dB below the noise bench, which sets the noise
+figure row.
+
 Production gain screen
 ----------------------
 
-The gain is screened without an RF tester slot. With the tone off, the tester
-writes the register through the serial port (detector powered, mux on, the
-detector selected) and raises en. It then drives a 1 GHz CW tone into rf_in
-and reads the test pin with a DC meter at five control voltages over the
-upper 20 dB of control. At each point the tone level is stepped up as the
-gain falls, so the detector stays in its square-law range. The detector's DC
-shift is mapped to the output amplitude by the detector's own calibration,
-and the gain follows from the ratio of output to input amplitude. A reading
-that is missing, garbled or outside the calibrated range stops the screen.
+The gain is screened without an RF tester slot, with a 1 GHz CW source
+levelled at rf_in and a DC meter on the test pin.
 
-The procedure is in tester/ and is run on the whole circuit in transient by
-the detector bench at every corner.
+1. With the tone off and en low, write 0x58 through the serial port
+   (detector on, mux on, detector selected, rf_delay at its reset value).
+2. Raise en and wait for the wake.
+3. At each of five control voltages over the upper 20 dB of control (0, 5,
+   10, 15 and 20 dB below maximum gain on the nominal curve), set vctrl,
+   read the test pin with the tone off (the zero), then turn the tone on and
+   read it again. The tone level is stepped up as the gain falls, aiming at
+   60 mV at the VVA output and never above 8 mV at rf_in, where the LNA
+   starts to compress.
+4. Convert each shift from its zero to the output amplitude with the
+   detector's calibration, and divide by the tone level at rf_in.
+
+The calibration is the buffer and detector alone, driven at vout_p and vout_n
+with a known 1 GHz tone from the VVA's load impedance: the shift is fitted as
+k times the amplitude squared, and its square-law range is the run of levels
+whose own ratio stays within 3 % of k. The zero is taken again at every
+control voltage, because the supply drop through the bond wire moves det by
+about a millivolt over the control range, far more than the 20 uV shift at
+the lowest point. A reading that is missing, garbled, taken at the wrong
+vctrl or level, or outside the calibrated range stops the screen with the
+point and the reason.
+
+The procedure is in tester/procedure.py, and the detector bench runs it on
+the whole circuit in transient at every corner, against the transistor gain
+at the same points (row detector_gain, a stretch row). The lowest point
+reads 0.5 to 0.9 dB low, because the tone's own supply current moves det.
 
 Application notes
 -----------------
@@ -241,8 +277,10 @@ Duty-cycling between packets
 
 Standby with keep_bias
   With keep_bias set, the beta multiplier and its mirrors stay on while en is
-  low, and only the LNA, VVA and buffer sleep. This trades the bias current for
-  a wake that skips the bias start-up.
+  low, and only the LNA, VVA and buffer sleep. The RF blocks then start from a
+  settled bias, at the cost of the bias block's current during the idle slot.
+  The wake from standby has not been simulated on the whole circuit; the
+  controller's bench covers its logic.
 
 Gain control
   Keep vctrl between 0 V and the null. Past the null the gain rises again by a

@@ -300,6 +300,29 @@ R_d1 at half its value passed the noise figure row
   +0.36, so the model's row noise_cancellation holds it, with the fault
   rd1_half as its check.
 
+IIP3 stays 4 to 5 dB short of the stretch row
+  The chain's IIP3 at maximum gain is -14.0 dBm extracted and -14.8 dBm on
+  the schematic at tt (iip3 bench, two tones at 1.00 and 1.01 GHz, -30 dBm
+  each). Three changes were tried on the schematic at tt (``signoff sim
+  signoff/lnvga.toml iip3 ac power --corner tt --schematic``, each in its own
+  copy of the tree):
+
+  ===================================  ==========  ==================  =========
+  change                               IIP3 (dBm)  lowest band gain    power
+                                                   (dB, schematic)     (mW)
+  ===================================  ==========  ==================  =========
+  none                                 -14.81      19.52               22.89
+  balun pairs M4 to M7 at half width   -13.95      18.43               22.71
+  R_d2's resistor 25 % shorter         -14.24      18.18               22.91
+  balun tails 30 % more current        -13.58      20.99               26.62
+  ===================================  ==========  ==================  =========
+
+  Each change buys about 1 dB, so the +4.8 dB that -10 dBm needs would take
+  several times these steps. Lower gain ahead of the VVA costs max_gain,
+  whose margin at ss_hot is 1.9 dB extracted, and more balun current costs
+  supply power, whose margin at tt is 1.1 mW. None of the three was kept, and
+  the stretch row stays open at -14.0 dBm.
+
 Production screen
 -----------------
 

@@ -53,7 +53,7 @@ build/signoff/lnvga/spec/table.md after a run.
 |---|---|---|---|---|---|---|
 | gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 17.1 | 14.4 | 13.9 | 19.6 | ac |
 | gain control range at 1 GHz (dB) | >= 30 | 56.9 | 55.9 | 55.9 | 58.0 | ac |
-| same, worst of 10 mismatch samples (dB) | >= 30 | 50.2 | **37.3 of 8; samples 4 and 10 find no operating point** | 48.9 | 52.6 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 50.2 | 37.3 over 8 samples; samples 4 and 10 find no operating point | 48.9 | 52.6 | ac |
 | worst S11 over the band and vctrl (dB) | <= -7 | -8.8 | -7.2 | -7.1 | -10.7 | ac |
 | noise figure at 1 GHz (dB) | <= 5 | 3.38 | 3.21 | 4.12 | 3.72 | noise |
 | 402 MHz gain in transient (dB) | >= 12 | 18.9 | 18.0 | 17.3 | 19.5 | chain |
@@ -66,36 +66,47 @@ build/signoff/lnvga/spec/table.md after a run.
 | same at ff_hot with 1.08 V (mV) | >= 50 | | | | 88 | op |
 | enables low after en falls, clk stopped (ns) | <= 5 | | | | 1.2 | powerdown |
 | IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-14.0** | | | | iip3 |
+| detector-derived gain against transistor gain, upper 20 dB of control (dB) | <= 1.5, stretch | 0.82 | 0.53 | 0.60 | 0.93 | detector |
+| model against transistor gain at 1 GHz, upper 20 dB of control (dB) | <= 1 | 0.09 | 0.07 | 0.06 | 0.09 | model |
+| model's cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B | -0.35 to 0.25 | -0.108 | 0.006 | 0.064 | -0.223 | model |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
+| routing violations; setup and hold slack slow, fast (ns) | 0; >= 0 | 0; 4.92, 0.27; 5.69, 0.11 | | | | flow |
 
-Every figure in the table is from the extracted core (the run folders' cells
-name build/extracted/ for lna_core and vva_core). The core's own row, the VVA
-alone from the LNA's output impedance into the buffer (vva_range, at least
-30 dB), passed at tt, ss_cold and ff_hot in the same run. The corner
-crossings (ff at 1.08 V and 85 C, ff at 1.32 V and -20 C, ss with bcs
-passives, ff with wcs passives) are in doc/crossings.rst, from `make
-crossings`, and every row holds there.
+Every circuit figure in the table is from the extracted core (the run
+folders' cells name build/extracted/ for lna_core and vva_core); the model
+rows come from the model fitted to block runs on that core, the logic rows
+from Icarus and the flow rows from the routed controller in OpenSTA. The
+datasheet (doc/datasheet.rst) carries the same table, written from the run by
+`make datasheet`. The core's own row, the VVA alone from the LNA's output
+impedance into the buffer (vva_range, at least 30 dB), passed at tt, ss_cold
+and ff_hot in the same run. The corner crossings (ff at 1.08 V and 85 C, ff
+at 1.32 V and -20 C, ss with bcs passives, ff with wcs passives) are in
+doc/crossings.rst, from `make crossings`, and every row holds there.
 
-Bold figures miss their limit. The mismatch samples that find no operating
-point, the IIP3 stretch row, and the parts not built yet (the model, the
-detector procedure, the controller's flow and the datasheet) are on
-signoff/pending with their figures.
+Bold figures miss their limit. Two items stay on signoff/pending: the two
+ss_cold mismatch samples that find no operating point, and the IIP3 stretch
+row, which three recorded attempts left about 4 dB short (design notes).
 
 Wall time of each bench in that CI run, the longest of its runs (from the
 first to the last file written in its run folder; benches run in parallel
-on 8 cores, so the spec check as a whole took 773 s and the whole of .ci/run
-14 min 16 s):
+on 8 cores, so the spec check as a whole took 925 s and the whole of .ci/run
+16 min 45 s):
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| ac | 44 (4 corners, 40 mismatch samples) | 166 |
-| noise | 4 | 2 |
-| op | 5 | 7 |
-| power | 1 | 64 |
-| powerdown | 1 | 669 |
-| stability | 4 | 39 |
-| startup | 4 | 116 |
-| chain | 4 | 371 |
-| iip3 | 1 | 233 |
+| ac | 44 (4 corners, 40 mismatch samples) | 109 |
+| noise | 4 | 3 |
+| op | 5 | 6 |
+| power | 1 | 48 |
+| powerdown | 1 | 510 |
+| stability | 4 | 33 |
+| startup | 4 | 95 |
+| chain | 4 | 348 |
+| iip3 | 1 | 196 |
+| detector | 4 | 298 |
+| model | 4 | 242 |
+| logic | 1 | under 1 |
+| flow | 1 | 62 |
 
 ## Using it
 
