@@ -127,12 +127,16 @@ def render(values, bounds):
 
 
 def limit_text(low, high):
-    return (f">= {low}" if low is not None else "") + (f"<= {high}" if high is not None else "")
+    return " and ".join(part for part in (f">= {low}" if low is not None else "",
+                                          f"<= {high}" if high is not None else "") if part)
+
+
+def misses(value, low, high):
+    return (low is not None and value < low) or (high is not None and value > high)
 
 
 def cell(value, low, high):
-    missed = (low is not None and value < low) or (high is not None and value > high)
-    return f"     - **{value:.4g}**\n" if missed else f"     - {value:.4g}\n"
+    return f"     - **{value:.4g}**\n" if misses(value, low, high) else f"     - {value:.4g}\n"
 
 
 def main(argv):

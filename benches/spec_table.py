@@ -8,10 +8,9 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from crossings_table import TableError, read_values  # noqa: E402
+from crossings_table import CONFIGS, TableError, limit_text, misses, read_values  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-CONFIGS = ["signoff/lnvga.limits.toml", "signoff/lnvga.toml"]
 # benches that simulate no netlist, and what their figures come from
 NO_NETLIST = {"logic": "RTL in Icarus", "flow": "routed netlist, OpenSTA", "model": "model"}
 
@@ -65,11 +64,10 @@ def cell(values, low, high, conditions, pending):
     if not values:
         return "open, see pending" if pending else "not measured"
     value = worst(values, low, high)
-    missed = (low is not None and value < low) or (high is not None and value > high)
     text = f"{value:.4g}"
     if conditions:
         text += f" ({conditions})"
-    return f"**{text}**" if missed else text
+    return f"**{text}**" if misses(value, low, high) else text
 
 
 def pending_rows(path):
@@ -88,9 +86,7 @@ def render(values, specs, spec, source_name, pending=frozenset()):
         name, low, high = row["name"], row.get("min"), row.get("max")
         bench = row["figure"].split(".")[0]
         corners = row.get("corners", CORNERS)
-        limit = " and ".join(part for part in (f">= {low}" if low is not None else "",
-                                              f"<= {high}" if high is not None else "") if part)
-        limit = f"{limit} {row.get('unit', '')}".strip() + (", stretch" if row.get("stretch") else "")
+        limit = f"{limit_text(low, high)} {row.get('unit', '')}".strip() + (", stretch" if row.get("stretch") else "")
         text += f"   * - {row.get('about', name)} ({name})\n     - {limit}\n"
         froms = set()
         for corner in CORNERS:

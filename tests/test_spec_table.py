@@ -82,3 +82,13 @@ def test_pending_rows_are_read_from_their_keys(tmp_path):
 def test_a_pending_key_with_a_wildcard_covers_its_rows(tmp_path):
     text = spec_table.render({}, ROWS[3:4], folder(tmp_path), "test", pending={"logic_*"})
     assert lines_of(text, "logic_bench")[1] == "     - open, see pending"
+
+
+def test_a_row_with_both_bounds_shows_both_and_misses_on_either_side(tmp_path):
+    row = {"name": "noise_cancellation", "figure": "model.cancellation_error", "min": -0.35, "max": 0.25}
+    spec = folder(tmp_path)
+    for value, expected in ((0.36, "**0.36**"), (-0.4, "**-0.4**"), (-0.22, "-0.22")):
+        text = spec_table.render({("noise_cancellation", "tt"): value}, [row], spec, "test")
+        lines = lines_of(text, "noise_cancellation")
+        assert lines[0] == "     - >= -0.35 and <= 0.25"
+        assert lines[1] == f"     - {expected}"
