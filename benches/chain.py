@@ -90,15 +90,12 @@ wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en)
 """
 
 
-def run(folder, deck):
-    return measure.run_ngspice(folder, "run", deck)
-
-
 def wake(folder, vctrl):
-    run(folder, WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, edge=EDGE_S,
-                            edge_end=EDGE_S + 0.2e-9, sleep=SLEEP_S, sleep_end=SLEEP_S + 0.2e-9,
-                            clk_stop=CLK_STOP_S, clk_stop_end=CLK_STOP_S + 0.2e-9,
-                            controller=measure.controller(VVP, VDDD), stop=END_S, vddd=VDDD))
+    deck = WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, edge=EDGE_S,
+                       edge_end=EDGE_S + 0.2e-9, sleep=SLEEP_S, sleep_end=SLEEP_S + 0.2e-9,
+                       clk_stop=CLK_STOP_S, clk_stop_end=CLK_STOP_S + 0.2e-9,
+                       controller=measure.controller(VVP, VDDD), stop=END_S, vddd=VDDD)
+    measure.run_ngspice(folder, "run", deck)
     data = measure.read_wrdata(folder / "wave.txt", 5)
     awake = data[data[:, 0] <= SLEEP_S]
     time = awake[:, 0]
@@ -127,7 +124,7 @@ def main():
         print(f"chain: {VVP} is missing; run make rtl", file=sys.stderr)
         return 1
     try:
-        points = measure.sweep_points(run(WORK / "search", SEARCH))
+        points = measure.sweep_points(measure.run_ngspice(WORK / "search", "run", SEARCH))
         v30, search_gain = measure.setting_for_loss(points, SETTING_DB)
         with ThreadPoolExecutor(max_workers=2) as pool:
             top = pool.submit(wake, WORK / "max_gain", 0.0)
