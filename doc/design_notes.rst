@@ -414,6 +414,20 @@ Extracted core twenty times slower than its schematic
   pre_layout=0 the kit divides the gate fringe by ng, so a 32u, ng=8 device
   showed 27 fF of gate capacitance against 38 fF for its eight fingers.
 
+A gate contact lost its poly enclosure to the snap
+  With the cascode redrawn at 120 fingers (a size later dropped), one gate
+  strap's first contact sat 0.005 um inside the 0.07 um GatPoly enclosure
+  (Cnt.d, signoff run signoff/core.toml --only drc,lvs). The contact count
+  used the whole bar width, and snapping the first contact to the grid could
+  move it past the edge. layout/kit.py now keeps one grid step spare on each
+  side when it counts contacts.
+
+The band noise record read an empty plot
+  The noise bench's second .noise (0.4 to 2.5 GHz, for the datasheet plot)
+  failed with no such vector, because a one-point .noise makes no integrated
+  plot, so the band spectrum is noise2 and not noise3. The deck now selects
+  noise2, with a comment saying why.
+
 Two layouts built at once broke a fault build
   The planted faults rd1_half and m2a_ratio both rebuild the layout, and
   signoff builds them together. The kit's PCell library writes each
