@@ -2,7 +2,8 @@
 """LNVGA model against the transistors: fit from the LNA and VVA block runs, then compare at 1 GHz.
 
 The block runs give the model its parameters (see model/chain.py). The whole
-circuit's gain at 1 GHz against vctrl, as benches/ac.sp computes it, is run last
+circuit's gain at 1 GHz against vctrl, as benches/ac.sp computes it, and its
+noise at 1 GHz and maximum gain, as benches/noise.sp computes it, are run last
 and used only for the comparison.
 """
 
@@ -15,11 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 # the package first: op puts benches/, where this file lives, ahead on the path
-from model.chain import Model, fit_lna, fit_vva, frequency_index, gain_error  # noqa: E402
+from model.chain import Model, fit_lna, fit_vva, frequency_index, gain_error, whole_circuit_noise  # noqa: E402
+from model import lna as lna_equations  # noqa: E402
 from model.runs import BlockRun, ModelError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import noise_shares  # noqa: E402
 import op  # noqa: E402
 
 FREQUENCIES = "lin 22 0.4G 2.5G"
@@ -227,6 +230,29 @@ set num_threads=1
 """
 
 
+def noise_deck(header, netlist, devices):
+    return f"""LNVGA model reference: whole-circuit noise at 1 GHz and maximum gain
+.include {header}
+.include {netlist}
+.include {ROOT}/design/lnvga.spice
+.include {ROOT}/benches/common/fixture.inc
+.include {ROOT}/benches/common/static_on.inc
+vsrc src 0 dc 0 ac 1
+vvc vctrl 0 dc 0
+.options sparse
+
+.control
+set num_threads=1
+op
+{echo_devices("whole", devices)}
+noise v(xdut.vout_p, xdut.vout_n) vsrc lin 1 1G 1G 1
+setplot noise1
+print all > whole_noise.txt
+.endc
+.end
+"""
+
+
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -263,6 +289,15 @@ def main():
         model_db = model.gain_db(1e9)
         error_db, where = gain_error(vctrl, model_db, transistor_db, v_limit)
 
+        m1 = device_paths(cells, "lna_core", "xdut.xlna.xcore", LNA_DEVICES[:1])
+        whole_run = BlockRun(measure.run_ngspice(work, "whole_noise", noise_deck(header, netlist, m1)),
+                             "whole-circuit noise run")
+        whole_m1 = whole_run.device("whole", "xm1")
+        vectors = [f"onoise_n.{path}.n{op.MODELS[kind]}_idid" for _, kind, paths in m1 for path in paths]
+        f_whole, term_whole, residual_whole = whole_circuit_noise(
+            noise_shares.read_contributions(work / "whole_noise.txt"), vectors,
+            lna_equations.excess_noise(whole_m1["sid"], whole_m1["gm"]), whole_m1["gm"])
+
         index = frequency_index(lna.frequencies, 1e9)
         vva_model = [20 * math.log10(abs(model.vva.gain(k, index))) for k in range(len(points))]
         vva_block = [20 * math.log10(abs(g[index])) for g in model.vva.block_gain]
@@ -271,7 +306,7 @@ def main():
         (work / "comparison.json").write_text(json.dumps({
             "vctrl": vctrl, "model_db": list(model_db), "transistor_db": transistor_db,
             "gain_error_db": error_db, "gain_error_vctrl_v": where, "vctrl_20db_v": v_limit}, indent=1))
-    except (OSError, ValueError, ModelError, measure.MeasureError, op.OpError) as error:
+    except (OSError, ValueError, ModelError, measure.MeasureError, op.OpError, noise_shares.ShareError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -283,9 +318,17 @@ def main():
     print(f"gain_error_vctrl_v = {where:.4f}")
     print(f"vctrl_20db_v = {v_limit:.4f}")
     print(f"vva_error_db = {vva_error_db:.4f}")
+    nf_chain_db = 10 * math.log10(model.noise_factor(0))
+    nf_whole_db = 10 * math.log10(f_whole)
     print(f"nf_db = {10 * math.log10(lna.noise_factor):.4f}")
-    print(f"nf_chain_db = {10 * math.log10(model.noise_factor(0)):.4f}")
+    print(f"nf_chain_db = {nf_chain_db:.4f}")
+    print(f"nf_transistor_db = {nf_whole_db:.4f}")
+    print(f"nf_error_db = {nf_chain_db - nf_whole_db:.4f}")
     print(f"cancellation_error = {lna.cancellation_error:.4f}")
+    print(f"m1_noise_term = {lna.residual_noise_term:.5f}")
+    print(f"m1_noise_term_transistor = {term_whole:.5f}")
+    print(f"cancellation_residual = {lna.cancellation_residual:.4f}")
+    print(f"cancellation_residual_transistor = {residual_whole:.4f}")
     print(f"gm1_boosted_ms = {lna.gm1_boosted * 1e3:.3f}")
     print(f"gm2a_ms = {lna.gm2a * 1e3:.3f}")
     print(f"gm2b_ms = {lna.gm2b * 1e3:.3f}")

@@ -231,8 +231,26 @@ matches the whole circuit's gain at 1 GHz over the upper 20 dB of control
 within about 0.1 dB at every corner (row model_gain), and its gain against
 vctrl and frequency at each corner is in Model records (``make
 model-records``). Its noise figure keeps only the terms of equation 2 and the
-VVA's, so it reads about 1 dB below the noise bench, which sets the noise
-figure row.
+VVA's, so it reads 0.8 to 1.3 dB below the whole circuit's (the model bench's
+own noise run at 1 GHz and maximum gain, which repeats the noise bench and
+gives the same figure): 2.38 against 3.38 dB at tt, 2.40 against 3.21 at
+ss_cold, 3.19 against 4.12 at ss_hot and 2.43 against 3.72 at ff_hot. The
+noise bench sets the noise figure row.
+
+The same noise run measures the cancellation. With the input matched, M1's
+drain noise reaches the output reduced by |e / (2 - e)| against the source's
+noise, where e is the cancellation error, so M1's part of F - 1 is
+(e / (2 - e))^2 (gamma/alpha)_1 g_m1 R_S. In the whole circuit that part is
+M1's share of the output noise times F - 1, and it gives a residual of 0.23
+to 0.26 at every corner where equation 1 gives 0.003 to 0.10: at 1 GHz more
+of M1's noise is left than the low-frequency condition predicts, and the
+model, which takes the condition from resistances and g_m alone, does not
+say which reactance leaves it. The part is 0.011 to 0.016
+of the noise factor, about 1 % of the output noise, so the noise figure
+hardly depends on it.
+
+These figures come from ``signoff sim signoff/lnvga.toml model --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0`` on the extracted core.
 
 Production gain screen
 ----------------------

@@ -8,7 +8,9 @@ Parameters and their meaning, per corner:
                                and its PMOS source
     R_d1, R_d2                 the kit's resistors measured alone, with the coils'
                                series loss and the load switch's on-resistance
-    gamma/alpha of M2A, M2B    drain noise of the two combiner devices over 4 k T0 g_m
+    gamma/alpha of M1, M2A, M2B
+                               drain noise of the common-gate and the two combiner
+                               devices over 4 k T0 g_m
     H_in                       v(X) / v(rf_in), the DC block against the input
     Z_d1                       common-gate drain impedance, v(drain1) / (G_m1 v(X))
     Z_t                        open-circuit transimpedance from the combiner current
@@ -61,6 +63,7 @@ class Lna:
     gm3: float
     gm2a: float
     gm2b: float
+    excess1: float
     excess2a: float
     excess2b: float
     r3: float
@@ -80,6 +83,16 @@ class Lna:
     @property
     def cancellation_error(self):
         return lna_equations.cancellation_error(self.gm1_boosted, self.rd1, self.gm2a, self.gm2b)
+
+    @property
+    def residual_noise_term(self):
+        """M1's part of F - 1 left by the cancellation error."""
+        return lna_equations.residual_noise_term(self.cancellation_error, self.excess1, self.gm1)
+
+    @property
+    def cancellation_residual(self):
+        """|error / (2 - error)|: the output per volt of M1's i_n R_S against the output per volt of source."""
+        return lna_equations.cancellation_residual(self.residual_noise_term, self.excess1, self.gm1)
 
     @property
     def noise_factor(self):
@@ -129,6 +142,7 @@ def fit_lna(run, temp_k):
         raise ModelError("no combiner current")
     fit = Lna(
         temp_k=temp_k, gm1=gm["xm1"], gm3=gm["xm3"], gm2a=gm["xm2a"], gm2b=gm["xm2b"],
+        excess1=lna_equations.excess_noise(devices["xm1"]["sid"], gm["xm1"]),
         excess2a=lna_equations.excess_noise(devices["xm2a"]["sid"], gm["xm2a"]),
         excess2b=lna_equations.excess_noise(devices["xm2b"]["sid"], gm["xm2b"]),
         r3=r3, rd1=rd1, rd2=rd2, frequencies=run.frequencies,
@@ -138,6 +152,8 @@ def fit_lna(run, temp_k):
     _finite("the LNA fit", fit.zd1, fit.zt, fit.zo, fit.noise_factor, fit.cancellation_error)
     if fit.noise_factor <= 1:
         raise ModelError(f"noise factor {fit.noise_factor} is not above 1")
+    if fit.excess1 <= 0:
+        raise ModelError("M1 shows no drain noise")
     return fit
 
 
@@ -208,7 +224,7 @@ class Model:
             "corner": self.corner,
             "lna": {
                 "temp_k": lna.temp_k, "gm1": lna.gm1, "gm3": lna.gm3, "gm2a": lna.gm2a, "gm2b": lna.gm2b,
-                "excess2a": lna.excess2a, "excess2b": lna.excess2b, "r3": lna.r3, "rd1": lna.rd1,
+                "excess1": lna.excess1, "excess2a": lna.excess2a, "excess2b": lna.excess2b, "r3": lna.r3, "rd1": lna.rd1,
                 "rd2": lna.rd2, "frequencies": lna.frequencies.tolist(), "source": complex_list(lna.source),
                 "input": complex_list(lna.input), "zd1": complex_list(lna.zd1), "zt": complex_list(lna.zt),
                 "zo": complex_list(lna.zo),
@@ -290,3 +306,34 @@ def gain_error(vctrl, model_db, transistor_db, v_limit):
         settings.append(v_limit)
     error, index = worst_difference(model, transistor)
     return error, settings[index]
+
+
+def whole_circuit_noise(contributions, m1_vectors, excess1, gm1):
+    """The whole circuit's noise figure and M1's part of it, from one noise run.
+
+    contributions: output noise densities (V/sqrt(Hz)) by ngspice vector name,
+    with onoise_spectrum and inoise_spectrum; the source resistor is silent, so
+    F = 1 + inoise^2 / (4 k T0 R_S). m1_vectors: the drain-noise vectors of M1's
+    instances. M1's part of F - 1 is its share of the output noise power times
+    F - 1, and its residual is that part over (g/a)_1 g_m1 R_S, with (g/a)_1 and
+    g_m1 from the same run's operating point.
+
+    Returns (F, M1's part of F - 1, |error / (2 - error)|).
+    """
+    if not m1_vectors:
+        raise ModelError("no drain-noise vector of M1")
+    try:
+        output = contributions["onoise_spectrum"]
+        source = contributions["inoise_spectrum"]
+        m1 = sum(contributions[name] ** 2 for name in m1_vectors)
+    except KeyError as error:
+        raise ModelError(f"the whole circuit's noise run has no vector {error}") from None
+    if output <= 0 or source <= 0:
+        raise ModelError("the whole circuit's noise is not positive")
+    noise_factor = 1 + source ** 2 / (4 * lna_equations.BOLTZMANN * lna_equations.T0 * lna_equations.R_SOURCE)
+    term = m1 / output ** 2 * (noise_factor - 1)
+    try:
+        residual = lna_equations.cancellation_residual(term, excess1, gm1)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+    return noise_factor, term, residual

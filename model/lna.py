@@ -49,6 +49,26 @@ def noise_factor(gm2a, gm2b, rd1, rd2, excess2a, excess2b, temp_k=T0, rs=R_SOURC
             + warm / (gm2b**2 * rs * rd2))
 
 
+def residual_noise_term(error, excess1, gm1, rs=R_SOURCE):
+    """M1's part of F - 1 when its noise cancels to within `error`, input matched (G_m1 R_S = 1).
+
+    M1's drain noise i_n puts i_n R_S / 2 on X and -i_n R_d1 / 2 on the
+    common-gate drain, so the combiner passes g_m2B i_n R_S error / 2. The
+    source's noise v_s puts v_s / 2 on X and comes out through both paths as
+    g_m2B v_s (2 - error) / 2. With i_n^2 = 4 k T0 (g/a)_1 g_m1:
+
+    F_1 = (error / (2 - error))^2 (g/a)_1 g_m1 R_S
+    """
+    return (error / (2 - error)) ** 2 * excess1 * gm1 * rs
+
+
+def cancellation_residual(term, excess1, gm1, rs=R_SOURCE):
+    """|error / (2 - error)| from M1's part of F - 1, the inverse of residual_noise_term."""
+    if term < 0 or excess1 * gm1 * rs <= 0:
+        raise ValueError(f"no residual from a noise term {term} and (g/a)_1 g_m1 R_S {excess1 * gm1 * rs}")
+    return (term / (excess1 * gm1 * rs)) ** 0.5
+
+
 def combiner_gm(gm1_boosted, zd1, gm2a, gm2b):
     """Current into the tied node per volt at X: g_m2B + g_m2A G_m1 Z_d1."""
     return gm2b + gm2a * gm1_boosted * zd1

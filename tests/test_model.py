@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import lna, records, vva  # noqa: E402
-from model.chain import Model, fit_lna, fit_vva, gain_error, worst_difference  # noqa: E402
+from model.chain import Model, fit_lna, fit_vva, gain_error, whole_circuit_noise, worst_difference  # noqa: E402
 from model.runs import BlockRun, ModelError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -46,6 +46,25 @@ def test_noise_factor_of_equation_2():
 def test_excess_noise_from_drain_noise():
     sid = 4 * lna.BOLTZMANN * lna.T0 * 0.8 * 64e-3
     assert lna.excess_noise(sid, 64e-3) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_residual_noise_term_of_a_known_error():
+    # (0.2 / 1.8)^2 * 1.0 * 20 mS * 50 ohm = 0.0123457
+    assert lna.residual_noise_term(0.2, 1.0, 20e-3) == pytest.approx(0.0123457, rel=1e-5)
+    # the sign of the error counts: (0.2 / 2.2)^2 = 0.0082645
+    assert lna.residual_noise_term(-0.2, 1.0, 20e-3) == pytest.approx(0.0082645, rel=1e-5)
+    assert lna.residual_noise_term(0, 1.0, 20e-3) == 0
+    # uncancelled (error 1) it is the common-gate stage's gamma / alpha g_m1 R_S
+    assert lna.residual_noise_term(1, 0.8, 20e-3) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_cancellation_residual_inverts_the_noise_term():
+    term = lna.residual_noise_term(0.2, 1.3, 22e-3)
+    assert lna.cancellation_residual(term, 1.3, 22e-3) == pytest.approx(0.2 / 1.8, rel=1e-9)
+    with pytest.raises(ValueError):
+        lna.cancellation_residual(term, 0, 22e-3)
+    with pytest.raises(ValueError):
+        lna.cancellation_residual(-term, 1.3, 22e-3)
 
 
 def test_balun_of_ideal_devices_is_the_series_gm_of_each_pair():
@@ -101,6 +120,47 @@ def test_lna_fit_of_a_known_run():
     # 1 GHz: Z_t = 5.64 / (64m + 10m * 3) = 60 ohm
     assert fit.zt[1] == pytest.approx(60)
     assert fit.zd1[1] == pytest.approx(3 / fit.gm1_boosted)
+
+
+def test_lna_fit_residual_of_a_known_run():
+    fit = model_of().lna
+    # M1: sid = 4 k T0 * 1.0 * 5 mS; error -0.045454: (0.045454 / 2.045454)^2 * 5 mS * 50 ohm
+    assert fit.excess1 == pytest.approx(1.0, rel=1e-5)
+    assert fit.residual_noise_term == pytest.approx(1.2345e-4, rel=1e-3)
+    assert fit.cancellation_residual == pytest.approx(0.045454 / 2.045454, rel=1e-4)
+
+
+WHOLE = {"onoise_spectrum": 6e-9, "inoise_spectrum": 9e-10,
+         "onoise_n.xdut.xlna.xcore.x1.nsg13_lv_nmos_idid": 3e-9,
+         "onoise_n.xdut.xlna.xcore.x2.nsg13_lv_nmos_idid": 1e-9}
+
+
+def test_whole_circuit_noise_of_a_known_run():
+    four_k_t0_rs = 4 * lna.BOLTZMANN * lna.T0 * 50
+    f, term, residual = whole_circuit_noise(WHOLE, ["onoise_n.xdut.xlna.xcore.x1.nsg13_lv_nmos_idid"], 1.0, 20e-3)
+    # F - 1 = (0.9 nV)^2 / 4 k T0 50 = 1.0114; M1's share (3 / 6)^2 = 0.25
+    assert f - 1 == pytest.approx(81e-20 / four_k_t0_rs, rel=1e-9)
+    assert f - 1 == pytest.approx(1.0114, rel=1e-3)
+    assert term == pytest.approx(0.25 * (f - 1), rel=1e-9)
+    assert residual == pytest.approx(math.sqrt(term / (1.0 * 20e-3 * 50)), rel=1e-9)
+    # two instances add as powers: (9 + 1) / 36
+    _, both, _ = whole_circuit_noise(WHOLE, ["onoise_n.xdut.xlna.xcore.x1.nsg13_lv_nmos_idid",
+                                             "onoise_n.xdut.xlna.xcore.x2.nsg13_lv_nmos_idid"], 1.0, 20e-3)
+    assert both == pytest.approx(10 / 36 * (f - 1), rel=1e-9)
+
+
+def test_whole_circuit_noise_without_its_vectors_fails():
+    name = "onoise_n.xdut.xlna.xcore.x1.nsg13_lv_nmos_idid"
+    with pytest.raises(ModelError, match="x9"):
+        whole_circuit_noise(WHOLE, ["onoise_n.xdut.xlna.xcore.x9.nsg13_lv_nmos_idid"], 1.0, 20e-3)
+    with pytest.raises(ModelError, match="inoise_spectrum"):
+        whole_circuit_noise({k: v for k, v in WHOLE.items() if k != "inoise_spectrum"}, [name], 1.0, 20e-3)
+    with pytest.raises(ModelError, match="no drain-noise"):
+        whole_circuit_noise(WHOLE, [], 1.0, 20e-3)
+    with pytest.raises(ModelError, match="not positive"):
+        whole_circuit_noise(dict(WHOLE, onoise_spectrum=0.0), [name], 1.0, 20e-3)
+    with pytest.raises(ModelError):
+        whole_circuit_noise(WHOLE, [name], 0.0, 20e-3)
 
 
 def test_chain_gain_of_a_known_run():

@@ -69,6 +69,8 @@ build/signoff/lnvga/spec/table.md after a run.
 | detector-derived gain against transistor gain, upper 20 dB of control (dB) | <= 1.5, stretch | 0.82 | 0.53 | 0.60 | 0.93 | detector |
 | model against transistor gain at 1 GHz, upper 20 dB of control (dB) | <= 1 | 0.09 | 0.07 | 0.06 | 0.09 | model |
 | model's cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B | -0.35 to 0.25 | -0.108 | 0.006 | 0.064 | -0.223 | model |
+| model's noise figure at 1 GHz and maximum gain, whole circuit's in brackets (dB) | none | 2.38 (3.38) | 2.40 (3.21) | 3.19 (4.12) | 2.43 (3.72) | model |
+| M1's noise residual \|e / (2 - e)\| at 1 GHz, model's, whole circuit's in brackets | none | 0.051 (0.237) | 0.003 (0.256) | 0.033 (0.255) | 0.101 (0.227) | model |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
 | routing violations; setup and hold slack slow, fast (ns) | 0; >= 0 | 0; 4.92, 0.27; 5.69, 0.11 | | | | flow |
 
