@@ -214,58 +214,7 @@ wrdata calibration.txt vin v(test)
 """
 
 
-# waveform readouts
-
-def window_mean(time, value, start, end):
-    """Mean of value over [start, end] by the trapezoid rule on the simulator's own points."""
-    if start < time[0] or end > time[-1] or end <= start:
-        raise measure.MeasureError(f"window {start:.4g} to {end:.4g} s outside the record")
-    inside = (time > start) & (time < end)
-    t = np.concatenate([[start], time[inside], [end]])
-    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]])
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
-
-
-def sine_amplitude(time, value, frequency, start, end):
-    """Amplitude of the tone at `frequency` over [start, end], least squares on the simulator's points.
-
-    The points are used as they are, so a step that varies along the record costs no
-    interpolation error. The window must hold eight points per period on average.
-    """
-    if start < time[0] or end > time[-1] or end <= start:
-        raise measure.MeasureError(f"window {start:.4g} to {end:.4g} s outside the record")
-    inside = (time >= start) & (time <= end)
-    periods = (end - start) * frequency
-    if np.count_nonzero(inside) < 8 * periods:
-        raise measure.MeasureError("fewer than eight points per tone period in the window")
-    phase = 2 * math.pi * frequency * time[inside]
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
-    coefficients, *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
-    return float(math.hypot(coefficients[0], coefficients[1]))
-
-
-def pwl(initial, changes, ramp):
-    """PWL pairs holding `initial` and stepping to each (time, value) of `changes` over `ramp`."""
-    pairs = [(0.0, initial)]
-    for time, value in changes:
-        pairs += [(time, pairs[-1][1]), (time + ramp, value)]
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
-
-
 # stimulus
-
-def serial_frame(value, vddd):
-    """sclk, sdi and csb for one 8-bit frame, MSB first, sclk at clk/4."""
-    sclk, sdi = [], []
-    for bit in range(8):
-        level = vddd if value >> (7 - bit) & 1 else 0.0
-        sdi.append((CSB_FALL_S + (2 * bit + 1) * HALF_SCLK_S, level))
-        sclk.append((CSB_FALL_S + (2 * bit + 2) * HALF_SCLK_S, vddd))
-        sclk.append((CSB_FALL_S + (2 * bit + 3) * HALF_SCLK_S, 0.0))
-    sdi.append((CSB_RISE_S + HALF_SCLK_S, 0.0))
-    csb = [(CSB_FALL_S, 0.0), (CSB_RISE_S, vddd)]
-    return (pwl(0.0, sclk, EDGE_S), pwl(0.0, sdi, EDGE_S), pwl(vddd, csb, EDGE_S))
-
 
 def point_start(index):
     return FIRST_POINT_S + index * POINT_S
@@ -289,7 +238,7 @@ def record_stimulus(points, pin_ratio):
         level.append((zero_window(i)[1], point.level_v / pin_ratio))
         level.append((tone_window(i)[1], 0.0))
     stop = tone_window(len(points) - 1)[1]
-    return pwl(points[0].vctrl_v, vctrl, RAMP_S), pwl(0.0, level, RAMP_S), stop
+    return measure.pwl(points[0].vctrl_v, vctrl, RAMP_S), measure.pwl(0.0, level, RAMP_S), stop
 
 
 def calibration_window(index):
@@ -338,27 +287,27 @@ class Bench:
                    for i, a in enumerate(CALIBRATION_AMPLITUDES_V)]
         stop = calibration_window(len(CALIBRATION_AMPLITUDES_V))[1]
         measure.run_ngspice(folder, "run", CALIBRATION.format(
-            header=self.header, netlist=self.netlist, root=ROOT, amplitude=pwl(0.0, changes, RAMP_S),
+            header=self.header, netlist=self.netlist, root=ROOT, amplitude=measure.pwl(0.0, changes, RAMP_S),
             omega=2 * math.pi * TONE_HZ, tmax=CALIBRATION_TMAX_S, stop=stop))
         data = measure.read_wrdata(folder / "calibration.txt", 2)
         time, drive, test = data[:, 0], data[:, 1], data[:, 2]
-        zero = window_mean(time, test, *calibration_window(0))
+        zero = measure.window_mean(time, test, *calibration_window(0))
         amplitudes, shifts = [], []
         for i in range(1, len(CALIBRATION_AMPLITUDES_V) + 1):
             window = calibration_window(i)
-            amplitudes.append(sine_amplitude(time, drive, TONE_HZ, *window))
-            shifts.append(window_mean(time, test, *window) - zero)
+            amplitudes.append(measure.sine_amplitude(time, drive, TONE_HZ, *window))
+            shifts.append(measure.window_mean(time, test, *window) - zero)
         return amplitudes, shifts
 
     def record(self, points, pin_ratio):
         folder = self.work / "record"
         vctrl, level, stop = record_stimulus(points, pin_ratio)
-        sclk, sdi, csb = serial_frame(REGISTER, self.vddd)
+        sclk, sdi, csb = measure.serial_frame(REGISTER, self.vddd, CSB_FALL_S, HALF_SCLK_S, EDGE_S)
         measure.run_ngspice(folder, "run", RECORD.format(
             common=self.common, level=level, omega=2 * math.pi * TONE_HZ, vctrl=vctrl,
             vddd=self.vddd, clk_first=CLK_FIRST_S, edge=EDGE_S,
             clk_high=CLK_PERIOD_S / 2 - EDGE_S, clk_period=CLK_PERIOD_S,
-            en=pwl(0.0, [(EN_RISE_S, self.vddd)], EDGE_S), sclk=sclk, sdi=sdi, csb=csb,
+            en=measure.pwl(0.0, [(EN_RISE_S, self.vddd)], EDGE_S), sclk=sclk, sdi=sdi, csb=csb,
             controller=measure.controller(VVP, self.vddd), tmax=TMAX_S, stop=stop))
         data = measure.read_wrdata(folder / "record.txt", 8)
         check_register(data, self.vddd, zero_window(0)[0])
@@ -370,9 +319,9 @@ class Bench:
         for i, point in enumerate(points):
             values = []
             for start, end in (zero_window(i), tone_window(i)):
-                values.append(window_mean(time, test, start, end))
-                drift = max(drift, abs(values[-1] - window_mean(time, test, start - WINDOW_S, start)))
-            pin = sine_amplitude(time, data[:, 1], TONE_HZ, *tone_window(i))
+                values.append(measure.window_mean(time, test, start, end))
+                drift = max(drift, abs(values[-1] - measure.window_mean(time, test, start - WINDOW_S, start)))
+            pin = measure.sine_amplitude(time, data[:, 1], TONE_HZ, *tone_window(i))
             lines.append(f"{i + 1} {point.vctrl_v:.6f} {pin:.6e} {values[0]:.9f} {values[1]:.9f}")
         path = folder / "readings.txt"
         path.write_text("\n".join(lines) + "\n")

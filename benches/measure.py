@@ -132,6 +132,18 @@ def settle_time(time, amplitude, start, final, tolerance_db=1.0):
     return float(time[last + 1] - start)
 
 
+def tone_wake(time, source, output, frequency, edge, final_window):
+    """Wake from `edge` to 1 dB of the output tone's final amplitude, the gain, and that amplitude.
+
+    Final amplitudes are the envelopes' means over the last final_window of the record.
+    """
+    grid, out_env = envelope(time, output, frequency)
+    _, in_env = envelope(time, source, frequency)
+    out_final = final_amplitude(grid, out_env, final_window)
+    in_final = final_amplitude(grid, in_env, final_window)
+    return settle_time(grid, out_env, edge, out_final), gain_db(out_final, in_final), out_final
+
+
 def edge_time(time, value, threshold, rising=True):
     """First crossing of `threshold` in the given direction, linearly interpolated."""
     above = value > threshold
@@ -230,3 +242,62 @@ def available_dbm(emf_v, resistance=50.0):
     if emf_v <= 0:
         raise MeasureError("EMF must be positive")
     return 10 * math.log10(emf_v**2 / (8 * resistance) / 1e-3)
+
+
+# readouts on the simulator's own points
+
+def window_mean(time, value, start, end):
+    """Mean of value over [start, end] by the trapezoid rule on the simulator's own points."""
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s outside the record")
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
+
+
+def sine_amplitude(time, value, frequency, start, end):
+    """Amplitude of the tone at `frequency` over [start, end], least squares on the simulator's points.
+
+    The points are used as they are, so a step that varies along the record costs no
+    interpolation error. The window must hold eight points per period on average.
+    """
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s outside the record")
+    inside = (time >= start) & (time <= end)
+    periods = (end - start) * frequency
+    if np.count_nonzero(inside) < 8 * periods:
+        raise MeasureError("fewer than eight points per tone period in the window")
+    phase = 2 * math.pi * frequency * time[inside]
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+# stimulus
+
+def pwl(initial, changes, ramp):
+    """PWL pairs holding `initial` and stepping to each (time, value) of `changes` over `ramp`."""
+    pairs = [(0.0, initial)]
+    for time, value in changes:
+        pairs += [(time, pairs[-1][1]), (time + ramp, value)]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
+
+
+def serial_frame(value, vddd, csb_fall, half_sclk, edge):
+    """sclk, sdi and csb PWL text for one 8-bit frame, MSB first.
+
+    csb falls at csb_fall; sdi changes half an sclk period before each rising
+    sclk edge, sclk runs with half-period half_sclk, and csb rises 18 half
+    periods after it fell, one half period after the eighth falling sclk edge.
+    """
+    csb_rise = csb_fall + 18 * half_sclk
+    sclk, sdi = [], []
+    for bit in range(8):
+        level = vddd if value >> (7 - bit) & 1 else 0.0
+        sdi.append((csb_fall + (2 * bit + 1) * half_sclk, level))
+        sclk.append((csb_fall + (2 * bit + 2) * half_sclk, vddd))
+        sclk.append((csb_fall + (2 * bit + 3) * half_sclk, 0.0))
+    sdi.append((csb_rise + half_sclk, 0.0))
+    csb = [(csb_fall, 0.0), (csb_rise, vddd)]
+    return (pwl(0.0, sclk, edge), pwl(0.0, sdi, edge), pwl(vddd, csb, edge))

@@ -62,6 +62,26 @@ def test_settle_time_sees_a_late_excursion():
     assert settle > 250e-9
 
 
+def test_tone_wake_of_a_known_burst():
+    time, source = tone_burst(2e-3, 2e-3, 0.0, stop_s=600e-9)
+    _, output = tone_burst(0.0, 40e-3, 250e-9, stop_s=600e-9)
+    wake, gain, final = measure.tone_wake(time, source, output, TONE, 100e-9, 100e-9)
+    # the output reaches its 40 mV at 250 ns, one envelope window later than that at most
+    assert 150e-9 <= wake <= 150e-9 + 1 / TONE
+    assert gain == pytest.approx(20 * math.log10(20), abs=0.01)
+    assert final == pytest.approx(40e-3, rel=1e-3)
+    # source and output swapped: a loss, and the source settled from the start
+    wake, gain, _ = measure.tone_wake(time, output, source, TONE, 100e-9, 100e-9)
+    assert gain == pytest.approx(-20 * math.log10(20), abs=0.01)
+    assert wake < 1 / TONE
+
+
+def test_tone_wake_refuses_a_silent_output():
+    time, source = tone_burst(2e-3, 2e-3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_wake(time, source, np.zeros_like(time), TONE, 100e-9, 100e-9)
+
+
 def test_settle_time_refuses_a_record_that_never_settles():
     time, value = tone_burst(0.01, 0.2, 399e-9)
     grid, amplitude = measure.envelope(time, value, TONE)
@@ -253,3 +273,51 @@ def test_run_ngspice_fails_on_a_missing_include(tmp_path):
     deck = DIVIDER.format(node="mid").replace("v1 a 0 dc 1", ".include nothing_here.spice\nv1 a 0 dc 1")
     with pytest.raises(measure.MeasureError):
         measure.run_ngspice(tmp_path, "missing", deck)
+
+
+# readouts on the simulator's points and the serial frame
+
+def uneven_time(stop, seed=3):
+    steps = np.random.default_rng(seed).uniform(5e-12, 40e-12, int(stop / 20e-12))
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_sine_amplitude_on_uneven_steps():
+    time = uneven_time(60e-9)
+    value = 0.6 + 0.0123 * np.sin(2 * math.pi * 1e9 * time + 0.4)
+    assert measure.sine_amplitude(time, value, 1e9, 20e-9, 40e-9) == pytest.approx(0.0123, rel=1e-6)
+
+
+def test_window_mean_of_a_ramp():
+    time = uneven_time(60e-9)
+    value = 0.7 + 1e3 * time
+    assert measure.window_mean(time, value, 20e-9, 40e-9) == pytest.approx(0.7 + 30e-6, abs=1e-12)
+
+
+def test_readouts_refuse_a_window_outside_the_record():
+    time = uneven_time(60e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, np.zeros_like(time), 50e-9, 70e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.sine_amplitude(time, np.zeros_like(time), 1e9, 50e-9, 70e-9)
+
+
+def test_sine_amplitude_refuses_a_coarse_record():
+    time = np.arange(0.0, 60e-9, 200e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.sine_amplitude(time, np.sin(2 * math.pi * 1e9 * time), 1e9, 20e-9, 40e-9)
+
+
+def sampled_frame(value):
+    """The register bits as the controller samples them, sdi at each rising sclk edge."""
+    sclk, sdi, csb = (np.array(text.split(), dtype=float).reshape(-1, 2) for text in measure.serial_frame(value, 1.2, 51.875e-9, 62.5e-9, 0.2e-9))
+    rising = [t for (t0, v0), (t, v) in zip(sclk, sclk[1:]) if v0 < 0.6 <= v]
+    bits = [np.interp(t, sdi[:, 0], sdi[:, 1]) > 0.6 for t in rising]
+    csb_low = np.interp(rising, csb[:, 0], csb[:, 1]) < 0.6
+    assert len(rising) == 8 and all(csb_low)
+    return sum(int(bit) << (7 - i) for i, bit in enumerate(bits))
+
+
+@pytest.mark.parametrize("value", [0b0101_1000, 0b0000_0001, 0b1000_0000])
+def test_serial_frame_sends_msb_first(value):
+    assert sampled_frame(value) == value

@@ -206,52 +206,6 @@ def test_largest_error_refuses_bad_lists(derived, reference):
 
 # bench readouts
 
-def uneven_time(stop, seed=3):
-    steps = np.random.default_rng(seed).uniform(5e-12, 40e-12, int(stop / 20e-12))
-    return np.concatenate([[0.0], np.cumsum(steps)])
-
-
-def test_sine_amplitude_on_uneven_steps():
-    time = uneven_time(60e-9)
-    value = 0.6 + 0.0123 * np.sin(2 * math.pi * 1e9 * time + 0.4)
-    assert detector.sine_amplitude(time, value, 1e9, 20e-9, 40e-9) == pytest.approx(0.0123, rel=1e-6)
-
-
-def test_window_mean_of_a_ramp():
-    time = uneven_time(60e-9)
-    value = 0.7 + 1e3 * time
-    assert detector.window_mean(time, value, 20e-9, 40e-9) == pytest.approx(0.7 + 30e-6, abs=1e-12)
-
-
-def test_readouts_refuse_a_window_outside_the_record():
-    time = uneven_time(60e-9)
-    with pytest.raises(measure.MeasureError):
-        detector.window_mean(time, np.zeros_like(time), 50e-9, 70e-9)
-    with pytest.raises(measure.MeasureError):
-        detector.sine_amplitude(time, np.zeros_like(time), 1e9, 50e-9, 70e-9)
-
-
-def test_sine_amplitude_refuses_a_coarse_record():
-    time = np.arange(0.0, 60e-9, 200e-12)
-    with pytest.raises(measure.MeasureError):
-        detector.sine_amplitude(time, np.sin(2 * math.pi * 1e9 * time), 1e9, 20e-9, 40e-9)
-
-
-def sampled_frame(value):
-    """The register bits as the controller samples them, sdi at each rising sclk edge."""
-    sclk, sdi, csb = (np.array(text.split(), dtype=float).reshape(-1, 2) for text in detector.serial_frame(value, 1.2))
-    rising = [t for (t0, v0), (t, v) in zip(sclk, sclk[1:]) if v0 < 0.6 <= v]
-    bits = [np.interp(t, sdi[:, 0], sdi[:, 1]) > 0.6 for t in rising]
-    csb_low = np.interp(rising, csb[:, 0], csb[:, 1]) < 0.6
-    assert len(rising) == 8 and all(csb_low)
-    return sum(int(bit) << (7 - i) for i, bit in enumerate(bits))
-
-
-@pytest.mark.parametrize("value", [0b0101_1000, 0b0000_0001, 0b1000_0000])
-def test_serial_frame_sends_msb_first(value):
-    assert sampled_frame(value) == value
-
-
 def test_register_selects_det_with_det_and_mux_enabled():
     assert detector.REGISTER & 0b111 == 0
     assert detector.REGISTER >> 3 & 1 and detector.REGISTER >> 4 & 1
