@@ -4,6 +4,11 @@
 After the wake record en falls and clk stops 1 ns later, as between packets when
 the host stops the clock (design review R12); the record then shows both enables
 low and the output silent without a clk edge.
+
+A third record wakes from standby: keep_bias is written through the serial port
+while the circuit is awake, en falls and clk stops for an idle slot with the bias
+held, and then clk restarts as en rises. It gives the wake from standby and the
+analog supply current in standby.
 """
 
 import math
@@ -11,6 +16,8 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
@@ -25,6 +32,20 @@ CLK_STOP_S = SLEEP_S + 1e-9
 END_S = SLEEP_S + 100e-9
 SLEEP_WINDOW_S = 30e-9
 SETTING_DB = 30.0
+
+# standby record: the frame, the idle slot with clk stopped, then the wake
+CLK_FIRST_S = 5e-9
+CLK_PERIOD_S = 31.25e-9
+HALF_SCLK_S = 2 * CLK_PERIOD_S
+CSB_FALL_S = CLK_FIRST_S + 1.5 * CLK_PERIOD_S
+LOGIC_EDGE_S = 0.2e-9
+# keep_bias set, rf_delay at its reset value, the other bits as at reset
+STANDBY_REGISTER = 0b0110_0000
+STANDBY_SLEEP_S = 1300e-9
+STANDBY_WAKE_S = 1500e-9
+STANDBY_TONE_S = 1350e-9
+STANDBY_END_S = 2100e-9
+STANDBY_WINDOW_S = (1450e-9, 1500e-9)
 
 ROOT = Path.cwd()
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -62,48 +83,62 @@ end
 
 WAKE = """chain wake at vctrl {vctrl:.4f} V
 {common}
-vsrc src 0 sin(0 {emf} {tone})
+vsrc src 0 sin(0 {emf} {tone} {tone_start})
 vvc vctrl 0 dc {vctrl:.4f}
 
 * controller inputs, 200 ps edges
 vclkraw clk_raw 0 pulse(0 {{vddd}} 5n 0.2n 0.2n 15.425n 31.25n)
-vclkrun clk_run 0 pwl(0 1 {clk_stop} 1 {clk_stop_end} 0)
+vclkrun clk_run 0 pwl({clk_run})
 bclk clk 0 v = v(clk_raw) * v(clk_run)
 vrst rst_n 0 pwl(0 0 20n 0 20.2n {{vddd}})
-ven en 0 pwl(0 0 {edge} 0 {edge_end} {{vddd}} {sleep} {{vddd}} {sleep_end} 0)
-vsclk sclk 0 0
-vsdi sdi 0 0
-vcsb csb 0 {{vddd}}
+ven en 0 pwl({en})
+vsclk sclk 0 pwl({sclk})
+vsdi sdi 0 pwl({sdi})
+vcsb csb 0 pwl({csb})
 
 {controller}
 
 .control
 set num_threads=1
-save v(rf_in) v(xdut.vout_p) v(xdut.vout_n) v(en) v(bias_en) v(rf_en)
+save v(rf_in) v(xdut.vout_p) v(xdut.vout_n) v(en) v(bias_en) v(rf_en) i(vsup_a)
 tran 20p {stop} 0 20p
 let vout = v(xdut.vout_p) - v(xdut.vout_n)
+let isup = -i(vsup_a)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en)
+wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en) isup
 .endc
 .end
 """
 
 
-def wake(folder, vctrl):
-    deck = WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, edge=EDGE_S,
-                       edge_end=EDGE_S + 0.2e-9, sleep=SLEEP_S, sleep_end=SLEEP_S + 0.2e-9,
-                       clk_stop=CLK_STOP_S, clk_stop_end=CLK_STOP_S + 0.2e-9,
-                       controller=measure.controller(VVP, VDDD), stop=END_S, vddd=VDDD)
+def record(folder, vctrl, en, clk_run, frame, tone_start, stop):
+    """Run one record and return its columns: time, rf_in, vout, en, bias_en, rf_en, supply current."""
+    sclk, sdi, csb = frame
+    deck = WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, tone_start=tone_start,
+                       en=measure.pwl(0.0, en, LOGIC_EDGE_S), clk_run=measure.pwl(1.0, clk_run, LOGIC_EDGE_S),
+                       sclk=sclk, sdi=sdi, csb=csb, controller=measure.controller(VVP, VDDD), stop=stop)
     measure.run_ngspice(folder, "run", deck)
-    data = measure.read_wrdata(folder / "wave.txt", 5)
+    return measure.read_wrdata(folder / "wave.txt", 6)
+
+
+def no_frame():
+    return measure.pwl(0.0, [], LOGIC_EDGE_S), measure.pwl(0.0, [], LOGIC_EDGE_S), measure.pwl(VDDD, [], LOGIC_EDGE_S)
+
+
+def settling(data, en_edge, start, stop):
+    """Wake in ns from en_edge, gain and final output amplitude over the record part [start, stop]."""
+    part = data[(data[:, 0] >= start) & (data[:, 0] <= stop)]
+    wake_s, gain, out_final = measure.tone_wake(part[:, 0], part[:, 1], part[:, 2], TONE_HZ, en_edge, FINAL_WINDOW_S)
+    return wake_s * 1e9, gain, out_final
+
+
+def wake(folder, vctrl):
+    data = record(folder, vctrl, [(EDGE_S, VDDD), (SLEEP_S, 0.0)], [(CLK_STOP_S, 0.0)], no_frame(), 0.0, END_S)
     awake = data[data[:, 0] <= SLEEP_S]
     time = awake[:, 0]
     en_edge, bias_edge, rf_edge = (measure.edge_time(time, awake[:, column], VDDD / 2) for column in (3, 4, 5))
-    grid, out_env = measure.envelope(time, awake[:, 2], TONE_HZ)
-    _, in_env = measure.envelope(time, awake[:, 1], TONE_HZ)
-    out_final = measure.final_amplitude(grid, out_env, FINAL_WINDOW_S)
-    in_final = measure.final_amplitude(grid, in_env, FINAL_WINDOW_S)
+    wake_ns, gain, out_final = settling(data, en_edge, 0.0, SLEEP_S)
     asleep = data[data[:, 0] >= SLEEP_S - 1e-9]
     sleep_edge, bias_off, rf_off = (measure.edge_time(asleep[:, 0], asleep[:, column], VDDD / 2, rising=False)
                                     for column in (3, 4, 5))
@@ -112,10 +147,31 @@ def wake(folder, vctrl):
     return {
         "enables_off_ns": measure.worst([bias_off - sleep_edge, rf_off - sleep_edge]) * 1e9,
         "asleep_db": 20 * math.log10(max(out_asleep, 1e-12) / out_final),
-        "wake_ns": measure.settle_time(grid, out_env, en_edge, out_final) * 1e9,
-        "gain_db": measure.gain_db(out_final, in_final),
+        "wake_ns": wake_ns,
+        "gain_db": gain,
         "bias_en_ns": (bias_edge - en_edge) * 1e9,
         "rf_en_ns": (rf_edge - en_edge) * 1e9,
+    }
+
+
+def standby(folder):
+    """keep_bias written while awake, an idle slot with en low and clk stopped, then the wake."""
+    frame = measure.serial_frame(STANDBY_REGISTER, VDDD, CSB_FALL_S, HALF_SCLK_S, LOGIC_EDGE_S)
+    data = record(folder, 0.0, [(EDGE_S, VDDD), (STANDBY_SLEEP_S, 0.0), (STANDBY_WAKE_S, VDDD)],
+                  [(STANDBY_SLEEP_S + 1e-9, 0.0), (STANDBY_WAKE_S, 1.0)], frame, STANDBY_TONE_S, STANDBY_END_S)
+    idle = data[(data[:, 0] >= STANDBY_SLEEP_S + 10e-9) & (data[:, 0] <= STANDBY_WAKE_S)]
+    if not len(idle):
+        raise measure.MeasureError("no points in the idle slot")
+    woken = data[data[:, 0] >= STANDBY_WAKE_S - 1e-9]
+    en_edge, rf_edge = (measure.edge_time(woken[:, 0], woken[:, column], VDDD / 2) for column in (3, 5))
+    wake_ns, gain, _ = settling(data, en_edge, STANDBY_WAKE_S - 1e-9, STANDBY_END_S)
+    return {
+        "bias_en_min_v": float(np.min(idle[:, 4])),
+        "rf_en_max_v": float(np.max(idle[:, 5])),
+        "current_ua": measure.window_mean(data[:, 0], data[:, 6], *STANDBY_WINDOW_S) * 1e6,
+        "wake_ns": wake_ns,
+        "rf_en_ns": (rf_edge - en_edge) * 1e9,
+        "gain_db": gain,
     }
 
 
@@ -126,10 +182,11 @@ def main():
     try:
         points = measure.sweep_points(measure.run_ngspice(WORK / "search", "run", SEARCH))
         v30, search_gain = measure.setting_for_loss(points, SETTING_DB)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=3) as pool:
             top = pool.submit(wake, WORK / "max_gain", 0.0)
             reduced = pool.submit(wake, WORK / "setting_30db", v30)
-            top, reduced = top.result(), reduced.result()
+            held = pool.submit(standby, WORK / "standby")
+            top, reduced, held = top.result(), reduced.result(), held.result()
     except measure.MeasureError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
@@ -145,6 +202,12 @@ def main():
     print(f"gain_db = {top['gain_db']:.3f}")
     print(f"sleep_enables_off_ns = {measure.worst([top['enables_off_ns'], reduced['enables_off_ns']]):.2f}")
     print(f"sleep_output_db = {max(top['asleep_db'], reduced['asleep_db']):.1f}")
+    print(f"standby_bias_en_min_v = {held['bias_en_min_v']:.3f}")
+    print(f"standby_rf_en_max_v = {held['rf_en_max_v']:.3f}")
+    print(f"standby_current_ua = {held['current_ua']:.1f}")
+    print(f"standby_wake_ns = {held['wake_ns']:.2f}")
+    print(f"standby_rf_en_ns = {held['rf_en_ns']:.2f}")
+    print(f"standby_gain_db = {held['gain_db']:.3f}")
     return 0
 
 

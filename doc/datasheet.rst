@@ -140,7 +140,8 @@ rf_delay later (4 clk periods at reset, 125 ns), which powers the LNA, the VVA
 and the buffer. The gain is within 1 dB of its final value 367 to 377 ns after
 en rises (chain bench, register at reset, worse of maximum gain and the 30 dB
 setting). If keep_bias already holds the bias, rf_en follows the synchroniser
-by rf_delay alone.
+by rf_delay alone, 162 ns after en, and the gain settles 229 to 254 ns after
+en at maximum gain (Standby with keep_bias, below).
 
 A falling en clears rf_en and bias_en at once, without a clk edge, so clk may
 stop as soon as en is low. keep_bias holds bias_en (and only bias_en) through
@@ -238,16 +239,16 @@ ss_cold, 3.19 against 4.12 at ss_hot and 2.43 against 3.72 at ff_hot. The
 noise bench sets the noise figure row.
 
 The same noise run measures the cancellation. With the input matched, M1's
-drain noise reaches the output reduced by |e / (2 - e)| against the source's
-noise, where e is the cancellation error, so M1's part of F - 1 is
-(e / (2 - e))^2 (gamma/alpha)_1 g_m1 R_S. In the whole circuit that part is
-M1's share of the output noise times F - 1, and it gives a residual of 0.23
-to 0.26 at every corner where equation 1 gives 0.003 to 0.10: at 1 GHz more
-of M1's noise is left than the low-frequency condition predicts, and the
-model, which takes the condition from resistances and g_m alone, does not
-say which reactance leaves it. The part is 0.011 to 0.016
-of the noise factor, about 1 % of the output noise, so the noise figure
-hardly depends on it.
+drain noise reaches the output reduced by the magnitude of e / (2 - e)
+against the source's noise, where e is the cancellation error, so M1's part
+of F - 1 is (e / (2 - e))^2 (gamma/alpha)_1 g_m1 R_S. In the whole circuit
+that part is M1's drain-noise share of the output noise times F - 1, and it
+gives a residual of 0.23 to 0.26 at every corner where equation 1 gives
+0.003 to 0.10: at 1 GHz more of M1's noise is left than the low-frequency
+condition predicts, and the model, which takes the condition from
+resistances and g_m alone, cannot say where the difference comes from. The
+part is 0.011 to 0.016, about 1 % of F - 1, so the noise figure hardly
+depends on it.
 
 These figures come from ``signoff sim signoff/lnvga.toml model --corner
 tt,ss_cold,ss_hot,ff_hot --samples 0`` on the extracted core.
@@ -297,8 +298,26 @@ Standby with keep_bias
   With keep_bias set, the beta multiplier and its mirrors stay on while en is
   low, and only the LNA, VVA and buffer sleep. The RF blocks then start from a
   settled bias, at the cost of the bias block's current during the idle slot.
-  The wake from standby has not been simulated on the whole circuit; the
-  controller's bench covers its logic.
+  The chain bench's standby record writes keep_bias through the serial port
+  while the circuit is awake, lowers en for a 200 ns idle slot with clk
+  stopped, and raises en again as clk restarts, at maximum gain. bias_en stays
+  high through the slot and rf_en low. On the extracted core:
+
+  =============================================  =====  =======  ======  ======
+  figure                                         tt     ss_cold  ss_hot  ff_hot
+  =============================================  =====  =======  ======  ======
+  wake from standby to 1 dB of final gain (ns)   237    249      254     229
+  rf_en after en (ns)                            162    162      162     162
+  analog supply current in standby (uA)          366    271      318     491
+  =============================================  =====  =======  ======  ======
+
+  The supply is 1.2 V at tt, 1.08 V at ss_cold and ss_hot and 1.32 V at
+  ff_hot. The wake from power-down at maximum gain is 299, 332, 319 and 287 ns
+  at the same corners, so standby saves 58 to 83 ns against about 0.3 to
+  0.65 mW in the slot. The 30 dB setting was not run from standby; from
+  power-down it settles 41 to 90 ns later than maximum gain. Figures from
+  ``signoff sim signoff/lnvga.toml chain --corner tt`` and ``--corner
+  ss_cold,ss_hot,ff_hot``.
 
 Gain control
   Keep vctrl between 0 V and the null. Past the null the gain rises again by a

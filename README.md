@@ -58,6 +58,8 @@ build/signoff/lnvga/spec/table.md after a run.
 | noise figure at 1 GHz (dB) | <= 5 | 3.38 | 3.21 | 4.12 | 3.72 | noise |
 | 402 MHz gain in transient (dB) | >= 12 | 18.9 | 18.0 | 17.3 | 19.5 | chain |
 | wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 367 | 373 | 368 | 377 | chain |
+| wake from keep_bias standby, max gain (ns) | none | 237 | 249 | 254 | 229 | chain |
+| analog supply current in keep_bias standby (uA) | none | 366 | 271 | 318 | 491 | chain |
 | supply power at maximum gain (mW) | <= 24 | 22.9 | | | | power |
 | power-down current (uA) | <= 10 | | | | 4.3 | powerdown |
 | boost loop phase margin (deg) | >= 45 | 139 | 138 | 140 | 141 | stability |
