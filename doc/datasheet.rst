@@ -251,7 +251,8 @@ part is 0.011 to 0.016, about 1 % of F - 1, so the noise figure hardly
 depends on it.
 
 These figures come from ``signoff sim signoff/lnvga.toml model --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0`` on the extracted core.
+tt,ss_cold,ss_hot,ff_hot --samples 0`` on the extracted core, and the
+sign-off run of the last clean-clone CI printed the same figures.
 
 Production gain screen
 ----------------------
@@ -317,7 +318,8 @@ Standby with keep_bias
   0.65 mW in the slot. The 30 dB setting was not run from standby; from
   power-down it settles 41 to 90 ns later than maximum gain. Figures from
   ``signoff sim signoff/lnvga.toml chain --corner tt`` and ``--corner
-  ss_cold,ss_hot,ff_hot``.
+  ss_cold,ss_hot,ff_hot``; the sign-off run of the last clean-clone CI
+  printed the same figures.
 
 Gain control
   Keep vctrl between 0 V and the null. Past the null the gain rises again by a

@@ -93,24 +93,24 @@ row, which three recorded attempts left about 4 dB short (design notes).
 
 Wall time of each bench in that CI run, the longest of its runs (from the
 first to the last file written in its run folder; benches run in parallel
-on 8 cores, so the spec check as a whole took 936 s, the planted faults
-322 s, and the whole of .ci/run 22 min 0 s):
+on 8 cores, so the spec check as a whole took 1120 s, the planted faults
+306 s, and the whole of .ci/run 24 min 46 s):
 
 | bench | runs | longest run (s) |
 |---|---|---|
-| ac | 44 (4 corners, 40 mismatch samples) | 103 |
+| ac | 44 (4 corners, 40 mismatch samples) | 102 |
 | noise | 4 | 3 |
-| op | 5 | 8 |
-| power | 1 | 45 |
-| powerdown | 1 | 509 |
-| stability | 4 | 31 |
-| startup | 4 | 100 |
-| chain | 4 | 319 |
-| iip3 | 1 | 211 |
-| detector | 4 | 329 |
-| model | 4 | 260 |
+| op | 5 | 6 |
+| power | 1 | 50 |
+| powerdown | 1 | 243 |
+| stability | 4 | 33 |
+| startup | 4 | 109 |
+| chain | 4 | 620 |
+| iip3 | 1 | 205 |
+| detector | 4 | 286 |
+| model | 4 | 308 |
 | logic | 1 | under 1 |
-| flow | 1 | 65 |
+| flow | 1 | 57 |
 
 ## Using it
 
