@@ -207,13 +207,9 @@ destroy all
 """
 
 
-def reference_deck(header, netlist, points):
-    steps = "\n".join(f"""alter vvc dc = {vctrl:.4f}
-ac lin 1 1G 1G
-let gain = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-echo point {label} $&gain
-destroy all""" for label, vctrl in points)
-    return f"""LNVGA model reference: whole-circuit gain at 1 GHz against vctrl
+def whole_circuit(title, header, netlist):
+    """A deck's head: the whole circuit in the bench fixture at maximum gain, with an AC source."""
+    return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/design/lnvga.spice
@@ -221,7 +217,16 @@ destroy all""" for label, vctrl in points)
 .include {ROOT}/benches/common/static_on.inc
 vsrc src 0 dc 0 ac 1
 vvc vctrl 0 dc 0
+"""
 
+
+def reference_deck(header, netlist, points):
+    steps = "\n".join(f"""alter vvc dc = {vctrl:.4f}
+ac lin 1 1G 1G
+let gain = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+echo point {label} $&gain
+destroy all""" for label, vctrl in points)
+    return whole_circuit("LNVGA model reference: whole-circuit gain at 1 GHz against vctrl", header, netlist) + f"""
 .control
 set num_threads=1
 {steps}
@@ -231,15 +236,7 @@ set num_threads=1
 
 
 def noise_deck(header, netlist, devices):
-    return f"""LNVGA model reference: whole-circuit noise at 1 GHz and maximum gain
-.include {header}
-.include {netlist}
-.include {ROOT}/design/lnvga.spice
-.include {ROOT}/benches/common/fixture.inc
-.include {ROOT}/benches/common/static_on.inc
-vsrc src 0 dc 0 ac 1
-vvc vctrl 0 dc 0
-.options sparse
+    return whole_circuit("LNVGA model reference: whole-circuit noise at 1 GHz and maximum gain", header, netlist) + f""".options sparse
 
 .control
 set num_threads=1

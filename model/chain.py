@@ -91,8 +91,7 @@ class Lna:
 
     @property
     def cancellation_residual(self):
-        """|error / (2 - error)|: the output per volt of M1's i_n R_S against the output per volt of source."""
-        return lna_equations.cancellation_residual(self.residual_noise_term, self.excess1, self.gm1)
+        return abs(lna_equations.residual(self.cancellation_error))
 
     @property
     def noise_factor(self):
@@ -211,8 +210,7 @@ class Model:
         """
         index = frequency_index(self.lna.frequencies, 1e9)
         from_source = self.lna.source[index] * self.gain(setting, index)
-        source_noise = 4 * lna_equations.BOLTZMANN * lna_equations.T0 * lna_equations.R_SOURCE
-        return self.lna.noise_factor + self.vva.output_noise[setting] / (abs(from_source) ** 2 * source_noise)
+        return self.lna.noise_factor + self.vva.output_noise[setting] / (abs(from_source) ** 2 * lna_equations.SOURCE_NOISE)
 
     def to_dict(self):
         def complex_list(values):
@@ -330,7 +328,7 @@ def whole_circuit_noise(contributions, m1_vectors, excess1, gm1):
         raise ModelError(f"the whole circuit's noise run has no vector {error}") from None
     if output <= 0 or source <= 0:
         raise ModelError("the whole circuit's noise is not positive")
-    noise_factor = 1 + source ** 2 / (4 * lna_equations.BOLTZMANN * lna_equations.T0 * lna_equations.R_SOURCE)
+    noise_factor = 1 + source ** 2 / lna_equations.SOURCE_NOISE
     term = m1 / output ** 2 * (noise_factor - 1)
     try:
         residual = lna_equations.cancellation_residual(term, excess1, gm1)

@@ -8,6 +8,8 @@ M2B is driven from X and M2A from the common-gate drain, so the paper's 2A and
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 R_SOURCE = 50.0
+# the 290 K source's noise density, V^2/Hz
+SOURCE_NOISE = 4 * BOLTZMANN * T0 * R_SOURCE
 
 
 def boosted_gm(gm1, gm3, r3):
@@ -59,7 +61,12 @@ def residual_noise_term(error, excess1, gm1, rs=R_SOURCE):
 
     F_1 = (error / (2 - error))^2 (g/a)_1 g_m1 R_S
     """
-    return (error / (2 - error)) ** 2 * excess1 * gm1 * rs
+    return residual(error) ** 2 * excess1 * gm1 * rs
+
+
+def residual(error):
+    """error / (2 - error): the output per volt of M1's i_n R_S against the output per volt of source."""
+    return error / (2 - error)
 
 
 def cancellation_residual(term, excess1, gm1, rs=R_SOURCE):
