@@ -46,7 +46,8 @@ wrdata band.txt gain s11_db
 * capacitance at X and at the pin, 2.5 GHz
 let w = 2 * pi * frequency[21]
 let iin = (1 - v(rf_in)[21]) / 50
-let icdc = iin - j(w) * 100e-15 * v(rf_in)[21]
+let c_pad_plate = 100e-15 + @c.xdut.xcdc.cbp[capacitance]
+let icdc = iin - j(w) * c_pad_plate * (v(rf_in)[21] - v(vss)[21])
 let c_x_ff = imag(icdc / v(xdut.x)[21]) / w * 1e15
 let c_pin_ff = imag(iin / v(rf_in)[21]) / w * 1e15
 echo "c_x_ff = $&c_x_ff"

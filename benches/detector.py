@@ -149,15 +149,17 @@ rbond_a vdda_w vdda 0.2
 vsup_d vddd_pin 0 {{vddd}}
 lbond_d vddd_pin vddd_w 1n
 rbond_d vddd_w vddd 0.2
-xd1 vdda 0 lnvga_decap
-xd2 vdda 0 lnvga_decap
-xd3 vdda 0 lnvga_decap
-xd4 vdda 0 lnvga_decap
-xd5 vdda 0 lnvga_decap
-xd6 vdda 0 lnvga_decap
-xd7 vdda 0 lnvga_decap
-xd8 vdda 0 lnvga_decap
-xdd1 vddd 0 lnvga_decap
+lbond_g vss vss_w 0.3n
+rbond_g vss_w 0 0.1
+xd1 vdda vss lnvga_decap
+xd2 vdda vss lnvga_decap
+xd3 vdda vss lnvga_decap
+xd4 vdda vss lnvga_decap
+xd5 vdda vss lnvga_decap
+xd6 vdda vss lnvga_decap
+xd7 vdda vss lnvga_decap
+xd8 vdda vss lnvga_decap
+xdd1 vddd vss lnvga_decap
 
 * logic inputs: bias on at 5 ns, the rest on from the start, det selected
 vbias_en bias_en 0 pwl(0 0 5n 0 5.2n {{vddd}})
@@ -165,18 +167,18 @@ vrf_en rf_en 0 {{vddd}}
 vdet_en det_en 0 {{vddd}}
 vmux_en mux_en 0 {{vddd}}
 vsel mux_sel 0 0
-xib vdda 0 bias_en bias_on lnvga_inbuf
-xir vdda 0 rf_en rf_on lnvga_inbuf
-xid vdda 0 det_en det_on lnvga_inbuf
-xim vdda 0 mux_en mux_on lnvga_inbuf
-xis0 vdda 0 mux_sel sel0 lnvga_inbuf
-xis1 vdda 0 mux_sel sel1 lnvga_inbuf
-xis2 vdda 0 mux_sel sel2 lnvga_inbuf
+xib vdda vss bias_en bias_on lnvga_inbuf
+xir vdda vss rf_en rf_on lnvga_inbuf
+xid vdda vss det_en det_on lnvga_inbuf
+xim vdda vss mux_en mux_on lnvga_inbuf
+xis0 vdda vss mux_sel sel0 lnvga_inbuf
+xis1 vdda vss mux_sel sel1 lnvga_inbuf
+xis2 vdda vss mux_sel sel2 lnvga_inbuf
 
 * bias, with diode loads on the LNA and VVA outputs
-xbias vdda 0 bias_on ib_lna ib_vva ib_buf ib_det vb_lna vref bias
-xml ib_lna ib_lna 0 0 sg13_lv_nmos w=4u l=1u
-xmv ib_vva ib_vva 0 0 sg13_lv_nmos w=4u l=1u
+xbias vdda vss bias_on ib_lna ib_vva ib_buf ib_det vb_lna vref bias
+xml ib_lna ib_lna vss vss sg13_lv_nmos w=4u l=1u
+xmv ib_vva ib_vva vss vss sg13_lv_nmos w=4u l=1u
 
 * VVA outputs: differential tone behind the 85 ohm loads, level in volts of amplitude
 vamp amp 0 pwl({amplitude})
@@ -186,19 +188,19 @@ rload_p drive_p vout_p 85
 rload_n drive_n vout_n 85
 
 * test path as in the top level
-xbuf vdda 0 vout_p vout_n out_p out_n ib_buf rf_on buffer
-xdet vdda 0 out_p out_n det det_ref ib_det det_on detector
-xrcp vout_p vcm 0 rppd w=0.5u l=20u
-xrcn vout_n vcm 0 rppd w=0.5u l=20u
-xmux vdda 0 det det_ref vref 0 0 vcm 0 0 sel0 sel1 sel2 mux_on test mux
-cw3 vout_p 0 20f
-cw4 vout_n 0 20f
-cw5 out_p 0 30f
-cw6 out_n 0 30f
+xbuf vdda vss vout_p vout_n out_p out_n ib_buf rf_on buffer
+xdet vdda vss out_p out_n det det_ref ib_det det_on detector
+xrcp vout_p vcm vss rppd w=0.5u l=20u
+xrcn vout_n vcm vss rppd w=0.5u l=20u
+xmux vdda vss det det_ref vref vss vss vcm vss vss sel0 sel1 sel2 mux_on test mux
+cw3 vout_p vss 20f
+cw4 vout_n vss 20f
+cw5 out_p vss 30f
+cw6 out_n vss 30f
 
 * next stage and DC meter
-cload_p out_p 0 300f
-cload_n out_n 0 300f
+cload_p out_p vss 300f
+cload_n out_n vss 300f
 rmeter test 0 10meg
 
 .control

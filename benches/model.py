@@ -98,20 +98,22 @@ def echo_response(setting, quantity, expression):
 
 
 def common(title, header, netlist):
-    decaps = "\n".join(f"xd{k} vdda 0 lnvga_decap" for k in range(1, SUPPLY_CELLS + 1))
+    decaps = "\n".join(f"xd{k} vdda vss lnvga_decap" for k in range(1, SUPPLY_CELLS + 1))
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {ROOT}/design/lnvga.spice
 
-* supply as in the bench fixture, with the top level's decoupling
+* supply and ground return as in the bench fixture, with the top level's decoupling
 vsup_a vdda_pin 0 {{vdd}}
 lbond_a vdda_pin vdda_w 1n
 rbond_a vdda_w vdda 0.2
+lbond_g vss vss_w 0.3n
+rbond_g vss_w 0 0.1
 {decaps}
 
 * the enables sit at vdda as the top level's input buffers drive them
-xbias vdda 0 vdda ib_lna ib_vva ib_buf ib_det vb_lna vref bias
+xbias vdda vss vdda ib_lna ib_vva ib_buf ib_det vb_lna vref bias
 """
 
 
@@ -125,14 +127,14 @@ def lna_deck(header, netlist, devices, elements):
 * source, pad and DC block as in the fixture and the top level
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50 noisy=0
-cpad rf_in 0 100f
-xcdc rf_in x cap_cmim w=115u l=116u
-cw1 x 0 30f
+cpad rf_in vss 100f
+xcdc rf_in x vss lnvga_dcblock
+cw1 x vss 30f
 
 * LNA with its output wire and a test current for its output impedance
-xlna vdda 0 x lna_out ib_lna vb_lna vdda boost boost lna
-cw2 lna_out 0 20f
-itest 0 lna_out dc 0 ac 0
+xlna vdda vss x lna_out ib_lna vb_lna vdda boost boost lna
+cw2 lna_out vss 20f
+itest vss lna_out dc 0 ac 0
 
 * the LNA's resistors and coils alone, at the corner
 {chr(10).join(tests)}
@@ -181,18 +183,18 @@ destroy all""")
 * driven at its input with the LNA's DC level
 vin lna_out 0 dc {lna_level:.4f} ac 1
 vvc vctrl 0 dc 0
-xvva vdda 0 lna_out vctrl ib_vva vout_p vout_n vdda vva
-xbuf vdda 0 vout_p vout_n out_p out_n ib_buf vdda buffer
+xvva vdda vss lna_out vctrl ib_vva vout_p vout_n vdda vva
+xbuf vdda vss vout_p vout_n out_p out_n ib_buf vdda buffer
 
 * top-level wires, the mux's common-mode tap and the next stage
-cw3 vout_p 0 20f
-cw4 vout_n 0 20f
-cw5 out_p 0 30f
-cw6 out_n 0 30f
-xrcp vout_p vcm 0 rppd w=0.5u l=20u
-xrcn vout_n vcm 0 rppd w=0.5u l=20u
-cload_p out_p 0 300f
-cload_n out_n 0 300f
+cw3 vout_p vss 20f
+cw4 vout_n vss 20f
+cw5 out_p vss 30f
+cw6 out_n vss 30f
+xrcp vout_p vcm vss rppd w=0.5u l=20u
+xrcn vout_n vcm vss rppd w=0.5u l=20u
+cload_p out_p vss 300f
+cload_n out_n vss 300f
 .options sparse
 
 .control

@@ -6,33 +6,35 @@ vsrc src 0 dc 0
 vvc vctrl 0 dc 0
 
 * supply impedance seen by the die, with every block on
-iz 0 vdda dc 0 ac 0
+iz vss vdda dc 0 ac 0
 
 * Loop copy: bias, LNA, VVA and buffer as in the top level, with the boost
 * loop opened between M3's drain (boost) and M1's gate (gate).
 vsup_s s_vdda_pin 0 {vdd}
 lbond_s s_vdda_pin s_vdda_w 1n
 rbond_s s_vdda_w s_vdda 0.2
-xdec1 s_vdda 0 lnvga_decap
-xdec2 s_vdda 0 lnvga_decap
-xdec3 s_vdda 0 lnvga_decap
-xdec4 s_vdda 0 lnvga_decap
-xdec5 s_vdda 0 lnvga_decap
-xdec6 s_vdda 0 lnvga_decap
-xdec7 s_vdda 0 lnvga_decap
-xdec8 s_vdda 0 lnvga_decap
+lbond_gs s_vss s_vss_w 0.3n
+rbond_gs s_vss_w 0 0.1
+xdec1 s_vdda s_vss lnvga_decap
+xdec2 s_vdda s_vss lnvga_decap
+xdec3 s_vdda s_vss lnvga_decap
+xdec4 s_vdda s_vss lnvga_decap
+xdec5 s_vdda s_vss lnvga_decap
+xdec6 s_vdda s_vss lnvga_decap
+xdec7 s_vdda s_vss lnvga_decap
+xdec8 s_vdda s_vss lnvga_decap
 ven_s s_en 0 {vdd}
 vvc_s s_vctrl 0 dc 0
 rsrc_s s_src s_rf 50 noisy=0
 vsrc_s s_src 0 dc 0
-cpad_s s_rf 0 100f
-xcdc_s s_rf s_x cap_cmim w=115u l=116u
-xbias_s s_vdda 0 s_en s_ib_lna s_ib_vva s_ib_buf s_ib_det s_vb s_vref bias
-xlna_s s_vdda 0 s_x s_lna_out s_ib_lna s_vb s_en s_boost s_gate lna
-xvva_s s_vdda 0 s_lna_out s_vctrl s_ib_vva s_vout_p s_vout_n s_en vva
-xbuf_s s_vdda 0 s_vout_p s_vout_n s_out_p s_out_n s_ib_buf s_en buffer
-cl_p s_out_p 0 300f
-cl_n s_out_n 0 300f
+cpad_s s_rf s_vss 100f
+xcdc_s s_rf s_x s_vss lnvga_dcblock
+xbias_s s_vdda s_vss s_en s_ib_lna s_ib_vva s_ib_buf s_ib_det s_vb s_vref bias
+xlna_s s_vdda s_vss s_x s_lna_out s_ib_lna s_vb s_en s_boost s_gate lna
+xvva_s s_vdda s_vss s_lna_out s_vctrl s_ib_vva s_vout_p s_vout_n s_en vva
+xbuf_s s_vdda s_vss s_vout_p s_vout_n s_out_p s_out_n s_ib_buf s_en buffer
+cl_p s_out_p s_vss 300f
+cl_n s_out_n s_vss 300f
 
 * Middlebrook's double injection: gate = boost + vbrk, iinj into boost
 vbrk s_gate s_boost dc 0 ac 0
@@ -50,7 +52,7 @@ let n = 0
 * supply impedance, 0.1 to 5 GHz
 alter iz ac = 1
 ac dec 50 0.1G 5G
-let zmag = mag(v(vdda))
+let zmag = mag(v(vdda) - v(vss))
 let z_peak = vecmax(zmag)
 let k = 0
 while k < length(zmag)

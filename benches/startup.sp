@@ -3,10 +3,12 @@ LNVGA startup: bias start against a forced start, 1 us and 1 ms vdda ramps and a
 
 .param ramp_start=100n t_off=1u t_on=3u
 
-* every copy has its own supply through the bond wire
-.subckt startup_supply vdda vsrc
+* every copy has its own supply and ground return through bond wires
+.subckt startup_supply vdda vss vsrc
 lbond vsrc mid 1n
 rbond mid vdda 0.2
+lbond_g vss mid_g 0.3n
+rbond_g mid_g 0 0.1
 .ends startup_supply
 
 * each output ends in the diode of its receiving block, the first through an ammeter
@@ -21,35 +23,35 @@ xd4 ib_det ib_det vss vss sg13_lv_nmos w=4u l=1u ng=1
 * Forced start: the start-up device is disabled in .control and the loop is
 * held at zero by .ic, then a 60 uA pulse into vb_lna starts it and is removed.
 vforce srcr 0 {vdd}
-xsr vddr srcr startup_supply
-xbr vddr 0 vddr r1 r2 r3 r4 vbr vrefr bias
-xlr r1 r2 r3 r4 0 startup_loads
+xsr vddr gndr srcr startup_supply
+xbr vddr gndr vddr r1 r2 r3 r4 vbr vrefr bias
+xlr r1 r2 r3 r4 gndr startup_loads
 ikick 0 vbr pwl(0 0 100n 0 105n 60u 300n 60u 320n 0)
 
 * 1 us ramp, en with vdda
 vfast srcf 0 pwl(0 0 {ramp_start} 0 {ramp_start+1u} {vdd})
-xsf vddf srcf startup_supply
-xbf vddf 0 vddf f1 f2 f3 f4 vbf vreff bias
-xlf f1 f2 f3 f4 0 startup_loads
+xsf vddf gndf srcf startup_supply
+xbf vddf gndf vddf f1 f2 f3 f4 vbf vreff bias
+xlf f1 f2 f3 f4 gndf startup_loads
 
 * 1 ms ramp, en with vdda
 vslow srcs 0 pwl(0 0 {ramp_start} 0 {ramp_start+1m} {vdd})
-xss vdds srcs startup_supply
-xbs vdds 0 vdds s1 s2 s3 s4 vbs vrefs bias
-xls s1 s2 s3 s4 0 startup_loads
+xss vdds gnds srcs startup_supply
+xbs vdds gnds vdds s1 s2 s3 s4 vbs vrefs bias
+xls s1 s2 s3 s4 gnds startup_loads
 
 * en toggle with vdda up, 200 ps edges
 vtog srct 0 {vdd}
-xst vddt srct startup_supply
+xst vddt gndt srct startup_supply
 ven ent 0 pwl(0 {vdd} {t_off} {vdd} {t_off+0.2n} 0 {t_on} 0 {t_on+0.2n} {vdd})
-xbt vddt 0 ent t1 t2 t3 t4 vbt vreft bias
-xlt t1 t2 t3 t4 0 startup_loads
+xbt vddt gndt ent t1 t2 t3 t4 vbt vreft bias
+xlt t1 t2 t3 t4 gndt startup_loads
 
 * loop held at zero with its start-up active
 vzero srcz 0 {vdd}
-xsz vddz srcz startup_supply
-xbz vddz 0 vddz z1 z2 z3 z4 vbz vrefz bias
-xlz z1 z2 z3 z4 0 startup_loads
+xsz vddz gndz srcz startup_supply
+xbz vddz gndz vddz z1 z2 z3 z4 vbz vrefz bias
+xlz z1 z2 z3 z4 gndz startup_loads
 .ic v(vbr)=0 v(xbr.vbp)={vdd} v(vbz)=0 v(xbz.vbp)={vdd}
 
 .control

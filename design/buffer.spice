@@ -36,8 +36,12 @@ xrf ib vg vss rppd w=0.5u l=20u b=0                        $ 10 k, 10 ns with th
 * input coupling
 * The VVA outputs fall to about 0.93 V at ss_cold, which left DC-coupled tails
 * in triode, so the follower gates take their DC level from vc instead.
-xccp inp gp cap_cmim w=31.6u l=31.6u                       $ 1.5 pF, 0.3 dB against the gate
-xccn inn gn cap_cmim w=31.6u l=31.6u                       $ as xccp
+* Their bottom plates sit on the VVA outputs, at 7.6 aF/um2 and 27.5 aF/um
+* of edge to substrate (lnvga.spice).
+xccp gp inp cap_cmim w=31.6u l=31.6u                       $ 1.5 pF, 0.3 dB against the gate
+xccn gn inn cap_cmim w=31.6u l=31.6u                       $ as xccp
+cbpp inp vss 12f                                           $ bottom-plate estimate, 32.8 x 32.8 um
+cbpn inn vss 12f                                           $ bottom-plate estimate
 xrbp gp vc vss rppd w=0.5u l=6.7u b=0                      $ 3.6 k, 5.5 ns with xccp
 xrbn gn vc vss rppd w=0.5u l=6.7u b=0                      $ as xrbp
 

@@ -17,8 +17,12 @@ xrgn inn_g vdda vss rppd w=0.5u l=40u
 xrgr ref_g vdda vss rppd w=0.5u l=40u
 
 * AC coupling from the buffer outputs
-xcinp inp inp_g cap_cmim w=18u l=18u                ; about 0.5 pF
-xcinn inn inn_g cap_cmim w=18u l=18u
+* The bottom plates sit on the buffer outputs, at 7.6 aF/um2 and 27.5 aF/um
+* of edge to substrate (lnvga.spice). The filter capacitors have theirs on vss.
+xcinp inp_g inp cap_cmim w=18u l=18u                ; about 0.5 pF
+xcinn inn_g inn cap_cmim w=18u l=18u
+cbpp inp vss 4.9f                                   ; bottom-plate estimate, 19.2 x 19.2 um
+cbpn inn vss 4.9f                                   ; bottom-plate estimate
 
 * detecting pair, sources tied, so the common node drops with the square of the input
 xm1 vdda inp_g sdet vss sg13_lv_nmos w=5u l=0.5u    ; long L keeps the square law

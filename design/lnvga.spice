@@ -12,11 +12,27 @@ xp2 y ab vdda vdda sg13_lv_pmos w=2u l=0.13u       ; drives the block's own inve
 xn2 y ab vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lnvga_inbuf
 
+* Bottom-plate estimates: cap_cmim models no plate capacitance, so each plate
+* gets 7.6 aF/um2 and 27.5 aF/um of edge to substrate over the MIM plus its
+* 0.6 um Metal5 surround. The area figure scales the SG13G2 process
+* specification's Metal1 value (section 2.17) by the oxide below Metal5
+* (section 2.16), and the edge figure is the kit's extraction rule for Metal5.
+
 * decoupling cell, 15 pF with its damping resistor
+* The plate sits on the damping node, where its capacitance is shunted by 24 ohm.
 .subckt lnvga_decap top vss
 xc top mid cap_cmim w=100u l=100u
 xr mid vss vss rppd w=10u l=0.75u                  ; about 24 ohm, eight in parallel give 3 ohm
+cbp mid vss 89f                                    ; bottom-plate estimate, 101.2 x 101.2 um
 .ends lnvga_decap
+
+* DC block at the input, 20 pF, 20 ohm at 402 MHz
+* The plate sits on the pad side, which the off-chip source drives, next to
+* the pad's own capacitance. X feeds M3 and M2B, so it keeps the top plate.
+.subckt lnvga_dcblock pad x vss
+xc x pad cap_cmim w=115u l=116u
+cbp pad vss 116f                                   ; bottom-plate estimate, 116.2 x 117.2 um
+.ends lnvga_dcblock
 
 .subckt lnvga rf_in out_p out_n vctrl test vdda vddd vss bias_en rf_en det_en mux_en mux_sel0 mux_sel1 mux_sel2
 
@@ -30,7 +46,7 @@ xis1 vdda vss mux_sel1 sel1 lnvga_inbuf
 xis2 vdda vss mux_sel2 sel2 lnvga_inbuf
 
 * DC block at the input
-xcdc rf_in x cap_cmim w=115u l=116u                ; 20 pF, 20 ohm at 402 MHz
+xcdc rf_in x vss lnvga_dcblock
 
 * signal path
 xbias vdda vss bias_on ib_lna ib_vva ib_buf ib_det vb_lna vref bias
