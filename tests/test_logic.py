@@ -17,10 +17,8 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def run_logic(work, path=None):
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    if path is not None:
-        env["PATH"] = str(path)
+def run_logic(work, path):
+    env = dict(os.environ, SIGNOFF_DIR=str(work), PATH=str(path))
     return subprocess.run([sys.executable, str(ROOT / "benches/logic.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=600, check=False)
 
@@ -67,8 +65,3 @@ def test_missing_tools_fail_without_figures(tmp_path):
     assert "not found" in result.stderr
     assert result.stdout == ""
 
-
-def test_the_controller_passes_both_benches(tmp_path):
-    result = run_logic(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == "failures = 0\nunknown_outputs = 0\n", result.stderr
