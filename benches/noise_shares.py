@@ -50,17 +50,19 @@ def device_totals(values):
     """Device noise vectors without their parts.
 
     ngspice also prints the parts of a device's noise (onoise_n.x.xr1.nr1_body thermal noise) beside
-    the device total (onoise_n.x.xr1.nr1). A part's name starts with its total's name, and names with
-    a common start sort together, so a name is a part when it starts with the last total kept.
+    the device total (onoise_n.x.xr1.nr1). A part is the total's name, an underscore and a suffix
+    without a dot, so a name is a part only where it is another name cut at an underscore. A plain
+    common start is not enough, because rfloat10 starts with rfloat1.
     """
-    names = sorted(name for name in values
-                   if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total"))
-    totals = []
-    for name in names:
-        if totals and name.startswith(totals[-1]):
-            continue
-        totals.append(name)
-    return totals
+    names = {name for name in values
+             if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")}
+    return sorted(name for name in names if not any(name[:cut] in names for cut in part_cuts(name)))
+
+
+def part_cuts(name):
+    """Places where a part suffix could start: each underscore after the last dot."""
+    last_dot = name.rfind(".")
+    return [index for index, letter in enumerate(name) if letter == "_" and index > last_dot]
 
 
 def shares(values):

@@ -33,3 +33,10 @@ def test_block_of_a_device_path():
 def test_a_bad_contributions_file_fails(name):
     with pytest.raises(noise_shares.ShareError):
         noise_shares.read_contributions(CASES / name)
+
+
+def test_a_device_whose_name_starts_with_another_is_its_own():
+    values = noise_shares.read_contributions(CASES / "noise_contributions_r1_r10.txt")
+    assert noise_shares.device_totals(values) == ["onoise_r.xdut.xlna.xcore.r1", "onoise_r.xdut.xlna.xcore.r10"]
+    # 3 nV and 4 nV of 5 nV in power make the whole of it
+    assert noise_shares.shares(values) == pytest.approx({"lna": 1.0})
