@@ -9,7 +9,8 @@ areas and perimeters (a finger drawn the other way round gives its drain to
 the merged source). The kit's model multiplies such an instance exactly, and
 its mismatch scales with m times the gate area. A merge into ng fingers is not
 used, because with pre_layout=0 the kit divides the gate fringe by ng. Every
-other line is kept as it is.
+other line is kept as it is. A transistor that already has m, or any parameter
+besides its sizes, ng=1 and pre_layout=0, stops the merge with an error.
 
 Usage: merge_fingers.py EXTRACTED.spice > MERGED.spice
 """
@@ -19,6 +20,7 @@ import sys
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+KNOWN = {"w", "l", "ad", "as", "pd", "ps", "ng", "pre_layout"}
 
 
 class MergeError(Exception):
@@ -35,9 +37,17 @@ def value(text):
 def parse(line):
     words = line.split()
     terminals = [w for w in words[1:] if "=" not in w]
-    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    pairs = [w.split("=", 1) for w in words[1:] if "=" in w]
+    params = {key.lower(): text for key, text in pairs}
     if len(terminals) != 5:
         raise MergeError(f"transistor without four nets and a model: {line}")
+    if len(params) != len(pairs):
+        raise MergeError(f"transistor with a parameter given twice: {line}")
+    # The merged line sets m itself and writes only the sizes, so anything else would be lost.
+    if "m" in params:
+        raise MergeError(f"transistor with m= already: {line}")
+    if unknown := sorted(set(params) - KNOWN):
+        raise MergeError(f"transistor with {', '.join(unknown)}, which the merge does not carry: {line}")
     drain, gate, source, bulk, model = terminals
     try:
         sizes = {key: value(params[key]) for key in ("w", "l", "ad", "as", "pd", "ps")}
@@ -45,18 +55,24 @@ def parse(line):
         raise MergeError(f"transistor without {missing}: {line}") from None
     if value(params.get("ng", "1")) != 1:
         raise MergeError(f"transistor with more than one finger already: {line}")
+    if params.get("pre_layout", "0") != "0":
+        raise MergeError(f"transistor with pre_layout other than 0: {line}")
     return drain, gate, source, bulk, model, sizes
 
 
 def merge(lines):
     out, devices, order = [], {}, []
-    inside = False
+    inside = after_transistor = False
     for line in lines:
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt":
             inside = True
+        if head.startswith("+") and after_transistor:
+            raise MergeError(f"continued transistor line, which the merge does not read: {line}")
+        after_transistor = False
         if inside and head.startswith("x") and len(words) > 5 and any(w in MOS for w in words):
+            after_transistor = True
             drain, gate, source, bulk, model, sizes = parse(line)
             key = (model, gate, bulk, frozenset((drain, source)), round(sizes["w"], 12), round(sizes["l"], 12))
             if key not in devices:
@@ -98,8 +114,9 @@ def main(argv):
             lines = handle.read().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise MergeError(f"{argv[1]}: no subcircuit")
+        merged = merge(lines)
         print("* fingers merged by layout/merge_fingers.py")
-        print("\n".join(merge(lines)))
+        print("\n".join(merged))
     except (OSError, MergeError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

@@ -51,3 +51,14 @@ def test_a_file_without_a_subcircuit_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     assert merge_fingers.main(["merge_fingers.py", str(empty)]) == 1
+
+
+@pytest.mark.parametrize("name, message", [("extracted_with_m.spice", "m= already"),
+                                           ("extracted_unknown_parameter.spice", "sa, which the merge"),
+                                           ("extracted_pre_layout.spice", "pre_layout other than 0"),
+                                           ("extracted_continued.spice", "continued transistor line")])
+def test_a_parameter_the_merge_would_lose_fails(name, message, capsys):
+    assert merge_fingers.main(["merge_fingers.py", str(CASES / name)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
