@@ -42,11 +42,19 @@ def rows(root):
     return found
 
 
-def worst(values, low, high):
-    """The value furthest on the failing side of the row's bound."""
-    if not values:
+def margin(value, low, high):
+    """How far the value lies inside the nearer bound, negative outside it."""
+    sides = ([value - low] if low is not None else []) + ([high - value] if high is not None else [])
+    if not sides:
+        raise TableError("a row without a bound")
+    return min(sides)
+
+
+def worst(found, low, high):
+    """The (value, conditions) furthest outside a bound, or nearest one when every value is inside."""
+    if not found:
         raise TableError("no values to pick from")
-    return min(values) if low is not None else max(values)
+    return min(found, key=lambda item: margin(item[0], low, high))
 
 
 def source(spec, bench, corner):
@@ -60,10 +68,18 @@ def source(spec, bench, corner):
     return "extracted" if "extracted by the project" in text else "schematic"
 
 
-def cell(values, low, high, conditions, pending):
-    if not values:
+def conditions_of(where):
+    """The conditions of a values.csv place without its corner and sample number."""
+    words = where.split()[1:]
+    if "sample" in words:
+        del words[words.index("sample"):words.index("sample") + 2]
+    return " ".join(words)
+
+
+def cell(found, low, high, pending):
+    if not found:
         return "open, see pending" if pending else "not measured"
-    value = worst(values, low, high)
+    value, conditions = worst(found, low, high)
     text = f"{value:.4g}"
     if conditions:
         text += f" ({conditions})"
@@ -88,21 +104,16 @@ def render(values, specs, spec, source_name, pending=frozenset()):
         corners = row.get("corners", CORNERS)
         limit = f"{limit_text(low, high)} {row.get('unit', '')}".strip() + (", stretch" if row.get("stretch") else "")
         text += f"   * - {row.get('about', name)} ({name})\n     - {limit}\n"
+        held = any(fnmatch.fnmatch(name, key) for key in pending)
         froms = set()
         for corner in CORNERS:
             if corner not in corners:
                 text += "     -\n"
                 continue
-            picked, conditions = [], ""
-            for (row_name, where), value in values.items():
-                words = where.split()
-                if row_name != name or words[0] != corner:
-                    continue
-                picked.append(value)
-                if len(words) > 1 and words[1] != "sample":
-                    conditions = " ".join(words[1:])
-            text += f"     - {cell(picked, low, high, conditions, any(fnmatch.fnmatch(name, key) for key in pending))}\n"
-            if picked:
+            found = [(value, conditions_of(where)) for (row_name, where), value in values.items()
+                     if row_name == name and where.split()[0] == corner]
+            text += f"     - {cell(found, low, high, held)}\n"
+            if found:
                 froms.add(source(spec, bench, corner))
         text += f"     - {', '.join(sorted(froms)) or 'not run'}\n"
     return text

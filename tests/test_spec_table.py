@@ -92,3 +92,29 @@ def test_a_row_with_both_bounds_shows_both_and_misses_on_either_side(tmp_path):
         lines = lines_of(text, "noise_cancellation")
         assert lines[0] == "     - >= -0.35 and <= 0.25"
         assert lines[1] == f"     - {expected}"
+
+
+CANCELLATION = {"name": "noise_cancellation", "figure": "model.cancellation_error", "min": -0.35, "max": 0.25}
+
+
+@pytest.mark.parametrize("pair, expected", [((0.36, -0.22), "**0.36**"),
+                                            ((0.3, -0.5), "**-0.5**"),
+                                            ((0.1, -0.3), "-0.3"),
+                                            ((0.2, -0.2), "0.2")])
+def test_a_row_with_both_bounds_takes_the_value_with_the_least_margin_in_either_order(tmp_path, pair, expected):
+    spec = folder(tmp_path)
+    for first, second in (pair, pair[::-1]):
+        values = {("noise_cancellation", "tt sample 1"): first, ("noise_cancellation", "tt sample 2"): second}
+        text = spec_table.render(values, [CANCELLATION], spec, "test")
+        assert lines_of(text, "noise_cancellation")[1] == f"     - {expected}"
+
+
+@pytest.mark.parametrize("row, powers, expected", [(ROWS[2], (21.0, 23.5), "23.5 (vdd=1.32)"),
+                                                    (dict(ROWS[2], max=None, min=20), (21.0, 23.5), "21 (vdd=1.08)")])
+def test_the_worst_value_keeps_its_own_conditions_in_either_order(tmp_path, row, powers, expected):
+    spec = folder(tmp_path)
+    places = ["tt vdd=1.08", "tt vdd=1.32"]
+    for order in (places, places[::-1]):
+        values = {("supply_power", where): powers[places.index(where)] for where in order}
+        text = spec_table.render(values, [row], spec, "test")
+        assert lines_of(text, "supply_power")[1] == f"     - {expected}"
