@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -6,6 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import spec_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 
 ROWS = [
     {"name": "max_gain", "figure": "ac.gain_min_db", "min": 12, "unit": "dB", "about": "lowest gain"},
@@ -118,3 +121,62 @@ def test_the_worst_value_keeps_its_own_conditions_in_either_order(tmp_path, row,
         values = {("supply_power", where): powers[places.index(where)] for where in order}
         text = spec_table.render(values, [row], spec, "test")
         assert lines_of(text, "supply_power")[1] == f"     - {expected}"
+
+
+MISMATCH = {"name": "gain_range_mismatch", "figure": "ac.range_db", "min": 30, "samples": 3, "unit": "dB",
+            "corners": spec_table.CORNERS}
+
+
+def sample_table(spec, row=MISMATCH):
+    values = spec_table.read_values(spec / "values.csv")
+    return lines_of(spec_table.render(values, [row], spec, "test", pending={"gain_range_mismatch"}),
+                    "gain_range_mismatch")
+
+
+def case_copy(tmp_path, name="spec_samples"):
+    return Path(shutil.copytree(CASES / name, tmp_path / name))
+
+
+def test_a_mismatch_row_with_voided_samples_shows_the_worst_that_ran():
+    # tt: 41.2 and 37.3 ran, the third printed 12 after ngspice aborted; ss_cold: only 28.5 ran
+    assert sample_table(CASES / "spec_samples") == [
+        "     - >= 30 dB",
+        "     - 37.3 (2 of 3 samples ran)",
+        "     - **28.5 (1 of 3 samples ran)**",
+        "     - open, see pending (0 of 3 samples ran)",
+        "     - 49.8",
+        "     - extracted",
+    ]
+
+
+def test_the_worst_sample_is_taken_in_either_order(tmp_path):
+    spec = case_copy(tmp_path)
+    first, second = spec / "ac/tt_sample_1/run.log", spec / "ac/tt_sample_2/run.log"
+    texts = first.read_text(), second.read_text()
+    first.write_text(texts[1])
+    second.write_text(texts[0])
+    assert sample_table(spec)[1] == "     - 37.3 (2 of 3 samples ran)"
+
+
+def test_a_corner_whose_samples_never_started_is_open(tmp_path):
+    spec = case_copy(tmp_path)
+    for run in (spec / "ac").glob("ss_hot_sample_*"):
+        shutil.rmtree(run)
+    assert sample_table(spec)[3] == "     - open, see pending"
+
+
+@pytest.mark.parametrize("removed", ["ac/tt_sample_3", "ac/tt_sample_2/run.log"])
+def test_a_missing_sample_run_or_log_fails(tmp_path, removed):
+    spec = case_copy(tmp_path)
+    path = spec / removed
+    shutil.rmtree(path) if path.is_dir() else path.unlink()
+    with pytest.raises(spec_table.TableError):
+        sample_table(spec)
+
+
+@pytest.mark.parametrize("name, message", [("spec_samples_garbled", "unreadable range_db"),
+                                           ("spec_samples_all_ran", "every sample")])
+def test_a_garbled_figure_or_samples_that_disagree_with_the_values_fail(name, message):
+    row = dict(MISMATCH, samples=2, corners=["tt"])
+    with pytest.raises(spec_table.TableError, match=message):
+        sample_table(CASES / name, row)
