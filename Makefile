@@ -44,12 +44,19 @@ signoff: rtl extract
 	$(SIGNOFF) run signoff/lnvga.toml
 
 # corner crossings, once and outside CI; writes doc/crossings.rst
+# The table is written even when the run fails or a row has no value at a
+# crossing, so that it shows what is missing, and the target then fails.
 CROSSING_BENCHES = op ac noise stability startup
+CROSSINGS_CONFIG = benches/crossings.toml
+CROSSINGS_OUT = build/crossings
+CROSSINGS_DOC = doc/crossings.rst
 crossings: rtl
-	rm -rf build/crossings
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ff_low_hot,ff_high_cold,ss_bcs,ff_wcs --samples 0 --out build/crossings || true
-	$(PYTHON) benches/crossings_table.py build/crossings/spec/values.csv > doc/crossings.rst.new
-	mv doc/crossings.rst.new doc/crossings.rst
+	rm -rf $(CROSSINGS_OUT)
+	status=0; \
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner ff_low_hot,ff_high_cold,ss_bcs,ff_wcs --samples 0 --out $(CROSSINGS_OUT) || status=1; \
+	$(PYTHON) benches/crossings_table.py $(CROSSINGS_OUT)/spec/values.csv $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) > $(CROSSINGS_DOC).new || status=1; \
+	if [ -s $(CROSSINGS_DOC).new ]; then mv $(CROSSINGS_DOC).new $(CROSSINGS_DOC); else rm -f $(CROSSINGS_DOC).new; fi; \
+	exit $$status
 
 # drawn core: build/gds/lna_core.gds and build/gds/vva_core.gds
 # The kit's PCell library writes its preprocessed modules under a fixed name in

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Write doc/crossings.rst from the values.csv of `make crossings`."""
+"""Write doc/crossings.rst from the values.csv of `make crossings`, and fail when a crossing row has no value."""
 
+import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -50,7 +52,8 @@ build/crossings/spec/values.csv).
      - wcs
 
 A figure in bold misses its limit. The limits are those of the signed-off
-corners.
+corners. A row that gave no figure at a crossing reads *no value*, and
+``{command}`` then fails.
 
 .. list-table::
    :header-rows: 1
@@ -78,12 +81,29 @@ class TableError(Exception):
     pass
 
 
-def limits(root):
-    found = {}
-    for name in CONFIGS:
-        for row in tomllib.loads((root / name).read_text()).get("spec", []):
-            found[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""))
-    return found
+def spec_rows(root, config, seen=()):
+    """The [[spec]] rows of a configuration and of the files it includes, paths being relative to root."""
+    if config in seen:
+        raise TableError(f"{config} includes itself")
+    try:
+        data = tomllib.loads((root / config).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{config}: {error}") from None
+    included = data.get("include", [])
+    found = []
+    for name in [included] if isinstance(included, str) else included:
+        found += spec_rows(root, name, (*seen, config))
+    return found + data.get("spec", [])
+
+
+def crossing_rows(rows, benches):
+    """The rows that a crossing run of these benches measures. It runs no mismatch, so rows with samples are left out."""
+    return [row for row in rows if row["figure"].split(".")[0] in benches and not row.get("samples")]
+
+
+def conditions(row):
+    """How many places each corner gives a row: one for each combination of its at values."""
+    return math.prod(len(value) if isinstance(value, list) else 1 for value in row.get("at", {}).values())
 
 
 def read_values(path):
@@ -103,27 +123,41 @@ def read_values(path):
     return values
 
 
-def render(values, bounds):
+def render(values, rows, expected):
+    """The table, and the (row, corner) pairs of the expected rows that have no value."""
+    bounds = {row["name"]: (row.get("min"), row.get("max"), row.get("unit", "")) for row in rows}
+    wanted = {row["name"]: conditions(row) for row in expected}
+    places = {}
+    for row, where in values:
+        if (where.split() or [""])[0] not in CORNERS:
+            raise TableError(f"{row} has a value at {where!r}, which is no crossing")
+        places.setdefault(row, []).append(where)
+    missing = [(name, corner) for name, count in wanted.items() for corner in CORNERS
+               if sum(where.split()[0] == corner for where in places.get(name, [])) < count]
+
     # a row that sets its own supply or temperature is one case, shown apart
-    pinned = sorted({(row, where) for row, where in values if " " in where})
-    rows = sorted({row for row, where in values if " " not in where})
-    missing = [(row, corner) for row in rows for corner in CORNERS if (row, corner) not in values]
-    if missing:
-        raise TableError(f"no figure for {missing}")
+    names = sorted(set(wanted) | set(places))
+    pinned = [name for name in names if any(" " in where for where in places.get(name, []))
+              or any(row["name"] == name and row.get("at") for row in expected)]
     text = HEAD.format(command=COMMAND)
     text += "".join(f"     - {corner}\n" for corner in CORNERS)
-    for row in rows:
-        low, high, unit = bounds.get(row, (None, None, ""))
-        text += f"   * - {row}\n     - {limit_text(low, high)} {unit}".rstrip() + "\n"
+    for name in names:
+        if name in pinned:
+            continue
+        low, high, unit = bounds.get(name, (None, None, ""))
+        text += f"   * - {name}\n     - {limit_text(low, high)} {unit}".rstrip() + "\n"
         for corner in CORNERS:
-            text += cell(values[(row, corner)], low, high)
+            text += cell(values.get((name, corner)), low, high)
     if pinned:
         text += PINNED
-        for row, where in pinned:
-            low, high, unit = bounds.get(row, (None, None, ""))
-            text += f"   * - {row}\n     - {where}\n     - {limit_text(low, high)} {unit}".rstrip() + "\n"
-            text += cell(values[(row, where)], low, high)
-    return text
+        for name in pinned:
+            low, high, unit = bounds.get(name, (None, None, ""))
+            for corner in CORNERS:
+                found = sorted(where for where in places.get(name, []) if where.split()[0] == corner)
+                for where in found + [corner] * ((name, corner) in missing):
+                    text += f"   * - {name}\n     - {where}\n     - {limit_text(low, high)} {unit}".rstrip() + "\n"
+                    text += cell(values.get((name, where)), low, high)
+    return text, missing
 
 
 def limit_text(low, high):
@@ -136,21 +170,31 @@ def misses(value, low, high):
 
 
 def cell(value, low, high):
+    if value is None:
+        return "     - no value\n"
     return f"     - **{value:.4g}**\n" if misses(value, low, high) else f"     - {value:.4g}\n"
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: crossings_table.py VALUES_CSV", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=Path, help="values.csv of the crossing run")
+    parser.add_argument("config", help="the configuration that the run used, relative to the project")
+    parser.add_argument("benches", nargs="+", help="the benches that the run simulated")
+    args = parser.parse_args(argv)
     root = Path(__file__).resolve().parents[1]
     try:
-        sys.stdout.write(render(read_values(Path(argv[1])), limits(root)))
-    except (OSError, TableError) as error:
+        rows = spec_rows(root, args.config)
+        text, missing = render(read_values(args.values), rows, crossing_rows(rows, args.benches))
+    except (OSError, TableError, KeyError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    if missing:
+        print("crossings_table: no value for " + ", ".join(f"{name} at {corner}" for name, corner in missing),
+              file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main(sys.argv[1:]))

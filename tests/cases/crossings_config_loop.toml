@@ -1,0 +1,1 @@
+include = "tests/cases/crossings_config_loop.toml"

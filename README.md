@@ -140,7 +140,8 @@ rewrites the datasheet's table and plots from its run folders.
 which the whole-circuit benches then simulate. `make signoff` runs `signoff
 run signoff/lnvga.toml` over every corner and mismatch sample; signoff/core.toml
 judges the core's DRC, LVS and its own row. `make crossings` runs the corner
-crossings once and rewrites their table. `.ci/run` installs what it needs,
+crossings once and rewrites their table. It fails when the run fails or when a
+row of its benches has no value at a crossing. `.ci/run` installs what it needs,
 builds the controller, draws and extracts the core, runs the tests and then
 `signoff run` on each configuration in signoff/.
 
