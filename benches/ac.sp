@@ -44,11 +44,13 @@ set wr_vecnames
 wrdata band.txt gain s11_db
 
 * capacitance at X and at the pin, 2.5 GHz
+* X takes the input coil's current less what the DC block's plate draws.
 let w = 2 * pi * frequency[21]
 let iin = (1 - v(rf_in)[21]) / 50
-let c_pad_plate = 100e-15 + @c.xdut.xcdc.cbp[capacitance]
-let icdc = iin - j(w) * c_pad_plate * (v(rf_in)[21] - v(vss)[21])
-let c_x_ff = imag(icdc / v(xdut.x)[21]) / w * 1e15
+let c_plate = @c.xdut.xin.cbp[capacitance]
+let mid = v(xdut.xin.mid)[21] - v(vss)[21]
+let ix = l.xdut.xin.xl.lcoil#branch[21] - j(w) * c_plate * mid
+let c_x_ff = imag(ix / (v(xdut.x)[21] - v(vss)[21])) / w * 1e15
 let c_pin_ff = imag(iin / v(rf_in)[21]) / w * 1e15
 echo "c_x_ff = $&c_x_ff"
 echo "c_pin_ff = $&c_pin_ff"

@@ -124,11 +124,11 @@ def lna_deck(header, netlist, devices, elements):
         tests.append(f"vtest_{name} test_{name} 0 dc 0.1\nxtest_{name} test_{name} 0 {terminals} {values}")
         measured.append(f"let ohms = 0.1 / abs(i(vtest_{name}))\necho model res {name} $&ohms")
     return common("LNVGA model: LNA block", header, netlist) + f"""
-* source, pad and DC block as in the fixture and the top level
+* source, pad and input network as in the fixture and the top level
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50 noisy=0
 cpad rf_in vss 100f
-xcdc rf_in x vss lnvga_dcblock
+xin rf_in x vss lnvga_input
 cw1 x vss 30f
 
 * LNA with its output wire and a test current for its output impedance

@@ -28,7 +28,7 @@ vvc_s s_vctrl 0 dc 0
 rsrc_s s_src s_rf 50 noisy=0
 vsrc_s s_src 0 dc 0
 cpad_s s_rf s_vss 100f
-xcdc_s s_rf s_x s_vss lnvga_dcblock
+xin_s s_rf s_x s_vss lnvga_input
 xbias_s s_vdda s_vss s_en s_ib_lna s_ib_vva s_ib_buf s_ib_det s_vb s_vref bias
 xlna_s s_vdda s_vss s_x s_lna_out s_ib_lna s_vb s_en s_boost s_gate lna
 xvva_s s_vdda s_vss s_lna_out s_vctrl s_ib_vva s_vout_p s_vout_n s_en vva

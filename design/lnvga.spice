@@ -26,13 +26,15 @@ xr mid vss vss rppd w=10u l=0.75u                  ; about 24 ohm, eight in para
 cbp mid vss 89f                                    ; bottom-plate estimate, 101.2 x 101.2 um
 .ends lnvga_decap
 
-* DC block at the input, 20 pF, 20 ohm at 402 MHz
-* The plate sits on the pad side, which the off-chip source drives, next to
-* the pad's own capacitance. X feeds M3 and M2B, so it keeps the top plate.
-.subckt lnvga_dcblock pad x vss
-xc x pad cap_cmim w=115u l=116u
-cbp pad vss 116f                                   ; bottom-plate estimate, 116.2 x 117.2 um
-.ends lnvga_dcblock
+* input network: series coil and DC block from the pad to X
+* The coil and the pad capacitance with the capacitance at X form a pi
+* section, which holds S11 at 2.5 GHz. The DC block's plate sits on the coil
+* side, away from X, which feeds M3 and M2B.
+.subckt lnvga_input pad x vss
+xl pad mid coil l=1.2n                             ; S11 -11 dB at ss_hot and 2.5 GHz
+xc x mid cap_cmim w=115u l=116u                    ; 20 pF, 20 ohm at 402 MHz
+cbp mid vss 116f                                   ; bottom-plate estimate, 116.2 x 117.2 um
+.ends lnvga_input
 
 .subckt lnvga rf_in out_p out_n vctrl test vdda vddd vss bias_en rf_en det_en mux_en mux_sel0 mux_sel1 mux_sel2
 
@@ -45,8 +47,8 @@ xis0 vdda vss mux_sel0 sel0 lnvga_inbuf
 xis1 vdda vss mux_sel1 sel1 lnvga_inbuf
 xis2 vdda vss mux_sel2 sel2 lnvga_inbuf
 
-* DC block at the input
-xcdc rf_in x vss lnvga_dcblock
+* input coil and DC block
+xin rf_in x vss lnvga_input
 
 * signal path
 xbias vdda vss bias_on ib_lna ib_vva ib_buf ib_det vb_lna vref bias

@@ -9,5 +9,5 @@ xcore vdda vss in_ac vctrl ib outp outn en vb vva_core
 * low, and gets 7.6 aF/um2 and 27.5 aF/um of edge to substrate (lnvga.spice).
 XCC in_ac in cap_cmim w=49u l=49u ; 3.6 pF against 0.75 pF of gates
 CBP in vss 25f ; bottom-plate estimate, 50.2 x 50.2 um
-XCVB vb vss cap_cmim w=38u l=38u ; 2.2 pF, tau 11 ns with XRG and XCC
+XCVB vb vss cap_cmim w=115u l=116u ; 20 pF, 20 ohm at 402 MHz, keeps the vb source's noise off M5 and M6
 .ends vva
