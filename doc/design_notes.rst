@@ -125,6 +125,75 @@ Combiner cascode at 25 mV of margin at ff, 1.08 V and 85 C
   (op bench at ff_hot with 1.08 V). The wider switch leaks more in power-down:
   4.3 uA at ff_hot against 3.5 uA.
 
+Input and package
+-----------------
+
+S11 and NF on the packaged pad
+  The benches first returned vss to an ideal ground, and cap_cmim carries no
+  bottom plate. Revision 2 of the bench fixture returns vss through 0.3 nH
+  and 0.1 ohm, and every cap_cmim outside the drawn core now has its plate to
+  vss as a marked estimate (7.6 aF/um2 and 27.5 aF/um of edge over the
+  plate, on the side where it is drawn). At ss_hot, maximum gain, on the
+  extracted core (``signoff sim signoff/lnvga.toml ac noise --corner
+  ss_hot``):
+
+  =================================  =========  ========  ======  ======  ======
+  circuit and fixture                S11 max    lowest    NF at   NF at   NF at
+                                     (dB)       gain      0.4     1       2.4
+                                                (dB)      GHz     GHz     GHz
+  =================================  =========  ========  ======  ======  ======
+  ideal ground, no plates            -7.14      13.87     5.17    4.12    5.09
+  ground return                      -7.93      14.18     5.22    4.15    5.06
+  ground return and plates           -6.84      13.68     5.25    4.21    5.39
+  vb 20 pF, 1.2 nH input coil        -11.01     15.52     4.79    4.18    5.12
+  =================================  =========  ========  ======  ======  ======
+
+  With the plates counted X carried 665 fF (ac bench's c_x_ff), 61 fF of it
+  the plate of M2B's 10 pF coupling capacitor, and the pin 898 fF with Cdc's
+  plate and the pad. Moving that plate to M2B's gate side made the noise at
+  2.4 GHz 0.014 dB worse, so it stays on X. A 1.2 nH coil between the pad and
+  Cdc makes a pi section of the pad, the coil and the capacitance at X, which
+  takes S11 at 2.5 GHz from -6.84 to -11.0 dB at ss_hot (-14.1 dB at tt). It
+  was tried at 0.7, 1.2, 1.5 and 2 nH, before and after Cdc. Placed before
+  Cdc it keeps Cdc's plate off the pad side, and 1.2 nH gave the best S11
+  for 0.05 to 0.1 dB of NF at 0.4 GHz from its series loss (Q = 8).
+
+NF above 5 dB at 0.4 and 2.5 GHz at ss_hot
+  The VVA gave 37 % of the output noise at 0.4 GHz, a tenth of it the PMOS
+  that sources vb, because vb's 2.2 pF is about 180 ohm there and the noise
+  reaches M5 and M6 as a differential input. vb now has 20 pF (8 ohm at
+  402 MHz), which took NF at 0.4 GHz from 5.25 to 4.69 dB. At 2.5 GHz the
+  LNA's output pole sets the noise: R_d2 (67 ohm with L_d2's resistance)
+  works against about 1.14 pF at lna_out, of which the VVA input gives 796 fF
+  (about 1 pF of balun gates behind the 3.6 pF coupling capacitor), and
+  M2B's g_m is lowest at ss_hot, so the VVA is 30 % of the output noise at
+  2.5 GHz. Each attempt was run as the noise bench at ss_hot on the
+  extracted core, from the design with the plates, the ground return and vb
+  at 20 pF:
+
+  ==========================================  ============  ==============  ====
+  change                                      NF 0.4 GHz    NF 2.45 GHz     kept
+                                              (dB)          (2.5 GHz)
+  ==========================================  ============  ==============  ====
+  vb 20 pF                                    4.69          5.44            yes
+  XRG 1.25 to 2.5 kohm                        4.64          not recorded    no
+  input coil 1.2 nH before Cdc                4.79          5.22 (5.31)     yes
+  L_d2 6 nH, 9 nH                             within 0.1    within 0.1      no
+  L_d1 12 nH, 20 nH                           within 0.1    within 0.1      no
+  2 to 4 nH from lna_out to the VVA           worse         5.49 to 5.63    no
+  VVA coupling 5.4, 7.2, 10.8 pF              better        5.33 to 5.37    no
+  M2B current +14 % (replica width)           not recorded  (5.09)          no
+  M2B coupling plate on the gate side         4.80          (5.33)          no
+  ==========================================  ============  ==============  ====
+
+  The M2B current would cost about 0.9 mW at tt (23.8 mW against the
+  specification's 24 mW) and still leave 2.5 GHz above 5 dB. The largest NF
+  over the band is now 4.20 dB at tt, 4.26 dB at ss_cold and 4.84 dB at
+  ff_hot, and 5.31 dB at ss_hot at 2.5 GHz (4.79 dB at 402 MHz, 4.46 dB at
+  608 MHz, 5.22 dB at 2.45 GHz). noise_figure_band stays on the pending list
+  at ss_hot with that figure. Lowering the VVA's input capacitance is the
+  remaining lever, and it belongs to the rework of the VVA's tails.
+
 VVA
 ---
 
