@@ -321,7 +321,8 @@ IIP3 stays 4 to 5 dB short of the stretch row
   several times these steps. Lower gain ahead of the VVA costs max_gain,
   whose margin at ss_hot is 1.9 dB extracted, and more balun current costs
   supply power, whose margin at tt is 1.1 mW. None of the three was kept, and
-  the stretch row stays open at -14.0 dBm.
+  the stretch row stays open at -14.0 dBm. Design review R20 names the two
+  changes still to be tried.
 
 Production screen
 -----------------
@@ -469,7 +470,8 @@ A mismatch sample lost its operating point
   gminsteps=20, gminsteps=5           fail at the first points
   ==================================  ========================================
 
-  The row stays on the pending list with its figure from the samples that run.
+  The row went on the pending list with its figure from the samples that
+  ran. Design review R19 gives the fix in the ac bench.
 
 Chain's sweep line broken by a note
   As in the operating-point bench, a gmin-stepping note on stderr landed inside
