@@ -151,11 +151,13 @@ whole-circuit benches, with clk stopped 1 ns after the edge.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole circuit in ngspice with the LNA and
-VVA core drawn and extracted (Magic, capacitance only, as ``make extract``
-writes it) and every other block on its schematic, from the last whole
-``signoff run signoff/lnvga.toml`` in CI, and the table is written from that
-run by ``make datasheet`` (benches/spec_table.py). The corners are:
+The figures below come from the last whole ``signoff run signoff/lnvga.toml``
+in CI, and ``make datasheet`` (benches/spec_table.py) writes the table from
+that run. Every circuit figure but the bias start-up is from the whole circuit
+in ngspice with the LNA and VVA core drawn and extracted (Magic, capacitance
+only, as ``make extract`` writes it) and every other block on its schematic.
+The bias start-up bench runs the bias block's schematic alone, and the table's
+last column gives the source of each row. The corners are:
 
 .. list-table::
    :header-rows: 1

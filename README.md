@@ -34,16 +34,18 @@ rf_in -||-- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]
 
 Gain is v(vout_p, vout_n)/v(rf_in), from the input pin where S11 is measured to
 the VVA output loaded by the buffer. vctrl = 0 V gives maximum gain, and the gain
-falls monotonically to the null at v_null (0.70 V at tt, 0.61 to 0.81 V over
-the corners), past which it stays more than 26 dB below maximum.
+falls monotonically to the null at v_null, past which it stays more than 26 dB
+below maximum. v_null is 0.70 V at tt and 0.61 to 0.81 V over the four corners
+(`signoff sim signoff/lnvga.toml ac --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0` on the extracted core).
 
 ## Results
 
 The LNA and VVA core is drawn (doc/core.png, LNA left, VVA right) and passes
-DRC and LVS in signoff/core.toml. Every figure below is from the whole circuit
-with that core extracted (Magic, C only, fingers merged by `make extract`) and
-every other block on its schematic, simulated by `signoff run
-signoff/lnvga.toml` in `.ci/run` on a clean clone, with the controller in
+DRC and LVS in signoff/core.toml. The figures below were simulated by `signoff
+run signoff/lnvga.toml` in `.ci/run` on a clean clone. The whole-circuit
+benches run that core extracted (Magic, C only, fingers merged by `make
+extract`) with every other block on its schematic, and the controller in
 d_cosim where the bench needs it. The full specification table is in
 build/signoff/lnvga/spec/table.md after a run.
 
@@ -76,10 +78,13 @@ build/signoff/lnvga/spec/table.md after a run.
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
 | routing violations; setup and hold slack slow, fast (ns) | 0; >= 0 | 0; 4.92, 0.27; 5.69, 0.11 | | | | flow |
 
-Every circuit figure in the table is from the extracted core (the run
-folders' cells name build/extracted/ for lna_core and vva_core); the model
-rows come from the model fitted to block runs on that core, the logic rows
-from Icarus and the flow rows from the routed controller in OpenSTA. The
+Every circuit figure in the table but the bias start is from the whole
+circuit with the extracted core (the run folders' cells name build/extracted/
+for lna_core and vva_core). The bias start comes from the startup bench
+(benches/startup.sp), which runs the bias block's schematic alone with a
+diode load on each output. The model rows come from the model fitted to block
+runs on the extracted core, the logic rows from Icarus and the flow rows from
+the routed controller in OpenSTA. The
 datasheet (doc/datasheet.rst) carries the same table, written from the run by
 `make datasheet`. The core's own row, the VVA alone from the LNA's output
 impedance into the buffer (vva_range, at least 30 dB), passed at tt, ss_cold
