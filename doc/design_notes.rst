@@ -161,7 +161,7 @@ S11 and NF on the packaged pad
 NF above 5 dB at 0.4 and 2.5 GHz at ss_hot
   The VVA gave 37 % of the output noise at 0.4 GHz, a tenth of it the PMOS
   that sources vb, because vb's 2.2 pF is about 180 ohm there and the noise
-  reaches M5 and M6 as a differential input. vb now has 20 pF (8 ohm at
+  reaches M5 and M6 as a differential input. vb now has 20 pF (20 ohm at
   402 MHz), which took NF at 0.4 GHz from 5.25 to 4.69 dB. At 2.5 GHz the
   LNA's output pole sets the noise: R_d2 (67 ohm with L_d2's resistance)
   works against about 1.14 pF at lna_out, of which the VVA input gives 796 fF

@@ -241,9 +241,6 @@ Extracted design
        (``signoff sim signoff/lnvga.toml noise --corner`` at each corner,
        extracted core).
 
-       .. PLACEHOLDER: the next sentence holds only once signoff/pending
-          carries noise_figure_band at ss_hot.
-
        At ss_hot the row misses 5 dB by 0.31 dB and is on signoff/pending.
        The LNA's output pole sets it there, R_d2 against about 1.1 pF at
        lna_out (about 0.8 pF of it the VVA's input), together with the low
