@@ -204,12 +204,15 @@ folders of the same sign-off run, and each names its bench.
 
 .. image:: band.png
 
-The noise figure is specified at 1 GHz. It rises below about 600 MHz, to
-4.7 dB at 400 MHz at tt. A noise run at 400 MHz (the noise bench's deck with
-its frequency moved, tt, outside CI) gives the VVA 37 % of the output noise
-against 21 % at 1 GHz. The largest single part is the PMOS that sources the
-baluns' AC-ground node vb, whose 2.2 pF decoupling is a higher impedance at
-the lower frequency.
+The noise figure is specified at 1 GHz and rises toward both band edges. At
+tt it is 4.19 dB at 402 MHz, 3.75 dB at 608 MHz and 4.09 dB at 2.45 GHz
+(nf_channel lines of ``signoff sim signoff/lnvga.toml noise --corner tt``,
+extracted core). Below 1 GHz the VVA's share grows, because the baluns'
+AC-ground node vb passes its source's noise to M5 and M6, so vb is decoupled
+with 20 pF (20 ohm at 402 MHz). Above 2 GHz the LNA's output pole against the
+VVA's input lowers the gain ahead of the VVA. The largest figure over 0.4 to
+2.5 GHz (noise_figure_band) is 5.31 dB at ss_hot, at 2.5 GHz, which is above
+5 dB and on the pending list.
 
 .. image:: wake.png
 
