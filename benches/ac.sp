@@ -2,12 +2,54 @@ LNVGA ac: gain over the band, control range at 1 GHz, null and S11
 .include ../design/lnvga.spice
 .include common/fixture.inc
 .include common/static_on.inc
+.include common/starts.inc
 vsrc src 0 dc 0 ac 1
 vvc vctrl 0 dc 0
 
 .control
 set num_threads=1
-
+set start_nets = ( vdda_w vdda vddd_w vddd vss vss_w rf_in out_p out_n test xdut.xib.ab )
+set start_nets = ( $start_nets xdut.bias_on xdut.xir.ab xdut.rf_on xdut.xid.ab xdut.det_on xdut.xim.ab )
+set start_nets = ( $start_nets xdut.mux_on xdut.xis0.ab xdut.sel0 xdut.xis1.ab xdut.sel1 xdut.xis2.ab )
+set start_nets = ( $start_nets xdut.sel2 xdut.xin.xl.mid xdut.xin.mid xdut.x xdut.xbias.enb xdut.xbias.invm )
+set start_nets = ( $start_nets xdut.xbias.m1d xdut.vb_lna xdut.xbias.vcn xdut.xbias.m2d xdut.vref )
+set start_nets = ( $start_nets xdut.xbias.m2c xdut.xbias.vbp xdut.xbias.p1d xdut.xbias.start xdut.xbias.sup )
+set start_nets = ( $start_nets xdut.xbias.sud xdut.xbias.vbo xdut.xbias.s1 xdut.ib_lna xdut.xbias.s2 )
+set start_nets = ( $start_nets xdut.ib_vva xdut.xbias.s3 xdut.ib_buf xdut.xbias.s4 xdut.ib_det xdut.xlna.pk3 )
+set start_nets = ( $start_nets xdut.xlna.xcore.enb xdut.xlna.xcore.tied xdut.xlna.g2b xdut.xlna.xcore.vp )
+set start_nets = ( $start_nets xdut.boost xdut.xlna.g3 xdut.lna_out xdut.xlna.vc xdut.xlna.pbias )
+set start_nets = ( $start_nets xdut.xlna.xcore.nrs xdut.xlna.xcore.nb3 xdut.xlna.xcore.xref )
+set start_nets = ( $start_nets xdut.xlna.xcore.st xdut.xlna.g2a xdut.xlna.xcore.t2 xdut.xlna.xcore.vcr )
+set start_nets = ( $start_nets xdut.xlna.xcore.xs xdut.xlna.drain1 xdut.xlna.xcore.xrs xdut.xlna.pk1 )
+set start_nets = ( $start_nets xdut.xlna.pk2 xdut.xlna.xcore.vcs xdut.xlna.xcore.xsen xdut.xlna.xcore.sd )
+set start_nets = ( $start_nets xdut.xlna.r3 xdut.xlna.xcore.vcrs xdut.xlna.xld1.mid xdut.xlna.xld2.mid )
+set start_nets = ( $start_nets xdut.xvva.xcore.enb xdut.xvva.xcore.vdp xdut.xvva.vb xdut.vout_p )
+set start_nets = ( $start_nets xdut.xvva.in_ac xdut.xvva.xcore.p0_drain xdut.xvva.xcore.vrefp )
+set start_nets = ( $start_nets xdut.xvva.xcore.pgate xdut.vout_n xdut.xvva.xcore.replica_switch )
+set start_nets = ( $start_nets xdut.xvva.xcore.tail_a xdut.xvva.xcore.tail_b xdut.xvva.xcore.mpa_drain )
+set start_nets = ( $start_nets xdut.xvva.xcore.replica_tail xdut.xvva.xcore.divider_low xdut.xvva.xcore.steer )
+set start_nets = ( $start_nets xdut.xvva.xcore.tail_b_source xdut.xvva.xcore.diode_b )
+set start_nets = ( $start_nets xdut.xvva.xcore.vctrl_half xdut.xvva.xcore.mirror_out )
+set start_nets = ( $start_nets xdut.xvva.xcore.mirror_gate xdut.xvva.xcore.reference_low )
+set start_nets = ( $start_nets xdut.xvva.xcore.inverter_mid xdut.xvva.xcore.diode_a xdut.xvva.xcore.mirror_in )
+set start_nets = ( $start_nets xdut.xvva.xcore.tail_a_source xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop )
+set start_nets = ( $start_nets xdut.xbuf.vc xdut.xbuf.vstk xdut.xbuf.vsw xdut.xbuf.dd xdut.xbuf.dsw )
+set start_nets = ( $start_nets xdut.xbuf.vg xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.tsp xdut.xbuf.tsn )
+set start_nets = ( $start_nets xdut.xdet.enb xdut.xdet.nbs xdut.xdet.inp_g xdut.xdet.inn_g xdut.xdet.ref_g )
+set start_nets = ( $start_nets xdut.xdet.sdet xdut.xdet.st1 xdut.xdet.sref xdut.xdet.st2 xdut.det )
+set start_nets = ( $start_nets xdut.det_ref xdut.x_sense xdut.vcm xdut.vhalf xdut.vh_sw xdut.xmux.sel0b )
+set start_nets = ( $start_nets xdut.xmux.sel1b xdut.xmux.sel2b xdut.xmux.off0 xdut.xmux.xd0.n1 )
+set start_nets = ( $start_nets xdut.xmux.xd0.n2 xdut.xmux.xd0.n3 xdut.xmux.on0 xdut.xmux.off1 )
+set start_nets = ( $start_nets xdut.xmux.xd1.n1 xdut.xmux.xd1.n2 xdut.xmux.xd1.n3 xdut.xmux.on1 )
+set start_nets = ( $start_nets xdut.xmux.off2 xdut.xmux.xd2.n1 xdut.xmux.xd2.n2 xdut.xmux.xd2.n3 )
+set start_nets = ( $start_nets xdut.xmux.on2 xdut.xmux.off3 xdut.xmux.xd3.n1 xdut.xmux.xd3.n2 )
+set start_nets = ( $start_nets xdut.xmux.xd3.n3 xdut.xmux.on3 xdut.xmux.off4 xdut.xmux.xd4.n1 )
+set start_nets = ( $start_nets xdut.xmux.xd4.n2 xdut.xmux.xd4.n3 xdut.xmux.on4 xdut.xmux.off5 )
+set start_nets = ( $start_nets xdut.xmux.xd5.n1 xdut.xmux.xd5.n2 xdut.xmux.xd5.n3 xdut.xmux.on5 )
+set start_nets = ( $start_nets xdut.xmux.off6 xdut.xmux.xd6.n1 xdut.xmux.xd6.n2 xdut.xmux.xd6.n3 )
+set start_nets = ( $start_nets xdut.xmux.on6 xdut.xmux.off7 xdut.xmux.xd7.n1 xdut.xmux.xd7.n2 )
+set start_nets = ( $start_nets xdut.xmux.xd7.n3 xdut.xmux.on7 xdut.xd1.mid xdut.xd2.mid xdut.xd3.mid )
+set start_nets = ( $start_nets xdut.xd4.mid xdut.xd5.mid xdut.xd6.mid xdut.xd7.mid xdut.xd8.mid xdut.xdd1.mid )
 * Results live in the const plot, which survives destroy, so they are made before any analysis.
 let gain_min_db = 0
 let g0 = 0
@@ -22,10 +64,42 @@ let m1 = 0
 let m2 = 0
 let g1 = 0
 let g2 = 0
+let g = 0
 let k = 0
 let vc = 0
+let x = 0
+let side = 0
+let grid = 0
+let start_grid = -1
+let value = 0
+let row = 0
+let k = 0
+foreach net $start_nets
+  let k = k + 1
+  let start{$&k} = 0
+end
+
+* operating points along vctrl, 10 mV steps
+* Every ac analysis below is started from these through the nodesets of
+* common/starts.inc. A cold start fails at a few steps of some mismatch
+* samples, while the sweep converges at every step.
+dc vvc 0 1.25 0.01
+let k = 0
+foreach net $start_nets
+  let k = k + 1
+  let start{$&k} = v($net)
+end
+destroy all
 
 * band at maximum gain, 0.4 to 2.5 GHz in 0.1 GHz steps (index 6 is 1 GHz)
+let start_grid = 0
+let k = 0
+foreach net $start_nets
+  let k = k + 1
+  let value = start{$&k}[0]
+  alterparam ns{$&k} = $&value
+end
+reset
 ac lin 22 0.4G 2.5G
 let h = (v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in)
 let gain = db(h)
@@ -60,6 +134,17 @@ destroy all
 let vc = 0.05
 let best_g = g0
 while vc < 1.201
+  let grid = floor(vc / 0.01 + 0.5)
+  if grid <> start_grid
+    let start_grid = grid
+    let k = 0
+    foreach net $start_nets
+      let k = k + 1
+      let value = start{$&k}[grid]
+      alterparam ns{$&k} = $&value
+    end
+    reset
+  end
   alter vvc $&vc
   ac lin 22 0.4G 2.5G
   let gain = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
@@ -81,44 +166,69 @@ while vc < 1.201
 end
 
 * golden-section search for the null around the coarse minimum
+* Each step evaluates one point: steps 0 and 1 take the inner points, 2 to 21
+* narrow the bracket and 22 reads its middle.
 let lo = best_v - 0.05
 let hi = best_v + 0.05
 let m1 = hi - 0.618034 * (hi - lo)
 let m2 = lo + 0.618034 * (hi - lo)
-alter vvc $&m1
-ac lin 1 1G 1G
-let g1 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-destroy all
-alter vvc $&m2
-ac lin 1 1G 1G
-let g2 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-destroy all
 let k = 0
-while k < 20
-  if g1 < g2
-    let hi = m2
-    let m2 = m1
-    let g2 = g1
-    let m1 = hi - 0.618034 * (hi - lo)
-    alter vvc $&m1
-    ac lin 1 1G 1G
-    let g1 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-  else
-    let lo = m1
-    let m1 = m2
-    let g1 = g2
-    let m2 = lo + 0.618034 * (hi - lo)
-    alter vvc $&m2
-    ac lin 1 1G 1G
-    let g2 = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+while k < 23
+  if k = 0
+    let x = m1
   end
+  if k = 1
+    let x = m2
+  end
+  if k > 1 & k < 22
+    if g1 < g2
+      let hi = m2
+      let m2 = m1
+      let g2 = g1
+      let m1 = hi - 0.618034 * (hi - lo)
+      let x = m1
+      let side = 1
+    else
+      let lo = m1
+      let m1 = m2
+      let g1 = g2
+      let m2 = lo + 0.618034 * (hi - lo)
+      let x = m2
+      let side = 2
+    end
+  end
+  if k = 22
+    let x = (lo + hi) / 2
+  end
+  let grid = floor(x / 0.01 + 0.5)
+  if grid < 0
+    let grid = 0
+  end
+  if grid <> start_grid
+    let start_grid = grid
+    let row = 0
+    foreach net $start_nets
+      let row = row + 1
+      let value = start{$&row}[grid]
+      alterparam ns{$&row} = $&value
+    end
+    reset
+  end
+  alter vvc $&x
+  ac lin 1 1G 1G
+  let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
   destroy all
+  if k = 0 | (k > 1 & k < 22 & side = 1)
+    let g1 = g
+  end
+  if k = 1 | (k > 1 & k < 22 & side = 2)
+    let g2 = g
+  end
   let k = k + 1
 end
-let v_null_v = (lo + hi) / 2
-alter vvc $&v_null_v
-ac lin 1 1G 1G
-let gain_null_db = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+
+let v_null_v = x
+let gain_null_db = g
 let range_db = g0 - gain_null_db
 let far_branch_db = g0 - g_far
 
