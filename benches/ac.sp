@@ -1,4 +1,4 @@
-LNVGA ac: gain over the band, control range at 1 GHz, null and S11
+LNVGA ac: gain over the band, control range at 402 MHz, 1 GHz and 2.45 GHz, null and S11
 .include ../design/lnvga.spice
 .include common/fixture.inc
 .include common/static_on.inc
@@ -72,7 +72,19 @@ let side = 0
 let grid = 0
 let start_grid = -1
 let value = 0
+let best = 0
+let freq = 0
+let pass = 0
 let row = 0
+let channel_top = vector(2)
+let channel_low = vector(2)
+let channel_v = vector(2) * 0
+let channel_g = vector(2) * 0
+let g402 = 0
+let g2450 = 0
+let null_v = vector(3) * 0
+let null_g = vector(3) * 0
+compose null_f values 402e6 1e9 2.45e9
 let k = 0
 foreach net $start_nets
   let k = k + 1
@@ -130,6 +142,15 @@ echo "c_x_ff = $&c_x_ff"
 echo "c_pin_ff = $&c_pin_ff"
 destroy all
 
+* channel gains at maximum gain, 402 MHz and 2.45 GHz
+* A linear sweep of two points runs only the first, so the channels take three.
+ac lin 3 402e6 2.45e9
+let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+let channel_top[0] = g[0]
+let channel_top[1] = g[2]
+let channel_low = channel_top
+destroy all
+
 * coarse vctrl sweep, S11 over the band at every step
 let vc = 0.05
 let best_g = g0
@@ -162,80 +183,123 @@ while vc < 1.201
     let g_far = g
   end
   destroy all
+  ac lin 3 402e6 2.45e9
+  let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+  let channel_g[0] = g[0]
+  let channel_g[1] = g[2]
+  let g402 = g[0]
+  let g2450 = g[2]
+  echo "channels vctrl $&vc gain_402mhz $&g402 gain_2450mhz $&g2450"
+  let k = 0
+  while k < 2
+    if channel_g[k] > channel_top[k]
+      let channel_top[k] = channel_g[k]
+    end
+    if channel_g[k] < channel_low[k]
+      let channel_low[k] = channel_g[k]
+      let channel_v[k] = vc
+    end
+    let k = k + 1
+  end
+  destroy all
   let vc = vc + 0.05
 end
 
-* golden-section search for the null around the coarse minimum
+* golden-section search for the null around each coarse minimum
 * Each step evaluates one point: steps 0 and 1 take the inner points, 2 to 21
 * narrow the bracket and 22 reads its middle.
-let lo = best_v - 0.05
-let hi = best_v + 0.05
-let m1 = hi - 0.618034 * (hi - lo)
-let m2 = lo + 0.618034 * (hi - lo)
-let k = 0
-while k < 23
-  if k = 0
-    let x = m1
+let pass = 0
+while pass < 3
+  if pass = 0
+    let best = channel_v[0]
   end
-  if k = 1
-    let x = m2
+  if pass = 1
+    let best = best_v
   end
-  if k > 1 & k < 22
-    if g1 < g2
-      let hi = m2
-      let m2 = m1
-      let g2 = g1
-      let m1 = hi - 0.618034 * (hi - lo)
+  if pass = 2
+    let best = channel_v[1]
+  end
+  let lo = best - 0.05
+  let hi = best + 0.05
+  let m1 = hi - 0.618034 * (hi - lo)
+  let m2 = lo + 0.618034 * (hi - lo)
+  let freq = null_f[pass]
+  let k = 0
+  while k < 23
+    if k = 0
       let x = m1
-      let side = 1
-    else
-      let lo = m1
-      let m1 = m2
-      let g1 = g2
-      let m2 = lo + 0.618034 * (hi - lo)
+    end
+    if k = 1
       let x = m2
-      let side = 2
     end
-  end
-  if k = 22
-    let x = (lo + hi) / 2
-  end
-  let grid = floor(x / 0.01 + 0.5)
-  if grid < 0
-    let grid = 0
-  end
-  if grid <> start_grid
-    let start_grid = grid
-    let row = 0
-    foreach net $start_nets
-      let row = row + 1
-      let value = start{$&row}[grid]
-      alterparam ns{$&row} = $&value
+    if k > 1 & k < 22
+      if g1 < g2
+        let hi = m2
+        let m2 = m1
+        let g2 = g1
+        let m1 = hi - 0.618034 * (hi - lo)
+        let x = m1
+        let side = 1
+      else
+        let lo = m1
+        let m1 = m2
+        let g1 = g2
+        let m2 = lo + 0.618034 * (hi - lo)
+        let x = m2
+        let side = 2
+      end
     end
-    reset
+    if k = 22
+      let x = (lo + hi) / 2
+    end
+    let grid = floor(x / 0.01 + 0.5)
+    if grid < 0
+      let grid = 0
+    end
+    if grid <> start_grid
+      let start_grid = grid
+      let row = 0
+      foreach net $start_nets
+        let row = row + 1
+        let value = start{$&row}[grid]
+        alterparam ns{$&row} = $&value
+      end
+      reset
+    end
+    alter vvc $&x
+    ac lin 1 $&freq $&freq
+    let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
+    destroy all
+    if k = 0 | (k > 1 & k < 22 & side = 1)
+      let g1 = g
+    end
+    if k = 1 | (k > 1 & k < 22 & side = 2)
+      let g2 = g
+    end
+    let k = k + 1
   end
-  alter vvc $&x
-  ac lin 1 1G 1G
-  let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
-  destroy all
-  if k = 0 | (k > 1 & k < 22 & side = 1)
-    let g1 = g
-  end
-  if k = 1 | (k > 1 & k < 22 & side = 2)
-    let g2 = g
-  end
-  let k = k + 1
+  let null_v[pass] = x
+  let null_g[pass] = g
+  let pass = pass + 1
 end
 
-let v_null_v = x
-let gain_null_db = g
+let v_null_v = null_v[1]
+let gain_null_db = null_g[1]
 let range_db = g0 - gain_null_db
 let far_branch_db = g0 - g_far
+let range_402_db = channel_top[0] - null_g[0]
+let range_2450_db = channel_top[1] - null_g[2]
+let v_null_402_v = null_v[0]
+let v_null_2450_v = null_v[2]
 
 echo "v_null_v = $&v_null_v"
 echo "gain_null_db = $&gain_null_db"
 echo "range_db = $&range_db"
 echo "far_branch_down_db = $&far_branch_db"
 echo "s11_max_db = $&s11_worst"
+echo "v_null_402_v = $&v_null_402_v"
+echo "range_402_db = $&range_402_db"
+echo "v_null_2450_v = $&v_null_2450_v"
+echo "range_2450_db = $&range_2450_db"
 .endc
 .end
