@@ -186,6 +186,30 @@ Load resistors were half of the VVA's noise at ss_hot
   share of the output noise at ss_hot fell from 0.29 to 0.20, and NF at ss_hot
   is 4.09 dB (noise bench, schematic).
 
+The null is about 15 dB shallower at 2.45 GHz than at 402 MHz
+  The ac bench searches the null at 402 MHz, 1 GHz and 2.45 GHz (extracted
+  core, signoff sim, every corner and 10 samples). Where a null exists, the
+  search removes the part of the residual that lies along balun B's output,
+  to below -95 dB, and what is left lies across it. Its size against
+  balun A's output grows as f, so it is a phase difference between the two
+  baluns, equal to a delay of 0.2 ps at tt and ff_hot and 0.6 ps in ss_cold
+  sample 9. The null voltage rises with frequency, by 1.7 mV from 402 MHz to
+  2.45 GHz at tt and by up to 23 mV in a mismatch sample (ss_hot sample 7).
+  The ranges at two corners, with the delay that their nulls give:
+
+  ==========  ==========  ========  ==========  ===========
+  corner      402 MHz     1 GHz     2.45 GHz    delay
+  ==========  ==========  ========  ==========  ===========
+  tt          65.5 dB     57.7 dB   51.0 dB     0.21 ps
+  ff_hot      66.8 dB     58.9 dB   51.9 dB     0.18 ps
+  ==========  ==========  ========  ==========  ===========
+
+  The worst range is in ss_cold sample 7 (37.6, 37.2 and 36.0 dB), and it
+  is not the phase. There balun B at full scale stays below balun A, the gain
+  is flat from 0.9 V on, and the search ends at the edge of its bracket
+  (1.25 V) at every frequency. The lowest ranges that phase sets are those of
+  ss_cold sample 9 (56.1, 48.3 and 41.2 dB).
+
 Bias and buffer
 ---------------
 
@@ -447,29 +471,64 @@ A mismatch sample lost its operating point
   on every node (rshunt) lets it converge and moves no figure.
 
   With the combiner mend, samples 4 and 10 at ss_cold (``signoff sim
-  signoff/lnvga.toml ac --corner ss_cold --samples 10``) fail at one point of
-  the coarse vctrl sweep each (sample 4 at 0.30 V): the direct Newton
-  iteration, dynamic gmin stepping, true gmin stepping, source stepping and
-  the transient operating point all fail, and every node reads nan. A DC
-  sweep of vctrl from 0 to 1.2 V in 10 mV steps on the same sample converges
-  at every point in 3.5 s, so the circuit has an operating point there and
-  the failure is the cold start that each ``ac`` makes. Options tried on
-  sample 4's deck, each a whole run of the ac deck:
+  signoff/lnvga.toml ac --corner ss_cold --samples 10``) failed at one point
+  of the coarse vctrl sweep each (sample 4 at 0.30 V, sample 10 at 0.50 V):
+  the direct Newton iteration, dynamic gmin stepping, true gmin stepping,
+  source stepping and the transient operating point all failed, and every
+  node read nan. A DC sweep of vctrl from 0 to 1.2 V in 10 mV steps on the
+  same sample converges at every point in 3.5 s.
 
-  ==================================  ========================================
-  option                              result
-  ==================================  ========================================
-  itl1=500                            fails at 0.30 V as before
-  itl1=1000 gminsteps=100             fails at the first operating point
-  srcsteps=100
-  optran 1 1 1 1n 2u 0                fails at 0.30 V, timestep too small
-  optran 1 1 1 10p 10n 0              fails at 0.30 V
-  noopiter                            fails at 0.30 V, range 51.2 dB from the
-                                      other points
-  gminsteps=20, gminsteps=5           fail at the first points
-  ==================================  ========================================
+  The start is the cause. ngspice begins every operating point at 0 V, even
+  right after an op at the same vctrl has converged, and from there the direct
+  iteration fails at every point of every run. The dynamic gmin stepping that
+  follows converges almost everywhere, which hid this. With the invalid
+  floating-point exception unmasked under gdb once the circuit was read, the
+  first NaN came from PSP103 in xbias.xm2s, the beta multiplier's enable
+  switch, at the third load: after two undamped Newton steps 162 of the 370
+  nets lay beyond 10 V, m2c at -1.1e8 V. The next solve spreads the NaN to
+  every node, vdda included. At the present state no sample fails outright,
+  but sample 9 at ss_cold needed the transient operating point at 0.629 V.
 
-  The row stays on the pending list with its figure from the samples that run.
+  The ac bench now sweeps vctrl once from 0 to 1.25 V in 10 mV steps and,
+  before each analysis, sets nodesets on 184 named nets to the sweep's values
+  at the nearest step (benches/common/starts.inc). Every operating point then
+  converges in the direct iteration, in about 0.06 s against 1.2 s of gmin
+  stepping. Samples 4 and 10 of the mended core, rerun from a copy of that
+  state, complete with a range of 51.2 and 54.8 dB at 1 GHz.
+
+  Attempts, each on a sample's deck:
+
+  ==========================================  ================================
+  attempt                                     result
+  ==========================================  ================================
+  itl1=500                                    fails at 0.30 V as before
+  itl1=1000 gminsteps=100 srcsteps=100        fails at the first operating
+                                              point
+  optran 1 1 1 1n 2u 0                        fails at 0.30 V, timestep too
+                                              small
+  optran 1 1 1 10p 10n 0                      fails at 0.30 V
+  noopiter                                    fails at 0.30 V, range 51.2 dB
+                                              from the other points
+  gminsteps=20, gminsteps=5                   fail at the first points
+  op alone at 0.30 V in a fresh run           fails the same way, so the ac
+                                              before it is not the cause
+  op twice at one point                       the second op's direct iteration
+                                              fails too, from the same start
+  reset before each ac                        converges where it did before,
+                                              0.4 s more a point
+  direct iteration only, itl1 1 to 100        nan from the first solves
+  KLU in place of Sparse                      nan as before
+  gmin=1e-3                                   nan as before
+  rshunt 1e9, 1e6, 1e4                        nan as before
+  rshunt 1e3                                  converges, but loads every node
+  nodesets on all 351 nets at 0.63 V          direct iteration converges from
+                                              0.30 to 1.0 V, not at 0.05 V
+  same, named nets independent of vctrl       converges from 0.05 to 0.63 V,
+                                              not at 1.2 V
+  same, the 123 nets of the VVA and bias      nan
+  every named net from the DC sweep at the    converges at every point
+  nearest 10 mV step                          (adopted)
+  ==========================================  ================================
 
 Chain's sweep line broken by a note
   As in the operating-point bench, a gmin-stepping note on stderr landed inside
