@@ -8,6 +8,8 @@ vvc vctrl 0 dc 0
 
 .control
 set num_threads=1
+
+* nets started by nodesets, in the order of common/starts.inc
 set start_nets = ( vdda_w vdda vddd_w vddd vss vss_w rf_in out_p out_n test xdut.xib.ab )
 set start_nets = ( $start_nets xdut.bias_on xdut.xir.ab xdut.rf_on xdut.xid.ab xdut.det_on xdut.xim.ab )
 set start_nets = ( $start_nets xdut.mux_on xdut.xis0.ab xdut.sel0 xdut.xis1.ab xdut.sel1 xdut.xis2.ab )
@@ -50,6 +52,7 @@ set start_nets = ( $start_nets xdut.xmux.off6 xdut.xmux.xd6.n1 xdut.xmux.xd6.n2 
 set start_nets = ( $start_nets xdut.xmux.on6 xdut.xmux.off7 xdut.xmux.xd7.n1 xdut.xmux.xd7.n2 )
 set start_nets = ( $start_nets xdut.xmux.xd7.n3 xdut.xmux.on7 xdut.xd1.mid xdut.xd2.mid xdut.xd3.mid )
 set start_nets = ( $start_nets xdut.xd4.mid xdut.xd5.mid xdut.xd6.mid xdut.xd7.mid xdut.xd8.mid xdut.xdd1.mid )
+
 * Results live in the const plot, which survives destroy, so they are made before any analysis.
 let gain_min_db = 0
 let g0 = 0
@@ -65,7 +68,6 @@ let m2 = 0
 let g1 = 0
 let g2 = 0
 let g = 0
-let k = 0
 let vc = 0
 let x = 0
 let side = 0
