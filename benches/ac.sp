@@ -223,6 +223,9 @@ while pass < 3
   end
   let lo = best - 0.05
   let hi = best + 0.05
+  if hi > 1.2
+    let hi = 1.2
+  end
   let m1 = hi - 0.618034 * (hi - lo)
   let m2 = lo + 0.618034 * (hi - lo)
   let freq = null_f[pass]
