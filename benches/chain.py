@@ -32,6 +32,7 @@ CLK_STOP_S = SLEEP_S + 1e-9
 END_S = SLEEP_S + 100e-9
 SLEEP_WINDOW_S = 30e-9
 SETTING_DB = 30.0
+TONE_STEP_S = 20e-12
 
 # standby record: the frame, the idle slot with clk stopped, then the wake
 CLK_FIRST_S = 5e-9
@@ -101,7 +102,7 @@ vcsb csb 0 pwl({csb})
 .control
 set num_threads=1
 save v(rf_in) v(xdut.vout_p) v(xdut.vout_n) v(en) v(bias_en) v(rf_en) i(vsup_a)
-tran 20p {stop} 0 20p
+{transient}
 let vout = v(xdut.vout_p) - v(xdut.vout_n)
 let isup = -i(vsup_a)
 set wr_singlescale
@@ -112,12 +113,24 @@ wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en) isup
 """
 
 
-def record(folder, vctrl, en, clk_run, frame, tone_start, stop):
+def transient(stop, free_until=0.0):
+    """The tran command with steps of at most 20 ps, or only from free_until on, with the
+    truncation-error control alone setting them before."""
+    if not free_until:
+        return f"tran {TONE_STEP_S} {stop} 0 {TONE_STEP_S}"
+    # With no tmax given, ngspice caps the step at tstep, or at a fiftieth of the record
+    # while nostepsizelimit is set, and it reads the variable again when the run resumes.
+    return (f"set nostepsizelimit\nstop when time = {free_until}\ntran {TONE_STEP_S} {stop}\n"
+            "unset nostepsizelimit\nresume")
+
+
+def record(folder, vctrl, en, clk_run, frame, tone_start, stop, free_until=0.0):
     """Run one record and return its columns: time, rf_in, vout, en, bias_en, rf_en, supply current."""
     sclk, sdi, csb = frame
     deck = WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, tone_start=tone_start,
                        en=measure.pwl(0.0, en, LOGIC_EDGE_S), clk_run=measure.pwl(1.0, clk_run, LOGIC_EDGE_S),
-                       sclk=sclk, sdi=sdi, csb=csb, controller=measure.controller(VVP, VDDD), stop=stop)
+                       sclk=sclk, sdi=sdi, csb=csb, controller=measure.controller(VVP, VDDD),
+                       transient=transient(stop, free_until))
     measure.run_ngspice(folder, "run", deck)
     return measure.read_wrdata(folder / "wave.txt", 6)
 
@@ -157,8 +170,13 @@ def wake(folder, vctrl):
 def standby(folder):
     """keep_bias written while awake, an idle slot with en low and clk stopped, then the wake."""
     frame = measure.serial_frame(STANDBY_REGISTER, VDDD, CSB_FALL_S, HALF_SCLK_S, LOGIC_EDGE_S)
+    # Until the tone starts, only clk, the frame and the slow bias move. At 20 ps
+    # throughout, this record took twice as long as a wake record.
     data = record(folder, 0.0, [(EDGE_S, VDDD), (STANDBY_SLEEP_S, 0.0), (STANDBY_WAKE_S, VDDD)],
-                  [(STANDBY_SLEEP_S + 1e-9, 0.0), (STANDBY_WAKE_S, 1.0)], frame, STANDBY_TONE_S, STANDBY_END_S)
+                  [(STANDBY_SLEEP_S + 1e-9, 0.0), (STANDBY_WAKE_S, 1.0)], frame, STANDBY_TONE_S, STANDBY_END_S,
+                  free_until=STANDBY_TONE_S)
+    if measure.largest_step(data[:, 0], STANDBY_TONE_S, STANDBY_END_S) > 1.01 * TONE_STEP_S:
+        raise measure.MeasureError("steps above 20 ps after the tone starts")
     idle = data[(data[:, 0] >= STANDBY_SLEEP_S + 10e-9) & (data[:, 0] <= STANDBY_WAKE_S)]
     if not len(idle):
         raise measure.MeasureError("no points in the idle slot")

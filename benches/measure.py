@@ -256,6 +256,14 @@ def window_mean(time, value, start, end):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
 
 
+def largest_step(time, start, end):
+    """Largest step between neighbouring points that both lie in [start, end]."""
+    inside = np.asarray(time)[(time >= start) & (time <= end)]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two points from {start:.4g} to {end:.4g} s")
+    return float(np.max(np.diff(inside)))
+
+
 def sine_amplitude(time, value, frequency, start, end):
     """Amplitude of the tone at `frequency` over [start, end], least squares on the simulator's points.
 

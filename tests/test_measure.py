@@ -302,6 +302,14 @@ def test_readouts_refuse_a_window_outside_the_record():
         measure.sine_amplitude(time, np.zeros_like(time), 1e9, 50e-9, 70e-9)
 
 
+def test_largest_step_counts_only_steps_inside_the_window():
+    time = np.array([0.0, 1.0, 3.0, 3.5, 7.0, 7.2]) * 1e-9
+    assert measure.largest_step(time, 0.5e-9, 5e-9) == pytest.approx(2e-9)
+    assert measure.largest_step(time, 0.0, 7.2e-9) == pytest.approx(3.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(time, 4e-9, 6e-9)
+
+
 def test_sine_amplitude_refuses_a_coarse_record():
     time = np.arange(0.0, 60e-9, 200e-12)
     with pytest.raises(measure.MeasureError):
