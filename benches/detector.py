@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 """Production gain screen on the whole LNVGA in transient, against its .ac gain at the same points.
 
-One transient per corner holds the whole screen, because d_cosim does not restart for a second
-one. The register is written with the tone off and en low, en rises, and at each control point
-det is read with the tone off and then with the tone on at its planned level. Steps are left to
-the truncation-error control (tmax 0.5 ns), so that the serial frame, the wake and the vctrl
+The register is written with the tone off and en low, en rises, and at each control point det is
+read with the tone off and then with the tone on at its planned level. Steps are left to the
+truncation-error control (tmax 0.5 ns), so that the serial frame, the wake and the vctrl
 settling, where nothing but clk moves fast, cost little. With the tone on the LNA keeps the steps
 near 25 ps, and against a 10 ps record the shifts moved by 2 % at most at the plan's levels.
+
+Each point is read in a transient of its own, in its own ngspice run, as d_cosim does not restart
+for a second transient in one run. One record of the whole screen took over six minutes, nearly
+all of it in the tone bursts. A record starts one point early, at that point's vctrl and with its
+tone burst, so that the reading follows the same vctrl step and tone burst as in the whole screen.
 
 Only det is read, as the screen selects it once. det follows vdda, and the tone raises the supply
 current slightly, so the zero taken with the tone off reads high by the resulting drop (5 uV at
@@ -243,6 +247,11 @@ def record_stimulus(points, pin_ratio):
     return measure.pwl(points[0].vctrl_v, vctrl, RAMP_S), measure.pwl(0.0, level, RAMP_S), stop
 
 
+def record_points(points, number):
+    """The points of record `number`, counted from 1: the point, after the one before it."""
+    return points[max(number - 2, 0):number]
+
+
 def calibration_window(index):
     start = CALIBRATION_START_S + index * CALIBRATION_STEP_S
     return start + CALIBRATION_SETTLE_S, start + CALIBRATION_STEP_S
@@ -301,8 +310,10 @@ class Bench:
             shifts.append(measure.window_mean(time, test, *window) - zero)
         return amplitudes, shifts
 
-    def record(self, points, pin_ratio):
-        folder = self.work / "record"
+    def record(self, number, points, pin_ratio):
+        """Read the last of `points` after the others: the tone amplitude at rf_in, det's zero and
+        tone readings, and the largest drift into their windows."""
+        folder = self.work / f"record_{number}"
         vctrl, level, stop = record_stimulus(points, pin_ratio)
         sclk, sdi, csb = measure.serial_frame(REGISTER, self.vddd, CSB_FALL_S, HALF_SCLK_S, EDGE_S)
         measure.run_ngspice(folder, "run", RECORD.format(
@@ -314,20 +325,23 @@ class Bench:
         data = measure.read_wrdata(folder / "record.txt", 8)
         check_register(data, self.vddd, zero_window(0)[0])
 
+        time, test = data[:, 0], data[:, 2]
+        last = len(points) - 1
+        values, drift = [], 0.0
+        for start, end in (zero_window(last), tone_window(last)):
+            values.append(measure.window_mean(time, test, start, end))
+            drift = max(drift, abs(values[-1] - measure.window_mean(time, test, start - WINDOW_S, start)))
+        pin = measure.sine_amplitude(time, data[:, 1], TONE_HZ, *tone_window(last))
+        return pin, values[0], values[1], drift
+
+    def write_readings(self, points, records):
         lines = ["# tester readings of the gain screen, written by benches/detector.py",
                  "# point vctrl_v level_v zero_v tone_v"]
-        time, test = data[:, 0], data[:, 2]
-        drift = 0.0
-        for i, point in enumerate(points):
-            values = []
-            for start, end in (zero_window(i), tone_window(i)):
-                values.append(measure.window_mean(time, test, start, end))
-                drift = max(drift, abs(values[-1] - measure.window_mean(time, test, start - WINDOW_S, start)))
-            pin = measure.sine_amplitude(time, data[:, 1], TONE_HZ, *tone_window(i))
-            lines.append(f"{i + 1} {point.vctrl_v:.6f} {pin:.6e} {values[0]:.9f} {values[1]:.9f}")
-        path = folder / "readings.txt"
+        for number, (point, (pin, zero, tone, _)) in enumerate(zip(points, records), start=1):
+            lines.append(f"{number} {point.vctrl_v:.6f} {pin:.6e} {zero:.9f} {tone:.9f}")
+        path = self.work / "readings.txt"
         path.write_text("\n".join(lines) + "\n")
-        return path, drift
+        return path
 
 
 def check_register(data, vddd, first_reading):
@@ -350,13 +364,17 @@ def main():
     try:
         curve, pin_ratio = bench.nominal_curve()
         points = procedure.plan(curve)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            record = pool.submit(bench.record, points, pin_ratio)
-            calibration = pool.submit(lambda: (bench.calibration(), bench.reference(points)))
-            readings_path, drift = record.result()
-            (amplitudes, shifts), reference = calibration.result()
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            calibration = pool.submit(bench.calibration)
+            records = [pool.submit(bench.record, number, record_points(points, number), pin_ratio)
+                       for number in range(1, len(points) + 1)]
+            reference = pool.submit(bench.reference, points)
+            amplitudes, shifts = calibration.result()
+            records = [record.result() for record in records]
+            reference = reference.result()
+        drift = max(record[3] for record in records)
         fit = procedure.calibrate(amplitudes, shifts)
-        derived = procedure.read(points, fit, procedure.load_readings(readings_path))
+        derived = procedure.read(points, fit, procedure.load_readings(bench.write_readings(points, records)))
         worst, error = procedure.largest_error(derived, reference)
     except (measure.MeasureError, procedure.ProcedureError) as error:
         print(f"detector: {error}", file=sys.stderr)

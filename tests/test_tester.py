@@ -220,3 +220,21 @@ def test_register_check_refuses_a_mux_left_off():
     data[7, 5] = 0.0
     with pytest.raises(measure.MeasureError):
         detector.check_register(data, 1.2, 0.0)
+
+
+def test_each_record_holds_its_point_after_the_one_before():
+    assert detector.record_points(POINTS, 1) == POINTS[:1]
+    assert detector.record_points(POINTS, 4) == POINTS[2:4]
+
+
+def test_record_stimulus_steps_vctrl_and_plays_both_bursts():
+    vctrl, level, stop = detector.record_stimulus(POINTS[2:4], 0.5)
+    vctrl = np.array(vctrl.split(), dtype=float).reshape(-1, 2)
+    level = np.array(level.split(), dtype=float).reshape(-1, 2)
+    assert vctrl[0, 1] == pytest.approx(0.5) and vctrl[-1, 1] == pytest.approx(0.55)
+    assert vctrl[1, 0] == pytest.approx(detector.point_start(1))
+    on = level[level[:, 1] > 0]
+    assert on[0, 0] == pytest.approx(detector.zero_window(0)[1] + detector.RAMP_S)
+    assert on[-1, 0] == pytest.approx(detector.tone_window(1)[1])
+    assert on[:, 1] == pytest.approx(16e-3)
+    assert stop == pytest.approx(detector.tone_window(1)[1])
