@@ -26,7 +26,24 @@ adac [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] [sdo bias_en rf_en d
 .control
 set num_threads=1
 save i(vsup_a) v(en) v(bias_en) v(rf_en) v(clk) v(vddd_pin)
+* Only the sleeps are timed, so the steps are held to 0.1 ns from 10 ns before each falling en
+* to 20 ns after it and left to the truncation-error control elsewhere. With no tmax given,
+* ngspice caps the step at tstep, or at a fiftieth of the record while nostepsizelimit is set,
+* and reads the variable again each time the run resumes.
+set nostepsizelimit
+stop when time = 590n
+stop when time = 620n
+stop when time = 2690n
+stop when time = 2720n
 tran 0.1n 3700n
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
+unset nostepsizelimit
+resume
+set nostepsizelimit
+resume
 let half = v(vddd_pin)[0] / 2
 
 * both wakes really happened
