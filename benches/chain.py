@@ -99,6 +99,9 @@ vcsb csb 0 pwl({csb})
 
 {controller}
 
+* KLU takes 10 to 15 % off the run against Sparse 1.3, the default here, with the same figures.
+.options klu
+
 .control
 set num_threads=1
 save v(rf_in) v(xdut.vout_p) v(xdut.vout_n) v(en) v(bias_en) v(rf_en) i(vsup_a)
@@ -113,18 +116,16 @@ wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en) isup
 """
 
 
-def transient(stop, free_until=0.0):
-    """The tran command with steps of at most 20 ps, or only from free_until on, with the
-    truncation-error control alone setting them before."""
-    if not free_until:
-        return f"tran {TONE_STEP_S} {stop} 0 {TONE_STEP_S}"
+def transient(stop, free_until):
+    """The tran command: steps of at most 20 ps from free_until on, set by the truncation-error
+    control alone before it."""
     # With no tmax given, ngspice caps the step at tstep, or at a fiftieth of the record
     # while nostepsizelimit is set, and it reads the variable again when the run resumes.
     return (f"set nostepsizelimit\nstop when time = {free_until}\ntran {TONE_STEP_S} {stop}\n"
             "unset nostepsizelimit\nresume")
 
 
-def record(folder, vctrl, en, clk_run, frame, tone_start, stop, free_until=0.0):
+def record(folder, vctrl, en, clk_run, frame, tone_start, stop, free_until):
     """Run one record and return its columns: time, rf_in, vout, en, bias_en, rf_en, supply current."""
     sclk, sdi, csb = frame
     deck = WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, tone_start=tone_start,
@@ -132,7 +133,10 @@ def record(folder, vctrl, en, clk_run, frame, tone_start, stop, free_until=0.0):
                        sclk=sclk, sdi=sdi, csb=csb, controller=measure.controller(VVP, VDDD),
                        transient=transient(stop, free_until))
     measure.run_ngspice(folder, "run", deck)
-    return measure.read_wrdata(folder / "wave.txt", 6)
+    data = measure.read_wrdata(folder / "wave.txt", 6)
+    if measure.largest_step(data[:, 0], free_until, stop) > 1.01 * TONE_STEP_S:
+        raise measure.MeasureError(f"{folder.name}: steps above 20 ps after {free_until * 1e9:g} ns")
+    return data
 
 
 def no_frame():
@@ -147,7 +151,9 @@ def settling(data, en_edge, start, stop):
 
 
 def wake(folder, vctrl):
-    data = record(folder, vctrl, [(EDGE_S, VDDD), (SLEEP_S, 0.0)], [(CLK_STOP_S, 0.0)], no_frame(), 0.0, END_S)
+    # Until just before en rises the circuit sleeps and no figure reads the record.
+    data = record(folder, vctrl, [(EDGE_S, VDDD), (SLEEP_S, 0.0)], [(CLK_STOP_S, 0.0)], no_frame(), 0.0, END_S,
+                  EDGE_S - 10e-9)
     awake = data[data[:, 0] <= SLEEP_S]
     time = awake[:, 0]
     en_edge, bias_edge, rf_edge = (measure.edge_time(time, awake[:, column], VDDD / 2) for column in (3, 4, 5))
@@ -174,9 +180,7 @@ def standby(folder):
     # throughout, this record took twice as long as a wake record.
     data = record(folder, 0.0, [(EDGE_S, VDDD), (STANDBY_SLEEP_S, 0.0), (STANDBY_WAKE_S, VDDD)],
                   [(STANDBY_SLEEP_S + 1e-9, 0.0), (STANDBY_WAKE_S, 1.0)], frame, STANDBY_TONE_S, STANDBY_END_S,
-                  free_until=STANDBY_TONE_S)
-    if measure.largest_step(data[:, 0], STANDBY_TONE_S, STANDBY_END_S) > 1.01 * TONE_STEP_S:
-        raise measure.MeasureError("steps above 20 ps after the tone starts")
+                  STANDBY_TONE_S)
     idle = data[(data[:, 0] >= STANDBY_SLEEP_S + 10e-9) & (data[:, 0] <= STANDBY_WAKE_S)]
     if not len(idle):
         raise measure.MeasureError("no points in the idle slot")
