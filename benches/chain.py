@@ -117,8 +117,8 @@ wrdata wave.txt v(rf_in) vout v(en) v(bias_en) v(rf_en) isup
 
 
 def transient(stop, free_until):
-    """The tran command: steps of at most 20 ps from free_until on, set by the truncation-error
-    control alone before it."""
+    """The tran command: steps of at most 20 ps from free_until on, and set by the
+    truncation-error control before it."""
     # With no tmax given, ngspice caps the step at tstep, or at a fiftieth of the record
     # while nostepsizelimit is set, and it reads the variable again when the run resumes.
     return (f"set nostepsizelimit\nstop when time = {free_until}\ntran {TONE_STEP_S} {stop}\n"

@@ -12,9 +12,9 @@ vsrc2 mid 0 sin(0 20m 1.01G)
 set num_threads=1
 save v(xdut.vout_p) v(xdut.vout_n)
 * benches/iip3.py reads the tones from 120 ns on, so only from there are the steps held to 5 ps.
-* Before, while the tones settle, the truncation-error control alone sets them: with no tmax
-* given, ngspice caps the step at tstep, or at a fiftieth of the record while nostepsizelimit is
-* set, and reads the variable again when the run resumes.
+* Before, while the tones settle, the truncation-error control sets them. With no tmax given,
+* ngspice caps the step at tstep, or at a fiftieth of the record while nostepsizelimit is set,
+* and reads the variable again when the run resumes.
 set nostepsizelimit
 stop when time = 120n
 tran 5p 220n
