@@ -376,8 +376,9 @@ The VVA from g_m alone missed by 0.65 dB
   reached 0.65 dB of error at tt near the 20 dB point. Balun B's drain
   conductance on the shared loads grows as its tails open, and the baluns'
   drive (v(in_ac) - v(vb)) falls with the input admittance. With both taken
-  from the VVA block run at each vctrl, the error is 0.06 to 0.09 dB at the
-  four corners (``make model-records``).
+  from the VVA block run at each vctrl, the error was 0.06 to 0.09 dB at the
+  four corners (``make model-records``) on the fixture without a ground
+  return. The VVA's own part is still 0.09 dB at tt (vva_error_db).
 
 Equation 2 reads about 1 dB below the noise bench
   The terms that equation 2 holds (M2B, R_d1, R_d2, M2A) agree with the
@@ -416,6 +417,18 @@ IIP3 stays 4 to 5 dB short of the stretch row
   supply power, whose margin at tt is 1.1 mW. None of the three was kept, and
   the stretch row stays open at -14.0 dBm. Design review R20 names the two
   changes still to be tried.
+
+Model gain error grew to 0.54 dB with the ground return
+  With vss returned through 0.3 nH and 0.1 ohm the model's gain error at tt
+  rose from 0.09 to 0.54 dB (``signoff sim signoff/lnvga.toml model --corner
+  tt``), 0.38 to 0.62 dB over the four corners (``make model-records``). The
+  model stays about 0.35 dB below the whole circuit at maximum gain and
+  0.5 dB near the 20 dB point. With the return shorted (1 fF) in the fixture
+  and the block decks the error was 0.14 dB, so most of it comes from the
+  shared ground impedance. Referring the LNA block's responses and the VVA
+  block's drive to vss in place of the bench ground moved it by 0.02 dB only,
+  so that was not kept. The cause is not yet found. The row (at most 1 dB)
+  is met at every corner.
 
 Production screen
 -----------------
@@ -603,3 +616,27 @@ A mismatch sample lost its operating point
 Chain's sweep line broken by a note
   As in the operating-point bench, a gmin-stepping note on stderr landed inside
   a printed sweep line. The chain keeps stderr apart.
+
+Chain standby record stopped at the falling en
+  After the fixture's ground return and the input network were added, the
+  keep_bias standby record, held to 20 ps steps from the start, stopped at
+  every corner with "timestep too small" at 1.3 us, the falling en, naming
+  the vctrl source's branch. A record held to 20 ps only from 1.0 us passed
+  the same edge, so the failure depends on the step history, and its cause
+  was not found. The record now leaves the step to the truncation-error
+  control until the tone starts at 1350 ns and holds it to 20 ps from there,
+  and the bench fails if any later step is longer (benches/chain.py).
+
+ngspice runs of CI longer than 5 minutes
+  In the last clean-clone CI run the chain's standby record took 11.6
+  minutes at tt and the detector's whole screen 286 s, so a busy machine
+  could reach a bench's time limit. Each record now holds its fine step only
+  where a figure is read and leaves the step free elsewhere (ngspice reads
+  nostepsizelimit again when a paused run resumes, so the deck pauses with
+  ``stop when`` and resumes with the cap on). The detector reads each
+  control point in an ngspice run of its own that starts one point early,
+  and the chain and detector records use KLU. On the shared machine the
+  longest runs went from 381 to 148 s (detector), 173 to 114 s (IIP3), 131 to
+  30 s (power-down) and about 320 to 162 s (chain), with wake times
+  unchanged, the detector's gain error 0.743 to 0.731 dB at tt and IIP3
+  within 0.002 dB.
