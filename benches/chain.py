@@ -130,9 +130,9 @@ def record(folder, vctrl, en, clk_run, frame, tone_start, stop, free_until):
     sclk, sdi, csb = frame
     deck = WAKE.format(common=COMMON, vctrl=vctrl, emf=TONE_EMF_V, tone=TONE_HZ, tone_start=tone_start,
                        en=measure.pwl(0.0, en, LOGIC_EDGE_S), clk_run=measure.pwl(1.0, clk_run, LOGIC_EDGE_S),
-                       sclk=sclk, sdi=sdi, csb=csb, controller=measure.controller(VVP, VDDD),
+                       sclk=sclk, sdi=sdi, csb=csb, controller=measure.controller(VDDD),
                        transient=transient(stop, free_until))
-    measure.run_ngspice(folder, "run", deck)
+    measure.run_ngspice(folder, "run", deck, vvp=VVP)
     data = measure.read_wrdata(folder / "wave.txt", 6)
     if measure.largest_step(data[:, 0], free_until, stop) > 1.01 * TONE_STEP_S:
         raise measure.MeasureError(f"{folder.name}: steps above 20 ps after {free_until * 1e9:g} ns")

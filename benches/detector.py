@@ -325,7 +325,7 @@ class Bench:
             vddd=self.vddd, clk_first=CLK_FIRST_S, edge=EDGE_S,
             clk_high=CLK_PERIOD_S / 2 - EDGE_S, clk_period=CLK_PERIOD_S,
             en=measure.pwl(0.0, [(EN_RISE_S, self.vddd)], EDGE_S), sclk=sclk, sdi=sdi, csb=csb,
-            controller=measure.controller(VVP, self.vddd), tmax=TMAX_S, stop=stop))
+            controller=measure.controller(self.vddd), tmax=TMAX_S, stop=stop), vvp=VVP)
         data = measure.read_wrdata(folder / "record.txt", 8)
         check_register(data, self.vddd, zero_window(0)[0])
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -11,11 +12,14 @@ class MeasureError(Exception):
     pass
 
 
-# an ngspice error, not a node name such as mirror_out
-NGSPICE_ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+# an ngspice error, not a node name such as mirror_out, or a file that d_cosim could not open
+NGSPICE_ERROR = re.compile(r"\berror\b|unable to open", re.IGNORECASE)
 
 
 # the controller in d_cosim between the bench's logic sources and the enables
+# ngspice lowercases the model line, path included, so the compiled controller is
+# copied into the run folder and named there without a path.
+CONTROLLER_FILE = "ctrl.vvp"
 CONTROLLER = """aadc [clk rst_n en sclk sdi csb] [d_clk d_rst d_en d_sclk d_sdi d_csb] ctrl_in
 .model ctrl_in adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)
 actrl [d_clk d_rst d_en d_sclk d_sdi d_csb] [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] ctrl_rtl
@@ -25,18 +29,28 @@ adac [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] [sdo bias_en rf_en d
 """
 
 
-def controller(vvp, vddd):
-    """Bridges and the d_cosim instance of rtl/ctrl.sv, thresholds at half the logic supply."""
-    return CONTROLLER.format(half=vddd / 2, vvp=vvp, vddd=vddd).rstrip("\n")
+def controller(vddd):
+    """Bridges and the d_cosim instance of rtl/ctrl.sv, thresholds at half the logic supply.
+
+    The deck must run through run_ngspice with the compiled controller given as vvp.
+    """
+    return CONTROLLER.format(half=vddd / 2, vvp=CONTROLLER_FILE, vddd=vddd).rstrip("\n")
 
 
-def run_ngspice(folder, name, deck):
+def run_ngspice(folder, name, deck, vvp=None):
     """Run deck as folder/name.sp in batch mode and return its stdout.
+
+    With vvp, the compiled controller is copied into folder for a deck made with controller().
 
     ngspice's notes go to stderr and can land inside a printed line, so stderr is
     kept apart in name.err. A non-zero exit or the word error in either stream fails.
     """
     folder.mkdir(parents=True, exist_ok=True)
+    # d_cosim waits forever on a controller it cannot open, so a missing one fails here
+    if f'sim_args=["{CONTROLLER_FILE}"]' in deck:
+        if vvp is None or not vvp.is_file():
+            raise MeasureError(f"{name}: the deck runs the controller, and no compiled controller was given")
+        shutil.copyfile(vvp, folder / CONTROLLER_FILE)
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)

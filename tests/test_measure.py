@@ -275,6 +275,42 @@ def test_run_ngspice_fails_on_a_missing_include(tmp_path):
         measure.run_ngspice(tmp_path, "missing", deck)
 
 
+# the controller in d_cosim, run from a folder whose path holds capitals, since
+# ngspice lowercases the model line
+
+VVP = Path(__file__).resolve().parent.parent / "build/rtl/ctrl.vvp"
+
+WAKING = """controller wakes
+vdd vddd 0 dc 1.2
+vclk clk 0 pulse(0 1.2 5n 0.2n 0.2n 15.425n 31.25n)
+vrst rst_n 0 dc 1.2
+ven en 0 pwl(0 0 10n 0 10.2n 1.2)
+vsclk sclk 0 dc 0
+vsdi sdi 0 dc 0
+vcsb csb 0 dc 1.2
+{controller}
+.control
+tran 1n 400n
+print v(bias_en)[length(v(bias_en)) - 1]
+.endc
+.end
+"""
+
+
+def test_controller_raises_bias_en_from_a_folder_with_capitals(tmp_path):
+    assert VVP.is_file(), "make rtl builds the controller"
+    folder = tmp_path / "Run_A"
+    text = measure.run_ngspice(folder, "waking", WAKING.format(controller=measure.controller(1.2)), vvp=VVP)
+    value = float(text.split("= ")[-1].split()[0])
+    assert value == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("vvp", [None, Path("build/rtl/nothing.vvp")])
+def test_controller_deck_without_its_file_fails(tmp_path, vvp):
+    with pytest.raises(measure.MeasureError):
+        measure.run_ngspice(tmp_path / "Run_B", "waking", WAKING.format(controller=measure.controller(1.2)), vvp=vvp)
+
+
 # readouts on the simulator's points and the serial frame
 
 def uneven_time(stop, seed=3):
