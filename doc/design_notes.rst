@@ -640,3 +640,16 @@ ngspice runs of CI longer than 5 minutes
   30 s (power-down) and about 320 to 162 s (chain), with wake times
   unchanged, the detector's gain error 0.743 to 0.731 dB at tt and IIP3
   within 0.002 dB.
+
+The controller was not loaded from a path with capitals
+  A clean-clone CI run in a folder named with capitals failed the chain at
+  every corner (no rising edge of the enables) and left the detector's
+  records running until the bench's 20-minute limit. ngspice lowercases the
+  model line, the d_cosim path included, so ivlng could not open the
+  compiled controller, printed "Unable to open input file" and either ran
+  with the enables unknown or waited for ever, and the error search did not
+  catch the message. The chain and the detector now copy ctrl.vvp into each
+  run folder and name it there without a path, a deck that runs the
+  controller without one fails before ngspice starts, and the error search
+  includes the message (tests/test_measure.py runs the controller from a
+  folder named with capitals).
