@@ -97,7 +97,7 @@ def plot_band(spec, out):
 
 
 def plot_wake(spec, out, corner="tt"):
-    wave = read_table(spec / "chain" / corner / "max_gain" / "wave.txt", 6)
+    wave = read_table(spec / "chain" / corner / "max_gain" / "wave.txt", 7)
     time = wave[:, 0] * 1e9
     figure, (logic_axes, out_axes) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True,
                                                   gridspec_kw={"height_ratios": [1, 2]})

@@ -31,8 +31,8 @@ Block diagram
 Gain is the voltage gain v(vout_p, vout_n)/v(rf_in), from the input pin
 where S11 is measured to the VVA's differential output loaded by the buffer.
 vctrl = 0 V gives maximum gain. The gain falls monotonically to a null at
-v_null (0.61 to 0.80 V over the corners), past which it stays more than 26 dB
-below maximum. The usable control range is 0 V to v_null.
+v_null (0.62 to 0.80 V over the corners). Past it, at vctrl = 1.0 V, the gain
+is 26.0 to 27.3 dB below maximum. The usable control range is 0 V to v_null.
 
 Pins
 ----
@@ -137,10 +137,10 @@ Wake and sleep
 A rising en passes a two-stage synchroniser and raises bias_en (3 clk
 periods, 94 ns at 32 MHz), which starts the beta multiplier. rf_en follows
 rf_delay later (4 clk periods at reset, 125 ns), which powers the LNA, the VVA
-and the buffer. The gain is within 1 dB of its final value 367 to 377 ns after
+and the buffer. The gain is within 1 dB of its final value 363 to 383 ns after
 en rises (chain bench, register at reset, worse of maximum gain and the 30 dB
 setting). If keep_bias already holds the bias, rf_en follows the synchroniser
-by rf_delay alone, 162 ns after en, and the gain settles 229 to 254 ns after
+by rf_delay alone, 162 ns after en, and the gain settles 236 to 273 ns after
 en at maximum gain (Standby with keep_bias, below).
 
 A falling en clears rf_en and bias_en at once, without a clk edge, so clk may
@@ -234,13 +234,13 @@ cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B, gain and noise factor after
 section 2.2 of the SBCCI 2015 paper "Wideband Low Noise Variable Gain
 Amplifier", and the VVA as balun A minus balun B after its section 2.3. It
 matches the whole circuit's gain at 1 GHz over the upper 20 dB of control
-within about 0.1 dB at every corner (row model_gain), and its gain against
+within 0.38 to 0.62 dB over the corners (row model_gain, at most 1 dB), and its gain against
 vctrl and frequency at each corner is in Model records (``make
 model-records``). Its noise figure keeps only the terms of equation 2 and the
-VVA's, so it reads 0.8 to 1.3 dB below the whole circuit's (the model bench's
+VVA's, so it reads 0.9 to 1.4 dB below the whole circuit's (the model bench's
 own noise run at 1 GHz and maximum gain, which repeats the noise bench and
-gives the same figure): 2.38 against 3.38 dB at tt, 2.40 against 3.21 at
-ss_cold, 3.19 against 4.12 at ss_hot and 2.43 against 3.72 at ff_hot. The
+gives the same figure): 2.31 against 3.40 dB at tt, 2.35 against 3.25 at
+ss_cold, 3.14 against 4.18 at ss_hot and 2.34 against 3.70 at ff_hot. The
 noise bench sets the noise figure row.
 
 The same noise run measures the cancellation. With the input matched, M1's
@@ -248,16 +248,17 @@ drain noise reaches the output reduced by the magnitude of e / (2 - e)
 against the source's noise, where e is the cancellation error, so M1's part
 of F - 1 is (e / (2 - e))^2 (gamma/alpha)_1 g_m1 R_S. In the whole circuit
 that part is M1's drain-noise share of the output noise times F - 1, and it
-gives a residual of 0.23 to 0.26 at every corner where equation 1 gives
+gives a residual of 0.17 to 0.19 at every corner where equation 1 gives
 0.003 to 0.10: at 1 GHz more of M1's noise is left than the low-frequency
 condition predicts, and the model, which takes the condition from
 resistances and g_m alone, cannot say where the difference comes from. The
-part is 0.011 to 0.016, about 1 % of F - 1, so the noise figure hardly
+part is 0.006 to 0.009, under 1 % of F - 1, so the noise figure hardly
 depends on it.
 
-These figures come from ``signoff sim signoff/lnvga.toml model --corner
-tt,ss_cold,ss_hot,ff_hot --samples 0`` on the extracted core, and the
-sign-off run of the last clean-clone CI printed the same figures.
+These figures come from the model bench of the sign-off run in the last
+clean-clone CI, on the extracted core. The model's gain error grew from
+about 0.1 dB when the bench fixture gained its ground return, and the cause
+is not yet found (design notes).
 
 Production gain screen
 ----------------------
@@ -312,24 +313,22 @@ Standby with keep_bias
   =============================================  =====  =======  ======  ======
   figure                                         tt     ss_cold  ss_hot  ff_hot
   =============================================  =====  =======  ======  ======
-  wake from standby to 1 dB of final gain (ns)   237    249      254     229
+  wake from standby to 1 dB of final gain (ns)   253    273      270     236
   rf_en after en (ns)                            162    162      162     162
-  analog supply current in standby (uA)          366    271      318     491
+  analog supply current in standby (uA)          367    276      322     492
   =============================================  =====  =======  ======  ======
 
   The supply is 1.2 V at tt, 1.08 V at ss_cold and ss_hot and 1.32 V at
-  ff_hot. The wake from power-down at maximum gain is 299, 332, 319 and 287 ns
-  at the same corners, so standby saves 58 to 83 ns against about 0.3 to
+  ff_hot. The wake from power-down at maximum gain is 328, 368, 363 and 298 ns
+  at the same corners, so standby saves 62 to 95 ns against about 0.3 to
   0.65 mW in the slot. The 30 dB setting was not run from standby; from
-  power-down it settles 41 to 90 ns later than maximum gain. Figures from
-  ``signoff sim signoff/lnvga.toml chain --corner tt`` and ``--corner
-  ss_cold,ss_hot,ff_hot``; the sign-off run of the last clean-clone CI
-  printed the same figures.
+  power-down it settles 15 to 75 ns later than maximum gain. Figures from the
+  chain bench of the sign-off run in the last clean-clone CI.
 
 Gain control
   Keep vctrl between 0 V and the null. Past the null the gain rises again by a
-  few dB but stays 26 dB or more below maximum, so a gain loop must not cross
-  it.
+  few dB but stays 26 dB or more below maximum at vctrl = 1.0 V, so a gain
+  loop must not cross it.
 
 Known limits
 ------------

@@ -12,8 +12,8 @@ packets.
 
 ```
           vdda (1 nH bond wire, damped 120 pF decoupling)
-rf_in -||-- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]-- out_p/n
-       Cdc                                   ^ vctrl                         |
+rf_in -L-||- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]-- out_p/n
+   coil Cdc                                   ^ vctrl                         |
 [bias: beta multiplier] -> ib, vb    [ctrl.sv] -> bias_en, rf_en,     [detector]--[mux]-- test
                                                   det_en, mux_en, mux_sel
 ```
@@ -23,21 +23,21 @@ rf_in -||-- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]
 | lna_core | design/lna_core.spice | drawn: CG match M1 with gm-boost M3, M2A/M2B noise-cancelling combiner under a cascode, X held at 0.2 V by a servo |
 | lna | design/lna.spice | lna_core with its coils (16 nH, 7.5 nH), coupling capacitors and decoupling |
 | vva_core | design/vva_core.spice | drawn: balun A (fixed) and balun B (vctrl), each balun as section 2.3 of the SBCCI 2015 paper, 85 ohm shared loads, cascoded tail mirrors |
-| vva | design/vva.spice | vva_core with its input coupling capacitor and the decoupling of the AC-ground node |
+| vva | design/vva.spice | vva_core with its input coupling capacitor and 20 pF on the AC-ground node vb |
 | buffer | design/buffer.spice | two AC-coupled NMOS source followers, 1.5 mA each |
 | bias | design/bias.spice | beta multiplier whose unit is one M2B finger at M2B's current density, cascoded, with start-up, power-down and four 50 uA outputs (at tt) |
 | detector | design/detector.spice | square-law pair against a matched reference pair, 10 ns filters |
 | mux | design/mux.spice | eight transmission gates to the test pin, all open when disabled |
 | coil | design/coil.spice | lumped inductor, series L and R with Q = 8 at 2.5 GHz, outside the drawn core |
-| lnvga | design/lnvga.spice | top level: blocks, 20 pF DC block, damped decoupling, logic input buffers |
+| lnvga | design/lnvga.spice | top level: blocks, 1.2 nH input coil and 20 pF DC block, damped decoupling, logic input buffers |
 | ctrl | rtl/ctrl.sv | serial test-mode register and enable sequencer |
 
 Gain is v(vout_p, vout_n)/v(rf_in), from the input pin where S11 is measured to
 the VVA output loaded by the buffer. vctrl = 0 V gives maximum gain, and the gain
-falls monotonically to the null at v_null, past which it stays more than 26 dB
-below maximum. v_null is 0.70 V at tt and 0.61 to 0.81 V over the four corners
-(`signoff sim signoff/lnvga.toml ac --corner tt,ss_cold,ss_hot,ff_hot
---samples 0` on the extracted core).
+falls monotonically to the null at v_null. Past it, at vctrl = 1.0 V, the gain
+is 26.0 to 27.3 dB below maximum over the four corners. v_null is 0.70 V at tt
+and 0.62 to 0.80 V over the four corners (the ac bench of the sign-off run
+below, extracted core).
 
 ## Results
 
@@ -53,28 +53,33 @@ build/signoff/lnvga/spec/table.md after a run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 17.1 | 14.4 | 13.9 | 19.6 | ac |
-| gain control range at 1 GHz (dB) | >= 30 | 56.9 | 55.9 | 55.9 | 58.0 | ac |
-| same, worst of 10 mismatch samples (dB) | >= 30 | 50.2 | 37.3 over 8 samples; samples 4 and 10 find no operating point | 48.9 | 52.6 | ac |
-| worst S11 over the band and vctrl (dB) | <= -7 | -8.8 | -7.2 | -7.1 | -10.7 | ac |
-| noise figure at 1 GHz (dB) | <= 5 | 3.38 | 3.21 | 4.12 | 3.72 | noise |
-| 402 MHz gain in transient (dB) | >= 12 | 18.9 | 18.0 | 17.3 | 19.5 | chain |
-| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 367 | 373 | 368 | 377 | chain |
-| wake from keep_bias standby, max gain (ns) | none | 237 | 249 | 254 | 229 | chain |
-| analog supply current in keep_bias standby (uA) | none | 366 | 271 | 318 | 491 | chain |
+| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 18.4 | 16.1 | 15.5 | 19.6 | ac |
+| gain control range at 1 GHz (dB) | >= 30 | 57.7 | 56.6 | 56.6 | 58.9 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 50.5 | 37.2 | 49.4 | 53.3 | ac |
+| gain control range at 402 MHz (dB) | >= 30 | 65.5 | 64.4 | 64.4 | 66.7 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 58.4 | 37.6 | 57.1 | 61.0 | ac |
+| gain control range at 2.45 GHz (dB) | >= 30 | 51.0 | 50.2 | 50.1 | 51.9 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 43.4 | 36.0 | 42.2 | 46.1 | ac |
+| worst S11 over the band and vctrl (dB) | <= -7 | -14.1 | -11.2 | -11.0 | -14.5 | ac |
+| noise figure at 1 GHz (dB) | <= 5 | 3.40 | 3.25 | 4.18 | 3.70 | noise |
+| largest noise figure from 0.4 to 2.5 GHz (dB) | <= 5 | 4.20 | 4.26 | **5.31** | 4.84 | noise |
+| 402 MHz gain in transient (dB) | >= 12 | 18.9 | 17.9 | 17.3 | 19.6 | chain |
+| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 363 | 383 | 380 | 373 | chain |
+| wake from keep_bias standby, max gain (ns) | none | 253 | 273 | 270 | 236 | chain |
+| analog supply current in keep_bias standby (uA) | none | 367 | 276 | 322 | 492 | chain |
 | supply power at maximum gain (mW) | <= 24 | 22.9 | | | | power |
-| power-down current (uA) | <= 10 | | | | 4.3 | powerdown |
-| boost loop phase margin (deg) | >= 45 | 139 | 138 | 140 | 141 | stability |
+| power-down current (uA) | <= 10 | | | | 3.6 | powerdown |
+| boost loop phase margin (deg) | >= 45 | 140 | 139 | 140 | 141 | stability |
 | bias start against a forced start (ns) | <= 2000 | 74 | 120 | 102 | 61 | startup |
-| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 109 | 67 | 66 | 135 | op |
+| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 108 | 66 | 66 | 134 | op |
 | same at ff_hot with 1.08 V (mV) | >= 50 | | | | 88 | op |
 | enables low after en falls, clk stopped (ns) | <= 5 | | | | 1.2 | powerdown |
 | IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-14.0** | | | | iip3 |
-| detector-derived gain against transistor gain, upper 20 dB of control (dB) | <= 1.5, stretch | 0.82 | 0.53 | 0.60 | 0.93 | detector |
-| model against transistor gain at 1 GHz, upper 20 dB of control (dB) | <= 1 | 0.09 | 0.07 | 0.06 | 0.09 | model |
-| model's cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B | -0.35 to 0.25 | -0.108 | 0.006 | 0.064 | -0.223 | model |
-| model's noise figure at 1 GHz and maximum gain, whole circuit's in brackets (dB) | none | 2.38 (3.38) | 2.40 (3.21) | 3.19 (4.12) | 2.43 (3.72) | model |
-| M1's noise residual \|e / (2 - e)\| at 1 GHz, model's, whole circuit's in brackets | none | 0.051 (0.237) | 0.003 (0.256) | 0.033 (0.255) | 0.101 (0.227) | model |
+| detector-derived gain against transistor gain, upper 20 dB of control (dB) | <= 1.5, stretch | 0.73 | 0.51 | 0.58 | 0.87 | detector |
+| model against transistor gain at 1 GHz, upper 20 dB of control (dB) | <= 1 | 0.54 | 0.43 | 0.38 | 0.62 | model |
+| model's cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B | -0.35 to 0.25 | -0.107 | 0.007 | 0.065 | -0.223 | model |
+| model's noise figure at 1 GHz and maximum gain, whole circuit's in brackets (dB) | none | 2.31 (3.40) | 2.35 (3.25) | 3.14 (4.18) | 2.34 (3.70) | model |
+| M1's noise residual \|e / (2 - e)\| at 1 GHz, model's, whole circuit's in brackets | none | 0.051 (0.176) | 0.003 (0.191) | 0.034 (0.190) | 0.100 (0.171) | model |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
 | routing violations; setup and hold slack slow, fast (ns) | 0; >= 0 | 0; 4.92, 0.27; 5.69, 0.11 | | | | flow |
 
@@ -90,32 +95,42 @@ datasheet (doc/datasheet.rst) carries the same table, written from the run by
 impedance into the buffer (vva_range, at least 30 dB), passed at tt, ss_cold
 and ff_hot in the same run. The corner crossings (ff at 1.08 V and 85 C, ff
 at 1.32 V and -20 C, ss with bcs passives, ff with wcs passives) are in
-doc/crossings.rst, from `make crossings`, and every row holds there.
+doc/crossings.rst, from `make crossings`. Every row holds there except the
+band noise row at ff with 1.08 V and 85 C (5.07 dB), which is on the pending
+list with ss_hot.
 
-Bold figures miss their limit. Two items stay on signoff/pending: the two
-ss_cold mismatch samples that find no operating point, and the IIP3 stretch
-row, which three recorded attempts left about 4 dB short (design notes).
+Bold figures miss their limit. Two items stay on signoff/pending: the
+largest noise figure over the band at ss_hot, 5.31 dB at 2.5 GHz against our
+own 5 dB, where nine recorded attempts have not reached it (design notes),
+and the IIP3 stretch row, which three recorded attempts left about 4 dB
+short. The range rows at 402 MHz and 2.45 GHz and the band noise row are
+the project's own. They hold the circuit where the product works, while the
+specification's rows look at 1 GHz.
 
-Wall time of each bench in that CI run, the longest of its runs (from the
-first to the last file written in its run folder; benches run in parallel
-on 8 cores, so the spec check as a whole took 1120 s, the planted faults
-306 s, and the whole of .ci/run 24 min 46 s):
+Wall time of each bench in that CI run (from the first to the last file
+written in a run folder, and for one ngspice run from its deck to its log).
+Benches run in parallel on 8 cores, so the spec check as a whole took
+1084 s, the planted faults 334 s, and the whole of .ci/run 24 min 36 s. The
+longest single ngspice run, the chain's record at the 30 dB setting, took
+299 s there with the machine fully loaded and 157 s with only the chain and
+the detector running (`signoff sim signoff/lnvga.toml chain detector
+--corner tt`).
 
-| bench | runs | longest run (s) |
-|---|---|---|
-| ac | 44 (4 corners, 40 mismatch samples) | 102 |
-| noise | 4 | 3 |
-| op | 5 | 6 |
-| power | 1 | 50 |
-| powerdown | 1 | 243 |
-| stability | 4 | 33 |
-| startup | 4 | 109 |
-| chain | 4 | 620 |
-| iip3 | 1 | 205 |
-| detector | 4 | 286 |
-| model | 4 | 308 |
-| logic | 1 | under 1 |
-| flow | 1 | 57 |
+| bench | runs | longest run (s) | longest ngspice run (s) |
+|---|---|---|---|
+| ac | 44 (4 corners, 40 mismatch samples) | 53 | 53 |
+| noise | 4 | 6 | 6 |
+| op | 5 | 5 | 5 |
+| power | 1 | 59 | 59 |
+| powerdown | 1 | 32 | 32 |
+| stability | 4 | 41 | 41 |
+| startup | 4 | 109 | 109 |
+| chain | 4 | 387 | 299 |
+| iip3 | 1 | 165 | 164 |
+| detector | 4 | 456 | 247 |
+| model | 4 | 299 | 159 |
+| logic | 1 | under 1 | none |
+| flow | 1 | 60 | none |
 
 ## Using it
 
