@@ -302,8 +302,14 @@ Extracted design
        there. The fault lay in the cold start of each ac analysis, not in a
        second solution or in signoff.
      - blocks
-     - The ac bench gives each ac analysis a starting point that converges,
-       so gain_range_mismatch is judged on every sample at every corner.
+     - Fixed. ngspice starts every operating point from 0 V, and two
+       undamped Newton steps threw the powered-down nets to 1e8 V, where the
+       PSP model of the bias block's enable switch returned NaN. The ac bench
+       now sweeps vctrl once in 10 mV steps and sets nodesets on the named
+       nets from the nearest step before each analysis, so every operating
+       point converges in the direct iteration and the figures of the samples
+       that ran before move by 0.001 dB at most. gain_range_mismatch is met at
+       every sample and corner (37.2 dB worst, ss_cold sample 7).
      - ac bench with samples = 10 at every corner (row
        gain_range_mismatch).
    * - R20
