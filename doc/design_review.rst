@@ -241,7 +241,9 @@ Extracted design
        (``signoff sim signoff/lnvga.toml noise --corner`` at each corner,
        extracted core).
 
-       At ss_hot the row misses 5 dB by 0.31 dB and is on signoff/pending.
+       At ss_hot the row misses 5 dB by 0.31 dB, and at the crossing of ff
+       with 1.08 V and 85 C by 0.07 dB (``make crossings``), and it is on
+       signoff/pending.
        The LNA's output pole sets it there, R_d2 against about 1.1 pF at
        lna_out (about 0.8 pF of it the VVA's input), together with the low
        g_m of M2B at ss_hot.
