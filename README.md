@@ -112,9 +112,10 @@ written in a run folder, and for one ngspice run from its deck to its log).
 Benches run in parallel on 8 cores, so the spec check as a whole took
 1084 s, the planted faults 334 s, and the whole of .ci/run 24 min 36 s. The
 longest single ngspice run, the chain's record at the 30 dB setting, took
-299 s there with the machine fully loaded and 157 s with only the chain and
-the detector running (`signoff sim signoff/lnvga.toml chain detector
---corner tt`).
+299 s there with the machine fully loaded. On an otherwise idle machine it
+takes 150 s (`signoff sim signoff/lnvga.toml chain --corner tt`, its three
+records side by side), and the detector's longest run 134 s
+(`signoff sim signoff/lnvga.toml detector --corner ss_cold`).
 
 | bench | runs | longest run (s) | longest ngspice run (s) |
 |---|---|---|---|
