@@ -43,7 +43,8 @@ def run_ngspice(folder, name, deck, vvp=None):
     With vvp, the compiled controller is copied into folder for a deck made with controller().
 
     ngspice's notes go to stderr and can land inside a printed line, so stderr is
-    kept apart in name.err. A non-zero exit or the word error in either stream fails.
+    kept apart in name.err. A non-zero exit, the word error or a file that d_cosim
+    could not open, in either stream, fails.
     """
     folder.mkdir(parents=True, exist_ok=True)
     # d_cosim waits forever on a controller it cannot open, so a missing one fails here
