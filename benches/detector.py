@@ -183,10 +183,11 @@ xis0 vdda vss mux_sel sel0 lnvga_inbuf
 xis1 vdda vss mux_sel sel1 lnvga_inbuf
 xis2 vdda vss mux_sel sel2 lnvga_inbuf
 
-* bias, with diode loads on the LNA and VVA outputs
-xbias vdda vss bias_on ib_lna ib_vva ib_buf ib_det vb_lna vref bias
+* bias, with diode loads on the LNA, VVA and keeper outputs
+xbias vdda vss bias_on rf_on rf_on det_on ib_lna ib_vva ib_buf ib_det keep vb_lna vref bias
 xml ib_lna ib_lna vss vss sg13_lv_nmos w=4u l=1u
 xmv ib_vva ib_vva vss vss sg13_lv_nmos w=4u l=1u
+xmk keep keep vss vss sg13_lv_nmos w=1u l=1u
 
 * VVA outputs: differential tone behind the 85 ohm loads, level in volts of amplitude
 vamp amp 0 pwl({amplitude})

@@ -7,6 +7,7 @@ vvc vctrl 0 dc 0
 * enables rise with 200 ps edges, bias first
 vbias_en bias_en 0 pwl(0 0 10n 0 10.2n {vddd})
 vrf_en rf_en 0 pwl(0 0 140n 0 140.2n {vddd})
+vprecharge precharge 0 0
 vdet_en det_en 0 0
 vmux_en mux_en 0 0
 vsel0 mux_sel0 0 0

@@ -1,11 +1,21 @@
 * bias: constant-gm beta multiplier with start-up, power-down and 50 uA outputs
 
-.subckt bias vdda vss en ib_lna ib_vva ib_buf ib_det vb_lna vref
+.subckt bias vdda vss en run rf det ib_lna ib_vva ib_buf ib_det keep vb_lna vref
 
 * enable complement
 xinvp enb en vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1    $ minimum inverter
 xinvn1 enb en invm vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ stacked pull-down
 xinvn2 invm en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ stacked pull-down
+
+* output enables
+* Each output is switched at its own mirror by the enable of the block it
+* feeds, so a block that sleeps through standby draws nothing.
+xrunp runb run vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrunn runb run vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xrfp rfb rf vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xrfn rfb rf vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xdetp detb det vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+xdetn detb det vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * beta multiplier, K = 4
 * The unit is one M2B finger at M2B's current density, so the loop holds the
@@ -45,19 +55,22 @@ xrfo vbp vbo vss rppd w=0.5u l=14.2u b=0                    $ 7.5 k, 6 ns with t
 * The PMOS are 24u/1u rather than 16u/1.5u at the same gate area, so vbp sits
 * high enough to keep xc2 saturated at 1.08 V and 85 C.
 xo1 s1 vbo vdda vdda sg13_lv_pmos w=24u l=1u ng=6           $ 1 um L for output resistance
-xs1 ib_lna enb s1 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
+xs1 ib_lna runb s1 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
 xo2 s2 vbo vdda vdda sg13_lv_pmos w=24u l=1u ng=6           $ 1 um L for output resistance
-xs2 ib_vva enb s2 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
+xs2 ib_vva runb s2 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
 xo3 s3 vbo vdda vdda sg13_lv_pmos w=24u l=1u ng=6           $ 1 um L for output resistance
-xs3 ib_buf enb s3 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
+xs3 ib_buf rfb s3 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
 xo4 s4 vbo vdda vdda sg13_lv_pmos w=24u l=1u ng=6           $ 1 um L for output resistance
-xs4 ib_det enb s4 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
+xs4 ib_det detb s4 vdda sg13_lv_pmos w=16u l=0.13u ng=4      $ keeps headroom for xo
+xo5 s5 vbo vdda vdda sg13_lv_pmos w=4.8u l=1u ng=1          $ a fifth of xo, 10 uA for the vb keeper
+xs5 keep enb s5 vdda sg13_lv_pmos w=3.2u l=0.13u ng=1       $ on whenever the bias runs
 
 * routing to the other blocks
 cw1 ib_lna vss 50f                                          $ wire estimate
 cw2 ib_vva vss 50f                                          $ wire estimate
 cw3 ib_buf vss 50f                                          $ wire estimate
 cw4 ib_det vss 50f                                          $ wire estimate
+cw8 keep vss 50f                                            $ wire estimate
 cw5 vb_lna vss 50f                                          $ wire estimate
 cw6 vref vss 20f                                            $ wire estimate
 cw7 vcn vss 20f                                             $ wire estimate

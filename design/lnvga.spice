@@ -12,6 +12,16 @@ xp2 y ab vdda vdda sg13_lv_pmos w=2u l=0.13u       ; drives the block's own inve
 xn2 y ab vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lnvga_inbuf
 
+* two-input OR on vdda
+.subckt lnvga_or vdda vss a b y
+xp1 mid a vdda vdda sg13_lv_pmos w=2u l=0.13u
+xp2 yb b mid vdda sg13_lv_pmos w=2u l=0.13u
+xn1 yb a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xn2 yb b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp3 y yb vdda vdda sg13_lv_pmos w=2u l=0.13u       ; drives the block's own inverters
+xn3 y yb vss vss sg13_lv_nmos w=1u l=0.13u
+.ends lnvga_or
+
 * Bottom-plate estimates: cap_cmim models no plate capacitance, so each plate
 * gets 7.6 aF/um2 and 27.5 aF/um of edge to substrate over the MIM plus its
 * 0.6 um Metal5 surround. The area figure scales the SG13G2 process
@@ -36,24 +46,28 @@ xc x mid cap_cmim w=115u l=116u                    ; 20 pF, 20 ohm at 402 MHz
 cbp mid vss 116f                                   ; bottom-plate estimate, 116.2 x 117.2 um
 .ends lnvga_input
 
-.subckt lnvga rf_in out_p out_n vctrl test vdda vddd vss bias_en rf_en det_en mux_en mux_sel0 mux_sel1 mux_sel2
+.subckt lnvga rf_in out_p out_n vctrl test vdda vddd vss bias_en rf_en precharge det_en mux_en mux_sel0 mux_sel1 mux_sel2
 
 * logic inputs
 xib vdda vss bias_en bias_on lnvga_inbuf
 xir vdda vss rf_en rf_on lnvga_inbuf
+xip vdda vss precharge pre_on lnvga_inbuf
 xid vdda vss det_en det_on lnvga_inbuf
 xim vdda vss mux_en mux_on lnvga_inbuf
 xis0 vdda vss mux_sel0 sel0 lnvga_inbuf
 xis1 vdda vss mux_sel1 sel1 lnvga_inbuf
 xis2 vdda vss mux_sel2 sel2 lnvga_inbuf
 
+* LNA and bias outputs run from precharge on, so lna_out has settled at rf_en
+xor vdda vss rf_on pre_on run_on lnvga_or
+
 * input coil and DC block
 xin rf_in x vss lnvga_input
 
 * signal path
-xbias vdda vss bias_on ib_lna ib_vva ib_buf ib_det vb_lna vref bias
-xlna vdda vss x lna_out ib_lna vb_lna rf_on boost boost lna
-xvva vdda vss lna_out vctrl ib_vva vout_p vout_n rf_on vva
+xbias vdda vss bias_on run_on rf_on det_on ib_lna ib_vva ib_buf ib_det vb_keep vb_lna vref bias
+xlna vdda vss x lna_out ib_lna vb_lna run_on boost boost lna
+xvva vdda vss lna_out vctrl ib_vva vb_keep vout_p vout_n rf_on pre_on vva
 xbuf vdda vss vout_p vout_n out_p out_n ib_buf rf_on buffer
 
 * test path

@@ -1,6 +1,4 @@
-* vva_core: the drawn part of the VVA, balun A (fixed) minus balun B (vctrl)
-* into shared loads. The input coupling capacitor and the decoupling on vb sit
-* around it in vva.spice.
+* vva_core: balun A minus balun B into shared loads, one tail current steered between them
 
 * One active balun with its auxiliary crossed pair. M4 = M6 and M5 = M7, and all
 * four gates sit at the same DC level, so the two pairs split their tails alike.
@@ -24,16 +22,25 @@ XMS tail_source en vss vss sg13_lv_nmos w=800u l=0.13u ng=160   $ 0.8 ohm
 
 .ends vva_balun
 
-.subckt vva_core vdda vss in_ac vctrl ib outp outn en vb
+.subckt vva_core vdda vss in_ac vctrl ib outp outn en precharge vb
 
-* enable inverter
-XMPI enb en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMNI1 enb en inverter_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNI2 inverter_mid en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* run = en or precharge
+* The bias side of the VVA (mirrors, steering, vb) runs from precharge on, so
+* that it has settled when en starts the balun tails.
+XMPO1 run_mid en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+XMPO2 runb precharge run_mid vdda sg13_lv_pmos w=1u l=0.13u ng=1
+XMNO1 runb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNO2 runb precharge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPR run runb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+XMNR run runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* precharge complement
+XMPP prechargeb precharge vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMNP prechargeb precharge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * PMOS mirror header
-XMPH vdp enb vdda vdda sg13_lv_pmos w=80u l=0.13u ng=40        $ 15 mV at 0.5 mA
-XMPU pgate en vdp vdp sg13_lv_pmos w=0.5u l=0.13u ng=1         $ holds the mirror off
+XMPH vdp runb vdda vdda sg13_lv_pmos w=80u l=0.13u ng=40       $ 15 mV at 0.9 mA
+XMPU pgate run vdp vdp sg13_lv_pmos w=0.5u l=0.13u ng=1         $ holds the mirror off
 
 * bias input and PMOS mirror
 * MN0 and MN1 sit under equal cascodes whose gates XRB lifts above theirs, so
@@ -42,20 +49,38 @@ XMPU pgate en vdp vdp sg13_lv_pmos w=0.5u l=0.13u ng=1         $ holds the mirro
 XMN0 mirror_in mirror_gate vss vss sg13_lv_nmos w=10u l=1u ng=2  $ 50 uA
 XMC0 mirror_gate ib mirror_in vss sg13_lv_nmos w=20u l=0.5u ng=4  $ low V_GS, MN0 keeps its V_DS
 XRB ib mirror_gate vss rppd w=0.5u l=8.3u b=0                   $ 4.4 k, cascode gates 0.22 V above MN0
-XMD0 ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMN1 mirror_out mirror_gate vss vss sg13_lv_nmos w=10.8u l=1u ng=2  $ 54 uA, balun A at 7.8 mA
+XMD0 ib runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN1 mirror_out mirror_gate vss vss sg13_lv_nmos w=10.8u l=1u ng=2  $ 54 uA into the PMOS mirror
 XMC1 pgate ib mirror_out vss sg13_lv_nmos w=21.6u l=0.5u ng=4   $ 1.08 x MC0
-* MR0 repeats MRA, so MP0 sees MPA's V_DS at 1.08 V. At 1.2 V and above it is
-* a closed switch.
+* MR0 gives MP0 the V_DS of MP1 at 1.08 V. At 1.2 V and above it is a closed
+* switch.
 XMP0 p0_drain pgate vdp vdp sg13_lv_pmos w=75u l=0.5u ng=25    $ weak inversion for XMP1 headroom
-XMR0 pgate vrefp p0_drain vdda sg13_lv_pmos w=100u l=0.5u ng=10  $ equal to MRA
+XMR0 pgate vrefp p0_drain vdda sg13_lv_pmos w=100u l=0.5u ng=10
 XMP1 vb pgate vdp vdp sg13_lv_pmos w=450u l=0.5u ng=150        $ 6 x MP0, vb source 1.1 k
+
+* cascode reference
+XRR1 vdp vrefp vss rppd w=0.5u l=316u b=0                      $ 160 k
+XRR2 vrefp reference_low vss rppd w=0.5u l=78u b=0              $ 40 k, vrefp 0.2 x vdda
+XMRS2 reference_low run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * replica of M4 and M5 over their tail and switch, sets the AC-ground level
 XMR vb vb replica_tail vss sg13_lv_nmos w=48u l=0.13u ng=12     $ same density as M4
 XRT replica_tail replica_switch vss rppd w=2u l=6.3u b=0        $ 0.85 k, tail voltage 0.3 V
-XMRS replica_switch en vss vss sg13_lv_nmos w=32u l=0.13u ng=8  $ MS scaled to the replica current
-XMDV vb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMRS replica_switch run vss vss sg13_lv_nmos w=32u l=0.13u ng=8  $ MS scaled to the replica current
+
+* precharge replica, a second copy of the vb source for the precharge window
+* Together the two bring vb's 20 pF to its level in about 11 ns.
+XMPQ precharge_source pgate vdp vdp sg13_lv_pmos w=450u l=0.5u ng=150  $ equal to MP1
+XMPQS vb prechargeb precharge_source vdda sg13_lv_pmos w=120u l=0.13u ng=30  $ 20 mV at 0.32 mA
+XMRQ vb vb precharge_tail vss sg13_lv_nmos w=48u l=0.13u ng=12  $ equal to MR
+XRTQ precharge_tail precharge_switch vss rppd w=2u l=6.3u b=0   $ equal to XRT
+XMRQS precharge_switch precharge vss vss sg13_lv_nmos w=32u l=0.13u ng=8  $ equal to MRS
+
+* standby keeper, a 1/32 replica for the bias block's 10 uA keep current into vb
+* The bias block sources that current whenever it runs, so vb stays near its
+* level through standby.
+XMRK vb vb keeper_tail vss sg13_lv_nmos w=1.5u l=0.13u ng=1     $ MR / 32
+XRTK keeper_tail vss vss rppd w=0.5u l=48u b=0                  $ 27 k, 32 x XRT
 
 * input bias, shared by both baluns (the coupling capacitor is in vva.spice)
 XRG in_ac vb vss rppd w=0.5u l=2.2u b=0                         $ 1.25 k, high-pass corner 19 MHz
@@ -64,45 +89,87 @@ XRG in_ac vb vss rppd w=0.5u l=2.2u b=0                         $ 1.25 k, high-p
 XRLP vdda outp vss rppd w=12u l=3.65u b=0                       $ 85 ohm, load noise below the pairs'
 XRLN vdda outn vss rppd w=12u l=3.65u b=0                       $ 85 ohm
 
-* balun A, tails from a fixed copy
-* MRA repeats MRF fully on, so that MPA and MPT see the same V_DS near the null.
-XMPA mpa_drain pgate vdp vdp sg13_lv_pmos w=75u l=0.5u ng=25    $ equal to MP0
-XMRA tail_a vrefp mpa_drain vdda sg13_lv_pmos w=100u l=0.5u ng=10 $ equal to MRF
+* steering dividers, vctrl / 2 + 3 vdda / 8 against 5 vdda / 8, 10 k units
+* The pair is NMOS, so both inputs sit 3 vdda / 8 above the plain fractions
+* vctrl / 2 and vdda / 4. That leaves the tail its V_DS at 1.08 V and the
+* loads theirs at 1.32 V. Both tops go through equal switches, so their
+* on-resistance cancels to first order.
+XMTS1 mix_top runb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1     $ R_on below 0.2 percent of R_b
+XRA1 vctrl mix_a1 vss rppd w=0.5u l=19u b=0                     $ R_a, 3 units to vctrl
+XRA2 mix_a1 mix_a2 vss rppd w=0.5u l=19u b=0
+XRA3 mix_a2 vctrl_mix vss rppd w=0.5u l=19u b=0
+XRB1 mix_top mix_b1 vss rppd w=0.5u l=19u b=0                   $ R_b, 4 units to vdda
+XRB2 mix_b1 mix_b2 vss rppd w=0.5u l=19u b=0
+XRB3 mix_b2 mix_b3 vss rppd w=0.5u l=19u b=0
+XRB4 mix_b3 vctrl_mix vss rppd w=0.5u l=19u b=0
+XRM1 vctrl_mix mix_c1 vss rppd w=0.5u l=19u b=0                 $ R_c, 12 units to vss
+XRM2 mix_c1 mix_c2 vss rppd w=0.5u l=19u b=0
+XRM3 mix_c2 mix_c3 vss rppd w=0.5u l=19u b=0
+XRM4 mix_c3 mix_c4 vss rppd w=0.5u l=19u b=0
+XRM5 mix_c4 mix_c5 vss rppd w=0.5u l=19u b=0
+XRM6 mix_c5 mix_c6 vss rppd w=0.5u l=19u b=0
+XRM7 mix_c6 mix_c7 vss rppd w=0.5u l=19u b=0
+XRM8 mix_c7 mix_c8 vss rppd w=0.5u l=19u b=0
+XRM9 mix_c8 mix_c9 vss rppd w=0.5u l=19u b=0
+XRM10 mix_c9 mix_c10 vss rppd w=0.5u l=19u b=0
+XRM11 mix_c10 mix_c11 vss rppd w=0.5u l=19u b=0
+XRM12 mix_c11 vss vss rppd w=0.5u l=19u b=0
+XMTS2 ref_top runb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1     $ equal to XMTS1
+XRR3 ref_top ref_1 vss rppd w=0.5u l=19u b=0                    $ 3 units over 5
+XRR4 ref_1 ref_2 vss rppd w=0.5u l=19u b=0
+XRR5 ref_2 vref_steer vss rppd w=0.5u l=19u b=0                $ ref_2 at 3 vdda / 4, the cascode gates
+XRR6 vref_steer ref_4 vss rppd w=0.5u l=19u b=0
+XRR7 ref_4 ref_5 vss rppd w=0.5u l=19u b=0
+XRR8 ref_5 ref_6 vss rppd w=0.5u l=19u b=0
+XRR9 ref_6 ref_7 vss rppd w=0.5u l=19u b=0
+XRR10 ref_7 vss vss rppd w=0.5u l=19u b=0
+
+* steering pair, degenerated, on I_T
+* It balances at vctrl = vdda / 2, where f = 0.5 and the baluns cancel. MQA
+* takes I_T at vctrl = 0 (balun A), MQB past the null (balun B).
+XMTT steer_tail mirror_gate steer_switch vss sg13_lv_nmos w=27u l=2.5u ng=25  $ I_T, 54 uA, fingers of MJ
+XMTW steer_switch run vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XRSA steer_tail steer_a vss rppd w=2u l=3.8u b=0                $ 0.5 k, 27 mV at I_T
+XRSB steer_tail steer_b vss rppd w=2u l=3.8u b=0                $ equal to XRSA
+XMQA steer_low_a vref_steer steer_a vss sg13_lv_nmos w=160u l=1u ng=32  $ weak inversion at every corner, 0.5 mV offset
+XMQB steer_low_b vctrl_mix steer_b vss sg13_lv_nmos w=160u l=1u ng=32   $ equal to XMQA
+* The cascodes give both halves the same V_DS whatever their loads do. Their
+* gates sit vdda / 8 above the reference, which leaves the pair about 0.1 V.
+XMGA steer_drain_a ref_2 steer_low_a vss sg13_lv_nmos w=80u l=0.5u ng=16  $ low V_GS
+XMGB steer_drain_b ref_2 steer_low_b vss sg13_lv_nmos w=80u l=0.5u ng=16  $ equal to MGA
+XMDA2 steer_drain_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16  $ i_a
+
+* clamp
+* MQB's load sits under MJB, a copy of 0.52 I_T. Past the null MJB runs out of
+* V_DS, MQB drops into triode and the pair sends the rest to MQA, so f stops
+* at 0.52. Below that MJB is a closed switch, and MJC gives MBB the same drop.
+* MJR and XRJ repeat MQA and XRSA, so that MJ sees MTT's V_DS.
+XMJR pj_bias vref_steer j_source vss sg13_lv_nmos w=160u l=1u ng=32  $ equal to MQA
+XRJ j_drain j_source vss rppd w=2u l=3.8u b=0                   $ equal to XRSA
+XMJ j_drain mirror_gate j_switch vss sg13_lv_nmos w=14.04u l=2.5u ng=13  $ 0.52 I_T, 13 of MTT's fingers
+XMJW j_switch run vss vss sg13_lv_nmos w=4u l=0.13u ng=1         $ equal to MTW
+XMJD pj_bias pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16      $ 0.52 I_T reference
+XMJB steer_source_b pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16  $ equal to MJD
+XMDB2 steer_drain_b steer_drain_b steer_source_b vdp sg13_lv_pmos w=80u l=1u ng=16  $ i_b = f I_T
+
+* balun B tail reference, a copy of i_b
+XMJC copy_source_b pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16  $ equal to MJB
+XMBB tail_b steer_drain_b copy_source_b vdp sg13_lv_pmos w=80u l=1u ng=16  $ equal to MDB2
 * The cascode holds the diode's drain at the tails' V_DS (vb less one M4 V_GS).
-* As a plain diode at V_DS = V_GS it took 3 to 9 percent too much of the copy.
+XMNB diode_b tail_b tail_b_source vss sg13_lv_nmos w=10u l=0.7u ng=1  $ one tail finger
+XMCB tail_b vb diode_b vss sg13_lv_nmos w=16u l=0.13u ng=4      $ M4 density, diode at the tail V_DS
+XMSB tail_b_source run vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1  $ MS scaled to one tail finger
+XMDB tail_b runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* balun A tail reference, a copy of i_a
+XMAA tail_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16  $ equal to MDA2
 XMNA diode_a tail_a tail_a_source vss sg13_lv_nmos w=10u l=0.7u ng=1  $ one tail finger
-XMCA tail_a vb diode_a vss sg13_lv_nmos w=16u l=0.13u ng=4      $ M4 density, diode at the tail V_DS
-XMSA tail_a_source en vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1  $ MS scaled to one tail finger
-XMDA tail_a enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCA tail_a vb diode_a vss sg13_lv_nmos w=16u l=0.13u ng=4      $ equal to MCB
+XMSA tail_a_source run vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1  $ equal to MSB
+XMDA tail_a runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* baluns
 XBA vdda vss in_ac vb outp outn tail_a en vva_balun
-
-* balun B, outputs crossed
 XBB vdda vss in_ac vb outn outp tail_b en vva_balun
-
-* control divider, halves vctrl for the steering pair
-XRD1 vctrl vctrl_half vss rppd w=0.5u l=190u b=0                $ 100 k
-XRD2 vctrl_half divider_low vss rppd w=0.5u l=190u b=0          $ 100 k
-XMDS divider_low en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      $ R_on below 1 percent of XRD2
-
-* steering reference
-* vrefp is a fixed fraction of the supply rather than I x R, because the bias
-* current times rppd moves by -30 to +45 percent over the corners and carried
-* v_null to 0.99 V at ff, 85 C.
-XRR1 vdp vrefp vss rppd w=0.5u l=316u b=0                      $ 160 k
-XRR2 vrefp reference_low vss rppd w=0.5u l=78u b=0              $ 40 k, vrefp 0.2 x vdda
-XMRS2 reference_low en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* steering pair, weak inversion
-* The pair moves 99 percent of its tail over 0.4 V of vctrl_half, so f runs from
-* 0 at vctrl = 0 to 1 near 0.9 V. Its well sits at vdda for more V_DS on MRF.
-XMPT steer pgate vdp vdp sg13_lv_pmos w=81u l=0.5u ng=27        $ 1.08 x MPA
-XMC vss vctrl_half steer vdda sg13_lv_pmos w=100u l=0.5u ng=10  $ 0.5 uA/um at full tail
-XMRF tail_b vrefp steer vdda sg13_lv_pmos w=100u l=0.5u ng=10   $ equal to MC
-
-* balun B tail reference
-XMNB diode_b tail_b tail_b_source vss sg13_lv_nmos w=10u l=0.7u ng=1  $ equal to MNA
-XMCB tail_b vb diode_b vss sg13_lv_nmos w=16u l=0.13u ng=4      $ equal to MCA
-XMSB tail_b_source en vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1   $ equal to MSA
-XMDB tail_b enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends vva_core

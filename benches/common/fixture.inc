@@ -21,4 +21,4 @@ cload_p out_p vss 300f
 cload_n out_n vss 300f
 rmeter test 0 10meg
 
-xdut rf_in out_p out_n vctrl test vdda vddd vss bias_en rf_en det_en mux_en mux_sel0 mux_sel1 mux_sel2 lnvga
+xdut rf_in out_p out_n vctrl test vdda vddd vss bias_en rf_en precharge det_en mux_en mux_sel0 mux_sel1 mux_sel2 lnvga

@@ -2,7 +2,7 @@ VVA core alone: control range at 1 GHz from the LNA's output impedance into the 
 * The VVA (its drawn core with the coupling capacitor and vb decoupling around
 * it) is driven through R_d2 and L_d2 of the LNA and loaded by the buffer with
 * its 300 fF next stage. Bias currents come from ideal 50 uA sources, which
-* stand for the bias block's outputs.
+* stand for the bias block's outputs (10 uA for the vb keeper).
 .include ../../design/coil.spice
 .include ../../design/vva.spice
 .include ../../design/buffer.spice
@@ -12,13 +12,15 @@ ven en 0 {vdd}
 vvc vctrl 0 dc 0
 ivva vdda ib_vva dc 50u
 ibuf vdda ib_buf dc 50u
+ikeep vdda vb_keep dc 10u
+vpre precharge 0 0
 
 * LNA output: R_d2 with its peaking coil from a 1 V source, DC level 0.8 V
 vsrc src 0 dc 0.8 ac 1
 rd2 src pk 74
 xld2 pk lna_out coil l=4n
 
-xvva vdda 0 lna_out vctrl ib_vva vout_p vout_n en vva
+xvva vdda 0 lna_out vctrl ib_vva vb_keep vout_p vout_n en precharge vva
 xbuf vdda 0 vout_p vout_n out_p out_n ib_buf en buffer
 cload_p out_p 0 300f
 cload_n out_n 0 300f
