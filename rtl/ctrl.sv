@@ -4,9 +4,10 @@
 // oversampled by clk: a frame of exactly 8 sclk rising edges is latched when
 // csb rises, any other frame is dropped, and the old contents shift out on sdo.
 // A rising en raises bias_en after a two-stage synchroniser and rf_en
-// rf_delay cycles later. A falling en clears both at once without waiting for
-// clk, because the receiver may stop clk for the idle slot; keep_bias holds
-// bias_en through it.
+// rf_delay cycles later, and precharge is high from the synchronised en until
+// rf_en rises, also when keep_bias already holds bias_en. A falling en clears
+// rf_en and precharge at once without waiting for clk, because the receiver may
+// stop clk for the idle slot; bias_en falls with them unless keep_bias holds it.
 module ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -17,6 +18,7 @@ module ctrl (
     output logic       sdo,
     output logic       bias_en,
     output logic       rf_en,
+    output logic       precharge,
     output logic       det_en,
     output logic       mux_en,
     output logic [2:0] mux_sel
@@ -30,7 +32,7 @@ module ctrl (
   logic [1:0] sclk_sync, sdi_sync, csb_sync;
   logic       sclk_last, csb_last;
   logic [1:0] en_sync;
-  logic       bias_on, rf_on;
+  logic       bias_on, rf_on, precharge_on;
   logic [3:0] delay_count;
 
   wire keep_bias = register[5];
@@ -73,7 +75,9 @@ module ctrl (
   // edge, and keep_bias lets bias_on ride through. The delay counter also waits
   // for the synchroniser, so when en rises only en_sync[0] can leave reset
   // near a clk edge with a 1 at its input, even when keep_bias already holds
-  // bias_on, and en_sync[1] resolves it.
+  // bias_on, and en_sync[1] resolves it. precharge_on rises at the edge that
+  // sees en_sync[1], with bias_on on a wake from power-down, and falls at the
+  // edge where rf_on rises.
   // Written as always_comb, so that both resets see an edge at time 0 when en
   // starts low; a continuous assign left the sequencer unknown in simulation
   // until the first clk edge.
@@ -81,17 +85,22 @@ module ctrl (
   always_comb sequence_rst_n = rst_n & en;
   always_comb bias_rst_n = rst_n & (en | keep_bias);
 
+  // rf_on rises at the clk edge where rf_due is seen
+  wire rf_due = en_sync[1] && bias_on && !rf_on && delay_count + 4'd1 >= rf_delay_cycles;
+
   always_ff @(posedge clk or negedge sequence_rst_n) begin
     if (!sequence_rst_n) begin
-      en_sync     <= '0;
-      rf_on       <= 1'b0;
-      delay_count <= '0;
+      en_sync      <= '0;
+      rf_on        <= 1'b0;
+      precharge_on <= 1'b0;
+      delay_count  <= '0;
     end else begin
       en_sync <= {en_sync[0], 1'b1};
       if (en_sync[1] && bias_on && !rf_on) begin
-        if (delay_count + 4'd1 >= rf_delay_cycles) rf_on <= 1'b1;
+        if (rf_due) rf_on <= 1'b1;
         delay_count <= delay_count + 4'd1;
       end
+      precharge_on <= en_sync[1] && !rf_on && !rf_due;
     end
   end
 
@@ -102,6 +111,11 @@ module ctrl (
 
   assign rf_en   = rf_on;
   assign bias_en = bias_on;
+  // precharge_on falls at the edge where rf_on rises. The gate keeps precharge
+  // low while rf_on is high even when the two flops switch a little apart at
+  // that edge, and each of its transitions moves one input, or both towards 0,
+  // so precharge cannot glitch.
+  assign precharge = precharge_on & ~rf_on;
 
   assign det_en  = register[4];
   assign mux_en  = register[3];

@@ -12,7 +12,7 @@ module ctrl_reset_tb;
   logic       sclk = 1'b0;
   logic       sdi = 1'b0;
   logic       csb = 1'b1;
-  logic       sdo, bias_en, rf_en, det_en, mux_en;
+  logic       sdo, bias_en, rf_en, precharge, det_en, mux_en;
   logic [2:0] mux_sel;
 
   ctrl dut (.*);
@@ -23,14 +23,14 @@ module ctrl_reset_tb;
   int unknown_outputs = 0;
 
   task automatic check(input string label);
-    logic [7:0] outputs;
+    logic [8:0] outputs;
     int count;
-    outputs = {sdo, bias_en, rf_en, det_en, mux_en, mux_sel};
+    outputs = {sdo, bias_en, rf_en, precharge, det_en, mux_en, mux_sel};
     count = 0;
-    for (int bit_index = 0; bit_index < 8; bit_index++)
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) count++;
     if (count > 0)
-      $display("unknown at %0.3f ns, %s: {sdo, bias_en, rf_en, det_en, mux_en, mux_sel} is %b",
+      $display("unknown at %0.3f ns, %s: {sdo, bias_en, rf_en, precharge, det_en, mux_en, mux_sel} is %b",
                $realtime, label, outputs);
     unknown_outputs += count;
   endtask

@@ -17,7 +17,7 @@ module ctrl_tb;
   logic       sclk = 1'b0;
   logic       sdi = 1'b0;
   logic       csb = 1'b1;
-  logic       sdo, bias_en, rf_en, det_en, mux_en;
+  logic       sdo, bias_en, rf_en, precharge, det_en, mux_en;
   logic [2:0] mux_sel;
 
   ctrl dut (.*);
@@ -61,10 +61,14 @@ module ctrl_tb;
   // bias_en rises one clk after the two-stage synchroniser. rf_en follows
   // rf_delay cycles after both the synchronised en and bias_en are high, which
   // when keep_bias already holds bias_en is the synchroniser's output.
+  // precharge is high from the clk that sees the synchronised en, where bias_en
+  // rises on a wake from power-down, until rf_en rises.
   logic model_bias = 1'b0;
   logic model_rf = 1'b0;
+  logic model_precharge = 1'b0;
   int   wake_edges = 0;
   int   ready_edge = 0;
+  realtime wake_at = -1.0;
 
   function automatic int rf_delay_cycles(input logic [7:0] value);
     return 2 * (int'(value[7:6]) + 1);
@@ -73,6 +77,7 @@ module ctrl_tb;
   always @(posedge en or posedge rst_n) begin
     if (en && rst_n) begin
       wake_edges = 0;
+      wake_at    = $realtime;
       ready_edge = model_bias ? SYNC_STAGES : SYNC_STAGES + 1;
     end
   end
@@ -82,15 +87,18 @@ module ctrl_tb;
       wake_edges++;
       if (wake_edges == SYNC_STAGES + 1) model_bias = 1'b1;
       if (wake_edges >= ready_edge + rf_delay_cycles(model_register)) model_rf = 1'b1;
+      model_precharge = wake_edges >= SYNC_STAGES + 1 && !model_rf;
     end
   end
 
   always @(en or rst_n or model_register) begin
     if (!rst_n) begin
-      model_bias = 1'b0;
-      model_rf   = 1'b0;
+      model_bias      = 1'b0;
+      model_rf        = 1'b0;
+      model_precharge = 1'b0;
     end else if (!en) begin
-      model_rf = 1'b0;
+      model_rf        = 1'b0;
+      model_precharge = 1'b0;
       if (!model_register[5]) model_bias = 1'b0;
     end
   end
@@ -109,10 +117,76 @@ module ctrl_tb;
   task automatic check_outputs(input string label);
     compare(label, "bias_en", bias_en, model_bias);
     compare(label, "rf_en", rf_en, model_rf);
+    compare(label, "precharge", precharge, model_precharge);
     compare(label, "det_en", det_en, model_register[4]);
     compare(label, "mux_en", mux_en, model_register[3]);
     compare(label, "mux_sel", mux_sel, model_register[2:0]);
   endtask
+
+  // precharge between the sampled comparisons. Each check runs 1 ps after its
+  // event, once the outputs have settled. precharge is never high together
+  // with rf_en or while en or rst_n is low. It rises only at the clk edge that
+  // sees the synchronised en, together with bias_en unless bias_en was already
+  // high when the wake began, and it falls only as rf_en rises or at once when
+  // en or rst_n falls. Every change is checked, so that a glitch, even one of
+  // zero width, is a miss, and the rises are counted against the model's.
+  localparam real SETTLE = 0.001;
+  realtime clk_rise_at = -1.0, bias_rise_at = -1.0, rf_rise_at = -1.0, precharge_fall_at = -1.0;
+  int precharge_rises = 0, model_precharge_rises = 0;
+  logic precharge_last = 1'b0;
+
+  always @(posedge clk) clk_rise_at = $realtime;
+  always @(posedge bias_en) bias_rise_at = $realtime;
+  always @(posedge rf_en) rf_rise_at = $realtime;
+  always @(posedge model_precharge) model_precharge_rises++;
+
+  task automatic precharge_miss(input string what);
+    failures++;
+    $display("miss at %0.3f ns, precharge %s", $realtime, what);
+  endtask
+
+  always @(precharge or rf_en or en or rst_n) begin
+    #(SETTLE);
+    if (precharge === 1'b1 && rf_en !== 1'b0) precharge_miss("high together with rf_en");
+    if (precharge === 1'b1 && (en !== 1'b1 || rst_n !== 1'b1)) precharge_miss("high while en or rst_n is low");
+  end
+
+  always @(precharge) begin
+    logic was;
+    realtime at;
+    was = precharge_last;
+    precharge_last = precharge;
+    at = $realtime;
+    if (precharge !== 1'b0 && precharge !== 1'b1) begin
+      precharge_miss("unknown");
+    end else if (precharge === 1'b1 && was !== 1'b1) begin
+      precharge_rises++;
+      #(SETTLE);
+      if (precharge !== 1'b1) precharge_miss("rose for less than 1 ps");
+      if (clk_rise_at != at) precharge_miss("rose away from a rising clk");
+      else if (wake_edges != SYNC_STAGES + 1)
+        precharge_miss($sformatf("rose at clk %0d after the wake began", wake_edges));
+      if (bias_en !== 1'b1) precharge_miss("rose without bias_en");
+      else if (bias_rise_at != at && bias_rise_at >= wake_at) precharge_miss("rose after bias_en");
+      precharge_last = precharge;
+    end else if (precharge === 1'b0 && was === 1'b1) begin
+      precharge_fall_at = at;
+      #(SETTLE);
+      if (en === 1'b1 && rst_n === 1'b1) begin
+        if (precharge !== 1'b0) precharge_miss("fell for less than 1 ps");
+        if (rf_rise_at != at || rf_en !== 1'b1) precharge_miss("fell without rf_en rising");
+      end
+      precharge_last = precharge;
+    end
+  end
+
+  // every rise of rf_en ends a precharge at the same instant
+  always @(posedge rf_en) begin
+    realtime at;
+    at = $realtime;
+    #(SETTLE);
+    if (precharge_fall_at != at) precharge_miss("did not fall as rf_en rose");
+  end
 
   // stimulus
   task automatic clock_cycles(input string label, input int cycles);
@@ -190,18 +264,35 @@ module ctrl_tb;
     clk_on = 1'b1;
   endtask
 
+  // en falls with clk stopped while precharge is high (design review R12)
+  task automatic sleep_in_precharge(input string label);
+    if (precharge !== 1'b1) precharge_miss($sformatf("low before the sleep in %s", label));
+    sleep_without_clk(label);
+  endtask
+
+  // precharge must rise with bias_en and fall as rf_en rises; "from clk 3 to 5"
+  // means high at the third clk after en rose and low again at the fifth
   task automatic report_delay(input int setting);
-    int bias_cycle, rf_cycle;
+    int bias_cycle, rf_cycle, precharge_cycle, precharge_low_cycle;
     bias_cycle = -1;
     rf_cycle = -1;
+    precharge_cycle = -1;
+    precharge_low_cycle = -1;
     for (int cycle = 1; cycle <= SYNC_STAGES + 1 + rf_delay_cycles({setting[1:0], 6'b0}) + 3; cycle++) begin
       @(posedge clk);
       #8;
       check_outputs($sformatf("wake, rf_delay %0d", setting));
       if (bias_en === 1'b1 && bias_cycle < 0) bias_cycle = cycle;
       if (rf_en === 1'b1 && rf_cycle < 0) rf_cycle = cycle;
+      if (precharge === 1'b1 && precharge_cycle < 0) precharge_cycle = cycle;
+      if (precharge === 1'b0 && precharge_cycle > 0 && precharge_low_cycle < 0) precharge_low_cycle = cycle;
     end
-    $display("rf_delay %0d: bias_en at clk %0d and rf_en at clk %0d after en rose", setting, bias_cycle, rf_cycle);
+    $display("rf_delay %0d: bias_en at clk %0d and rf_en at clk %0d after en rose, precharge from clk %0d to %0d",
+             setting, bias_cycle, rf_cycle, precharge_cycle, precharge_low_cycle);
+    if (precharge_cycle != bias_cycle || precharge_low_cycle != rf_cycle || bias_cycle < 0 || rf_cycle < 0) begin
+      failures++;
+      $display("miss, wake, rf_delay %0d: precharge is not high from bias_en to rf_en", setting);
+    end
   endtask
 
   // reset while a frame is shifting in, with the chain awake
@@ -258,6 +349,14 @@ module ctrl_tb;
     check_outputs("short en");
     clock_cycles("after short en", 8);
 
+    // en falling while precharge is high, clk running
+    raise_en;
+    clock_cycles("wake to precharge", 4);
+    if (precharge !== 1'b1) precharge_miss("low before en fell with clk running");
+    lower_en;
+    check_outputs("en low in precharge, clk running");
+    clock_cycles("en low in precharge, clk running", 4);
+
     // keep_bias through an idle slot with clk stopped, then a wake with the bias held
     frame("keep_bias write", 8, 8'h72, SCLK_HALF);
     raise_en;
@@ -268,6 +367,10 @@ module ctrl_tb;
     clock_cycles("wake with bias held", 12);
     sleep_without_clk("en low with clk stopped, keep_bias");
     clock_cycles("idle, keep_bias", 4);
+    raise_en;
+    clock_cycles("wake with bias held to precharge", 3);
+    sleep_in_precharge("en low in precharge with clk stopped, keep_bias");
+    clock_cycles("idle, keep_bias", 4);
     frame("keep_bias cleared while idle", 8, 8'h50, SCLK_HALF);
     clock_cycles("idle", 4);
 
@@ -276,6 +379,10 @@ module ctrl_tb;
     clock_cycles("wake", 12);
     sleep_without_clk("en low with clk stopped");
     clock_cycles("idle", 4);
+    raise_en;
+    clock_cycles("wake to precharge", 3);
+    sleep_in_precharge("en low in precharge with clk stopped");
+    clock_cycles("idle", 4);
 
     // reset in a frame while awake, the frame is dropped and the chain wakes again
     frame("keep_bias write", 8, 8'h3F, SCLK_HALF);
@@ -283,11 +390,34 @@ module ctrl_tb;
     clock_cycles("wake before reset", 12);
     reset_in_frame;
     clock_cycles("awake after reset", 4);
+
+    // reset while precharge is high, with en high; the chain wakes again after it
+    @(negedge clk);
+    #4;
+    rst_n = 1'b0;
+    #1;
+    check_outputs("reset while awake");
+    clock_cycles("reset while awake", 2);
+    @(negedge clk);
+    #4;
+    rst_n = 1'b1;
+    clock_cycles("wake after reset to precharge", 3);
+    if (precharge !== 1'b1) precharge_miss("low before the reset");
+    rst_n = 1'b0;
+    #1;
+    check_outputs("reset in precharge");
+    clock_cycles("reset in precharge", 2);
+    @(negedge clk);
+    #4;
+    rst_n = 1'b1;
+    clock_cycles("wake after reset in precharge", 12);
     frame("frame of 8 after reset", 8, 8'hA9, SCLK_HALF);
     lower_en;
     check_outputs("en low after reset");
     clock_cycles("idle", 4);
 
+    $display("precharge rose %0d times, the model's %0d times", precharge_rises, model_precharge_rises);
+    if (precharge_rises != model_precharge_rises) failures++;
     $display("failures = %0d", failures);
     $finish;
   end
