@@ -18,9 +18,9 @@ bclk clk 0 v = v(clk_raw) * v(clk_run)
 
 aadc [clk rst_n en sclk sdi csb] [d_clk d_rst d_en d_sclk d_sdi d_csb] ctrl_in
 .model ctrl_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
-actrl [d_clk d_rst d_en d_sclk d_sdi d_csb] [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] ctrl_rtl
+actrl [d_clk d_rst d_en d_sclk d_sdi d_csb] [d_sdo d_bias d_rf d_pre d_det d_muxen d_sel2 d_sel1 d_sel0] ctrl_rtl
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"]
-adac [d_sdo d_bias d_rf d_det d_muxen d_sel2 d_sel1 d_sel0] [sdo bias_en rf_en det_en mux_en mux_sel2 mux_sel1 mux_sel0] ctrl_out
+adac [d_sdo d_bias d_rf d_pre d_det d_muxen d_sel2 d_sel1 d_sel0] [sdo bias_en rf_en precharge det_en mux_en mux_sel2 mux_sel1 mux_sel0] ctrl_out
 .model ctrl_out dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
 
 .control

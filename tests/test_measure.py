@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -309,6 +310,79 @@ def test_controller_raises_bias_en_from_a_folder_with_capitals(tmp_path):
 def test_controller_deck_without_its_file_fails(tmp_path, vvp):
     with pytest.raises(measure.MeasureError):
         measure.run_ngspice(tmp_path / "Run_B", "waking", WAKING.format(controller=measure.controller(1.2)), vvp=vvp)
+
+
+# precharge in d_cosim: high from bias_en rising until rf_en rises, which also
+# shows that the output bridge takes the controller's outputs in port order
+
+PRECHARGE = """controller precharges
+vdd vddd 0 dc 1.2
+vclk clk 0 pulse(0 1.2 5n 0.2n 0.2n 15.425n 31.25n)
+vrst rst_n 0 pwl(0 0 20n 0 20.2n 1.2)
+ven en 0 pwl(0 0 30n 0 30.2n 1.2)
+vsclk sclk 0 dc 0
+vsdi sdi 0 dc 0
+vcsb csb 0 dc 1.2
+{controller}
+.control
+tran 0.1n 400n
+meas tran bias_rise when v(bias_en)=0.6 rise=1
+meas tran precharge_rise when v(precharge)=0.6 rise=1
+meas tran precharge_fall when v(precharge)=0.6 fall=1
+meas tran rf_rise when v(rf_en)=0.6 rise=1
+meas tran det_max max v(det_en)
+echo "figures $&bias_rise $&precharge_rise $&precharge_fall $&rf_rise $&det_max"
+.endc
+.end
+"""
+
+
+def test_controller_precharges_from_bias_en_to_rf_en(tmp_path):
+    assert VVP.is_file(), "make rtl builds the controller"
+    text = measure.run_ngspice(tmp_path, "precharge", PRECHARGE.format(controller=measure.controller(1.2)), vvp=VVP)
+    lines = [line.split()[1:] for line in text.splitlines() if line.startswith("figures ")]
+    assert len(lines) == 1
+    bias_rise, precharge_rise, precharge_fall, rf_rise, det_max = (float(value) for value in lines[0])
+    # bias_en at the third clk edge after en, 98.75 ns, and rf_en four cycles later at reset;
+    # the edges are placed on the simulator's steps of at most 0.1 ns
+    assert 98.75e-9 < bias_rise < 101e-9
+    assert rf_rise == pytest.approx(bias_rise + 4 * 31.25e-9, abs=0.1e-9)
+    assert precharge_rise == pytest.approx(bias_rise, abs=0.1e-9)
+    assert precharge_fall == pytest.approx(rf_rise, abs=0.1e-9)
+    assert det_max == pytest.approx(0.0, abs=0.01)
+
+
+def port_bits(kind):
+    """The controller's ports of one direction in port order, vectors MSB first as the bridge nets name them."""
+    text = (Path(__file__).resolve().parents[1] / "rtl/ctrl.sv").read_text()
+    ports = text[text.index("module ctrl ("):text.index(");")]
+    bits = []
+    for high, low, name in re.findall(rf"\b{kind}\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", ports):
+        if high:
+            bits += [f"{name}{index}" for index in range(int(high), int(low) - 1, -1)]
+        else:
+            bits.append(name)
+    return bits
+
+
+def bridge_vectors(text):
+    vectors = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(aadc|actrl|adac) \[([^]]*)\] \[([^]]*)\] \w+", line.strip())
+        if match:
+            vectors[match.group(1)] = (match.group(2).split(), match.group(3).split())
+    return vectors
+
+
+@pytest.mark.parametrize("text", [measure.CONTROLLER, (Path(__file__).resolve().parents[1] / "benches/powerdown.sp").read_text()],
+                         ids=["measure", "powerdown"])
+def test_bridges_take_the_ports_in_order(text):
+    vectors = bridge_vectors(text)
+    assert vectors["aadc"][0] == ["clk", "rst_n", "en", "sclk", "sdi", "csb"] == port_bits("input")
+    assert vectors["aadc"][1] == vectors["actrl"][0]
+    assert vectors["actrl"][1] == vectors["adac"][0]
+    assert vectors["adac"][1] == port_bits("output")
+    assert vectors["adac"][1][3] == "precharge" and vectors["adac"][0][3] == "d_pre"
 
 
 # readouts on the simulator's points and the serial frame
