@@ -141,12 +141,15 @@ and the buffer. The gain is within 1 dB of its final value 363 to 383 ns after
 en rises (chain bench, register at reset, worse of maximum gain and the 30 dB
 setting). If keep_bias already holds the bias, rf_en follows the synchroniser
 by rf_delay alone, 162 ns after en, and the gain settles 236 to 273 ns after
-en at maximum gain (Standby with keep_bias, below).
+en at maximum gain (Standby with keep_bias, below). The controller's
+precharge output is high from the clk edge that sees the synchronised en
+(where bias_en rises on a wake from power-down) until rf_en rises, on a wake
+from power-down and from standby alike.
 
-A falling en clears rf_en and bias_en at once, without a clk edge, so clk may
-stop as soon as en is low. keep_bias holds bias_en (and only bias_en) through
-the idle slot. Both enables are low about 1.2 ns after en falls in the
-whole-circuit benches, with clk stopped 1 ns after the edge.
+A falling en clears rf_en, precharge and bias_en at once, without a clk edge,
+so clk may stop as soon as en is low. keep_bias holds bias_en (and only
+bias_en) through the idle slot. Both enables are low about 1.2 ns after en
+falls in the whole-circuit benches, with clk stopped 1 ns after the edge.
 
 Electrical characteristics
 --------------------------
