@@ -10,48 +10,45 @@ vvc vctrl 0 dc 0
 set num_threads=1
 
 * nets started by nodesets, in the order of common/starts.inc
-set start_nets = ( vdda_w vdda vddd_w vddd vss vss_w rf_in out_p out_n test xdut.xib.ab )
-set start_nets = ( $start_nets xdut.bias_on xdut.xir.ab xdut.rf_on xdut.xid.ab xdut.det_on xdut.xim.ab )
-set start_nets = ( $start_nets xdut.mux_on xdut.xis0.ab xdut.sel0 xdut.xis1.ab xdut.sel1 xdut.xis2.ab )
-set start_nets = ( $start_nets xdut.sel2 xdut.xin.xl.mid xdut.xin.mid xdut.x xdut.xbias.enb xdut.xbias.invm )
-set start_nets = ( $start_nets xdut.xbias.m1d xdut.vb_lna xdut.xbias.vcn xdut.xbias.m2d xdut.vref )
-set start_nets = ( $start_nets xdut.xbias.m2c xdut.xbias.vbp xdut.xbias.p1d xdut.xbias.start xdut.xbias.sup )
-set start_nets = ( $start_nets xdut.xbias.sud xdut.xbias.vbo xdut.xbias.s1 xdut.ib_lna xdut.xbias.s2 )
-set start_nets = ( $start_nets xdut.ib_vva xdut.xbias.s3 xdut.ib_buf xdut.xbias.s4 xdut.ib_det xdut.xlna.pk3 )
-set start_nets = ( $start_nets xdut.xlna.xcore.enb xdut.xlna.xcore.tied xdut.xlna.g2b xdut.xlna.xcore.vp )
-set start_nets = ( $start_nets xdut.boost xdut.xlna.g3 xdut.lna_out xdut.xlna.vc xdut.xlna.pbias )
-set start_nets = ( $start_nets xdut.xlna.xcore.nrs xdut.xlna.xcore.nb3 xdut.xlna.xcore.xref )
-set start_nets = ( $start_nets xdut.xlna.xcore.st xdut.xlna.g2a xdut.xlna.xcore.t2 xdut.xlna.xcore.vcr )
-set start_nets = ( $start_nets xdut.xlna.xcore.xs xdut.xlna.drain1 xdut.xlna.xcore.xrs xdut.xlna.pk1 )
-set start_nets = ( $start_nets xdut.xlna.pk2 xdut.xlna.xcore.vcs xdut.xlna.xcore.xsen xdut.xlna.xcore.sd )
-set start_nets = ( $start_nets xdut.xlna.r3 xdut.xlna.xcore.vcrs xdut.xlna.xld1.mid xdut.xlna.xld2.mid )
-set start_nets = ( $start_nets xdut.xvva.xcore.enb xdut.xvva.xcore.vdp xdut.xvva.vb xdut.vout_p )
-set start_nets = ( $start_nets xdut.xvva.in_ac xdut.xvva.xcore.p0_drain xdut.xvva.xcore.vrefp )
-set start_nets = ( $start_nets xdut.xvva.xcore.pgate xdut.vout_n xdut.xvva.xcore.replica_switch )
-set start_nets = ( $start_nets xdut.xvva.xcore.tail_a xdut.xvva.xcore.tail_b xdut.xvva.xcore.mpa_drain )
-set start_nets = ( $start_nets xdut.xvva.xcore.replica_tail xdut.xvva.xcore.divider_low xdut.xvva.xcore.steer )
-set start_nets = ( $start_nets xdut.xvva.xcore.tail_b_source xdut.xvva.xcore.diode_b )
-set start_nets = ( $start_nets xdut.xvva.xcore.vctrl_half xdut.xvva.xcore.mirror_out )
-set start_nets = ( $start_nets xdut.xvva.xcore.mirror_gate xdut.xvva.xcore.reference_low )
-set start_nets = ( $start_nets xdut.xvva.xcore.inverter_mid xdut.xvva.xcore.diode_a xdut.xvva.xcore.mirror_in )
-set start_nets = ( $start_nets xdut.xvva.xcore.tail_a_source xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop )
-set start_nets = ( $start_nets xdut.xbuf.vc xdut.xbuf.vstk xdut.xbuf.vsw xdut.xbuf.dd xdut.xbuf.dsw )
-set start_nets = ( $start_nets xdut.xbuf.vg xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.tsp xdut.xbuf.tsn )
-set start_nets = ( $start_nets xdut.xdet.enb xdut.xdet.nbs xdut.xdet.inp_g xdut.xdet.inn_g xdut.xdet.ref_g )
-set start_nets = ( $start_nets xdut.xdet.sdet xdut.xdet.st1 xdut.xdet.sref xdut.xdet.st2 xdut.det )
-set start_nets = ( $start_nets xdut.det_ref xdut.x_sense xdut.vcm xdut.vhalf xdut.vh_sw xdut.xmux.sel0b )
-set start_nets = ( $start_nets xdut.xmux.sel1b xdut.xmux.sel2b xdut.xmux.off0 xdut.xmux.xd0.n1 )
-set start_nets = ( $start_nets xdut.xmux.xd0.n2 xdut.xmux.xd0.n3 xdut.xmux.on0 xdut.xmux.off1 )
-set start_nets = ( $start_nets xdut.xmux.xd1.n1 xdut.xmux.xd1.n2 xdut.xmux.xd1.n3 xdut.xmux.on1 )
-set start_nets = ( $start_nets xdut.xmux.off2 xdut.xmux.xd2.n1 xdut.xmux.xd2.n2 xdut.xmux.xd2.n3 )
-set start_nets = ( $start_nets xdut.xmux.on2 xdut.xmux.off3 xdut.xmux.xd3.n1 xdut.xmux.xd3.n2 )
-set start_nets = ( $start_nets xdut.xmux.xd3.n3 xdut.xmux.on3 xdut.xmux.off4 xdut.xmux.xd4.n1 )
-set start_nets = ( $start_nets xdut.xmux.xd4.n2 xdut.xmux.xd4.n3 xdut.xmux.on4 xdut.xmux.off5 )
-set start_nets = ( $start_nets xdut.xmux.xd5.n1 xdut.xmux.xd5.n2 xdut.xmux.xd5.n3 xdut.xmux.on5 )
-set start_nets = ( $start_nets xdut.xmux.off6 xdut.xmux.xd6.n1 xdut.xmux.xd6.n2 xdut.xmux.xd6.n3 )
-set start_nets = ( $start_nets xdut.xmux.on6 xdut.xmux.off7 xdut.xmux.xd7.n1 xdut.xmux.xd7.n2 )
-set start_nets = ( $start_nets xdut.xmux.xd7.n3 xdut.xmux.on7 xdut.xd1.mid xdut.xd2.mid xdut.xd3.mid )
-set start_nets = ( $start_nets xdut.xd4.mid xdut.xd5.mid xdut.xd6.mid xdut.xd7.mid xdut.xd8.mid xdut.xdd1.mid )
+set start_nets = ( vdda_w vdda vddd_w vddd vss vss_w )
+set start_nets = ( $start_nets rf_in out_p out_n test xdut.bias_on xdut.xib.ab )
+set start_nets = ( $start_nets xdut.rf_on xdut.xir.ab xdut.pre_on xdut.xip.ab xdut.det_on xdut.xid.ab )
+set start_nets = ( $start_nets xdut.mux_on xdut.xim.ab xdut.sel0 xdut.xis0.ab xdut.sel1 xdut.xis1.ab )
+set start_nets = ( $start_nets xdut.sel2 xdut.xis2.ab xdut.run_on xdut.xor.mid xdut.xor.yb xdut.x )
+set start_nets = ( $start_nets xdut.xin.mid xdut.ib_lna xdut.ib_vva xdut.ib_buf xdut.ib_det xdut.vb_keep )
+set start_nets = ( $start_nets xdut.vb_lna xdut.vref xdut.xbias.enb xdut.xbias.invm xdut.xbias.runb xdut.xbias.rfb )
+set start_nets = ( $start_nets xdut.xbias.detb xdut.xbias.m1d xdut.xbias.vcn xdut.xbias.m2d xdut.xbias.m2c xdut.xbias.vbp )
+set start_nets = ( $start_nets xdut.xbias.p1d xdut.xbias.start xdut.xbias.sup xdut.xbias.sud xdut.xbias.vbo xdut.xbias.s1 )
+set start_nets = ( $start_nets xdut.xbias.s2 xdut.xbias.s3 xdut.xbias.s4 xdut.xbias.s5 xdut.lna_out xdut.boost )
+set start_nets = ( $start_nets xdut.xlna.pbias xdut.xlna.pk1 xdut.xlna.drain1 xdut.xlna.g3 xdut.xlna.r3 xdut.xlna.vc )
+set start_nets = ( $start_nets xdut.xlna.g2b xdut.xlna.g2a xdut.xlna.pk2 xdut.xlna.pk3 xdut.xlna.xcore.enb xdut.xlna.xcore.tied )
+set start_nets = ( $start_nets xdut.xlna.xcore.vp xdut.xlna.xcore.nrs xdut.xlna.xcore.nb3 xdut.xlna.xcore.xref xdut.xlna.xcore.st xdut.xlna.xcore.t2 )
+set start_nets = ( $start_nets xdut.xlna.xcore.vcr xdut.xlna.xcore.xs xdut.xlna.xcore.xrs xdut.xlna.xcore.vcs xdut.xlna.xcore.xsen xdut.xlna.xcore.sd )
+set start_nets = ( $start_nets xdut.xlna.xcore.vcrs xdut.vout_p xdut.vout_n xdut.xvva.in_ac xdut.xvva.xcore.run_mid xdut.xvva.xcore.runb )
+set start_nets = ( $start_nets xdut.xvva.xcore.run xdut.xvva.xcore.prechargeb xdut.xvva.xcore.vdp xdut.xvva.xcore.pgate xdut.xvva.xcore.mirror_in xdut.xvva.xcore.mirror_gate )
+set start_nets = ( $start_nets xdut.xvva.xcore.mirror_out xdut.xvva.xcore.p0_drain xdut.xvva.xcore.vrefp xdut.xvva.xcore.reference_low xdut.xvva.xcore.replica_tail xdut.xvva.xcore.replica_switch )
+set start_nets = ( $start_nets xdut.xvva.xcore.precharge_source xdut.xvva.xcore.precharge_tail xdut.xvva.xcore.precharge_switch xdut.xvva.xcore.keeper_tail xdut.xvva.xcore.mix_top xdut.xvva.xcore.mix_a1 )
+set start_nets = ( $start_nets xdut.xvva.xcore.vctrl_mix xdut.xvva.xcore.mix_b1 xdut.xvva.xcore.mix_b2 xdut.xvva.xcore.mix_c1 xdut.xvva.xcore.mix_c2 xdut.xvva.xcore.mix_c3 )
+set start_nets = ( $start_nets xdut.xvva.xcore.mix_c4 xdut.xvva.xcore.mix_c5 xdut.xvva.xcore.ref_top xdut.xvva.xcore.ref_1 xdut.xvva.xcore.ref_2 xdut.xvva.xcore.ref_3 )
+set start_nets = ( $start_nets xdut.xvva.xcore.ref_4 xdut.xvva.xcore.vref_steer xdut.xvva.xcore.ref_6 xdut.xvva.xcore.ref_7 xdut.xvva.xcore.ref_8 xdut.xvva.xcore.ref_9 )
+set start_nets = ( $start_nets xdut.xvva.xcore.ref_10 xdut.xvva.xcore.ref_11 xdut.xvva.xcore.steer_tail xdut.xvva.xcore.steer_switch xdut.xvva.xcore.steer_a xdut.xvva.xcore.steer_b )
+set start_nets = ( $start_nets xdut.xvva.xcore.steer_drain_a xdut.xvva.xcore.steer_drain_b xdut.xvva.xcore.pj_bias xdut.xvva.xcore.j_source xdut.xvva.xcore.j_drain xdut.xvva.xcore.j_switch )
+set start_nets = ( $start_nets xdut.xvva.xcore.steer_source_b xdut.xvva.xcore.copy_source_b xdut.xvva.xcore.tail_b xdut.xvva.xcore.diode_b xdut.xvva.xcore.tail_b_source xdut.xvva.xcore.tail_a )
+set start_nets = ( $start_nets xdut.xvva.xcore.diode_a xdut.xvva.xcore.tail_a_source xdut.xvva.xcore.xba.tail4 xdut.xvva.xcore.xba.tail_source xdut.xvva.xcore.xba.tail6 xdut.xvva.xcore.xbb.tail4 )
+set start_nets = ( $start_nets xdut.xvva.xcore.xbb.tail_source xdut.xvva.xcore.xbb.tail6 xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop xdut.xbuf.vc )
+set start_nets = ( $start_nets xdut.xbuf.vstk xdut.xbuf.vsw xdut.xbuf.dd xdut.xbuf.dsw xdut.xbuf.vg xdut.xbuf.gp )
+set start_nets = ( $start_nets xdut.xbuf.gn xdut.xbuf.tsp xdut.xbuf.tsn xdut.det xdut.det_ref xdut.xdet.enb )
+set start_nets = ( $start_nets xdut.xdet.nbs xdut.xdet.inp_g xdut.xdet.inn_g xdut.xdet.ref_g xdut.xdet.sdet xdut.xdet.st1 )
+set start_nets = ( $start_nets xdut.xdet.sref xdut.xdet.st2 xdut.x_sense xdut.vcm xdut.vhalf xdut.vh_sw )
+set start_nets = ( $start_nets xdut.xmux.sel0b xdut.xmux.sel1b xdut.xmux.sel2b xdut.xmux.off0 xdut.xmux.xd0.n1 xdut.xmux.xd0.n2 )
+set start_nets = ( $start_nets xdut.xmux.xd0.n3 xdut.xmux.on0 xdut.xmux.off1 xdut.xmux.xd1.n1 xdut.xmux.xd1.n2 xdut.xmux.xd1.n3 )
+set start_nets = ( $start_nets xdut.xmux.on1 xdut.xmux.off2 xdut.xmux.xd2.n1 xdut.xmux.xd2.n2 xdut.xmux.xd2.n3 xdut.xmux.on2 )
+set start_nets = ( $start_nets xdut.xmux.off3 xdut.xmux.xd3.n1 xdut.xmux.xd3.n2 xdut.xmux.xd3.n3 xdut.xmux.on3 xdut.xmux.off4 )
+set start_nets = ( $start_nets xdut.xmux.xd4.n1 xdut.xmux.xd4.n2 xdut.xmux.xd4.n3 xdut.xmux.on4 xdut.xmux.off5 xdut.xmux.xd5.n1 )
+set start_nets = ( $start_nets xdut.xmux.xd5.n2 xdut.xmux.xd5.n3 xdut.xmux.on5 xdut.xmux.off6 xdut.xmux.xd6.n1 xdut.xmux.xd6.n2 )
+set start_nets = ( $start_nets xdut.xmux.xd6.n3 xdut.xmux.on6 xdut.xmux.off7 xdut.xmux.xd7.n1 xdut.xmux.xd7.n2 xdut.xmux.xd7.n3 )
+set start_nets = ( $start_nets xdut.xmux.on7 xdut.xd1.mid xdut.xd2.mid xdut.xd3.mid xdut.xd4.mid xdut.xd5.mid )
+set start_nets = ( $start_nets xdut.xd6.mid xdut.xd7.mid xdut.xd8.mid xdut.xdd1.mid )
 
 * Results live in the const plot, which survives destroy, so they are made before any analysis.
 let gain_min_db = 0
@@ -60,7 +57,6 @@ let s11_worst = 0
 let c_x_ff = 0
 let best_v = 0
 let best_g = 0
-let g_far = 0
 let lo = 0
 let hi = 0
 let m1 = 0
@@ -85,6 +81,11 @@ let channel_g = vector(2) * 0
 let g402 = 0
 let g2450 = 0
 let null_v = vector(3) * 0
+let sweep_v = vector(24) * 0
+let sweep_g = vector(24) * 0
+let step = 0
+let vdd_pin = 0
+let far_gain = -1000
 let null_g = vector(3) * 0
 compose null_f values 402e6 1e9 2.45e9
 let k = 0
@@ -103,6 +104,7 @@ foreach net $start_nets
   let k = k + 1
   let start{$&k} = v($net)
 end
+let vdd_pin = v(vdda_pin)[0]
 destroy all
 
 * band at maximum gain, 0.4 to 2.5 GHz in 0.1 GHz steps (index 6 is 1 GHz)
@@ -181,9 +183,9 @@ while vc < 1.201
   if s > s11_worst
     let s11_worst = s
   end
-  if abs(vc - 1.0) < 0.01
-    let g_far = g
-  end
+  let sweep_v[step] = vc
+  let sweep_g[step] = g
+  let step = step + 1
   destroy all
   ac lin 3 402e6 2.45e9
   let g = db((v(xdut.vout_p) - v(xdut.vout_n)) / v(rf_in))
@@ -291,13 +293,24 @@ end
 let v_null_v = null_v[1]
 let gain_null_db = null_g[1]
 let range_db = g0 - gain_null_db
-let far_branch_db = g0 - g_far
+
+* far branch, the highest gain at a coarse step past the null
+let k = 0
+while k < step
+  if sweep_v[k] > v_null_v & sweep_g[k] > far_gain
+    let far_gain = sweep_g[k]
+  end
+  let k = k + 1
+end
+let far_branch_db = g0 - far_gain
+let v_null_ratio = v_null_v / vdd_pin
 let range_402_db = channel_top[0] - null_g[0]
 let range_2450_db = channel_top[1] - null_g[2]
 let v_null_402_v = null_v[0]
 let v_null_2450_v = null_v[2]
 
 echo "v_null_v = $&v_null_v"
+echo "v_null_ratio = $&v_null_ratio"
 echo "gain_null_db = $&gain_null_db"
 echo "range_db = $&range_db"
 echo "far_branch_down_db = $&far_branch_db"

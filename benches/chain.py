@@ -158,6 +158,7 @@ def wake(folder, vctrl):
     time = awake[:, 0]
     en_edge, bias_edge, rf_edge = (measure.edge_time(time, awake[:, column], VDDD / 2) for column in (3, 4, 5))
     wake_ns, gain, out_final = settling(data, en_edge, 0.0, SLEEP_S)
+    step = measure.dc_excursion(time, awake[:, 2], TONE_HZ, rf_edge, SLEEP_S, FINAL_WINDOW_S)
     asleep = data[data[:, 0] >= SLEEP_S - 1e-9]
     sleep_edge, bias_off, rf_off = (measure.edge_time(asleep[:, 0], asleep[:, column], VDDD / 2, rising=False)
                                     for column in (3, 4, 5))
@@ -170,15 +171,16 @@ def wake(folder, vctrl):
         "gain_db": gain,
         "bias_en_ns": (bias_edge - en_edge) * 1e9,
         "rf_en_ns": (rf_edge - en_edge) * 1e9,
+        "step_mv": step * 1e3,
     }
 
 
-def standby(folder):
+def standby(folder, vctrl):
     """keep_bias written while awake, an idle slot with en low and clk stopped, then the wake."""
     frame = measure.serial_frame(STANDBY_REGISTER, VDDD, CSB_FALL_S, HALF_SCLK_S, LOGIC_EDGE_S)
     # Until the tone starts, only clk, the frame and the slow bias move. At 20 ps
     # throughout, this record took twice as long as a wake record.
-    data = record(folder, 0.0, [(EDGE_S, VDDD), (STANDBY_SLEEP_S, 0.0), (STANDBY_WAKE_S, VDDD)],
+    data = record(folder, vctrl, [(EDGE_S, VDDD), (STANDBY_SLEEP_S, 0.0), (STANDBY_WAKE_S, VDDD)],
                   [(STANDBY_SLEEP_S + 1e-9, 0.0), (STANDBY_WAKE_S, 1.0)], frame, STANDBY_TONE_S, STANDBY_END_S,
                   STANDBY_TONE_S)
     idle = data[(data[:, 0] >= STANDBY_SLEEP_S + 10e-9) & (data[:, 0] <= STANDBY_WAKE_S)]
@@ -187,6 +189,7 @@ def standby(folder):
     woken = data[data[:, 0] >= STANDBY_WAKE_S - 1e-9]
     en_edge, rf_edge = (measure.edge_time(woken[:, 0], woken[:, column], VDDD / 2) for column in (3, 5))
     wake_ns, gain, _ = settling(data, en_edge, STANDBY_WAKE_S - 1e-9, STANDBY_END_S)
+    step = measure.dc_excursion(woken[:, 0], woken[:, 2], TONE_HZ, rf_edge, STANDBY_END_S, FINAL_WINDOW_S)
     return {
         "bias_en_min_v": float(np.min(idle[:, 4])),
         "rf_en_max_v": float(np.max(idle[:, 5])),
@@ -194,6 +197,7 @@ def standby(folder):
         "wake_ns": wake_ns,
         "rf_en_ns": (rf_edge - en_edge) * 1e9,
         "gain_db": gain,
+        "step_mv": step * 1e3,
     }
 
 
@@ -204,11 +208,13 @@ def main():
     try:
         points = measure.sweep_points(measure.run_ngspice(WORK / "search", "run", SEARCH))
         v30, search_gain = measure.setting_for_loss(points, SETTING_DB)
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        with ThreadPoolExecutor(max_workers=4) as pool:
             top = pool.submit(wake, WORK / "max_gain", 0.0)
             reduced = pool.submit(wake, WORK / "setting_30db", v30)
-            held = pool.submit(standby, WORK / "standby")
-            top, reduced, held = top.result(), reduced.result(), held.result()
+            held = pool.submit(standby, WORK / "standby", 0.0)
+            held_reduced = pool.submit(standby, WORK / "standby_30db", v30)
+            top, reduced = top.result(), reduced.result()
+            held, held_reduced = held.result(), held_reduced.result()
     except measure.MeasureError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
@@ -230,6 +236,15 @@ def main():
     print(f"standby_wake_ns = {held['wake_ns']:.2f}")
     print(f"standby_rf_en_ns = {held['rf_en_ns']:.2f}")
     print(f"standby_gain_db = {held['gain_db']:.3f}")
+    print(f"standby_30db_current_ua = {held_reduced['current_ua']:.1f}")
+    print(f"standby_30db_wake_ns = {held_reduced['wake_ns']:.2f}")
+    print(f"standby_30db_gain_db = {held_reduced['gain_db']:.3f}")
+    print(f"wake_step_max_gain_mv = {top['step_mv']:.2f}")
+    print(f"wake_step_30db_mv = {reduced['step_mv']:.2f}")
+    print(f"standby_step_max_gain_mv = {held['step_mv']:.2f}")
+    print(f"standby_step_30db_mv = {held_reduced['step_mv']:.2f}")
+    steps = [abs(record['step_mv']) for record in (top, reduced, held, held_reduced)]
+    print(f"wake_step_mv = {measure.worst(steps):.2f}")
     return 0
 
 

@@ -119,6 +119,43 @@ def envelope(time, value, frequency, step=None):
     return grid, amplitude
 
 
+def moving_mean(time, value, frequency, step=None):
+    """Mean of the record over a sliding window of one tone period, so the tone is filtered out.
+
+    The first period of the record has no full window and is returned as nan.
+    """
+    period = 1.0 / frequency
+    if time[-1] - time[0] < 2 * period:
+        raise MeasureError("record shorter than two tone periods")
+    step = step or period / 64
+    grid, samples = resample(np.asarray(time), np.asarray(value), step)
+    width = int(round(period / step))
+    total = np.concatenate([[0.0], np.cumsum(samples)])
+    mean = np.full(grid.shape, np.nan)
+    mean[width - 1:] = (total[width:] - total[:-width]) / width
+    return grid, mean
+
+
+def dc_excursion(time, value, frequency, start, stop, final_window):
+    """Largest departure of the tone-filtered record from its final level, between start and stop.
+
+    The final level is the filtered record's mean over the last final_window before stop.
+    Returns the excursion with its sign, at its largest magnitude.
+    """
+    if not start < stop:
+        raise MeasureError("the excursion window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the excursion window lies outside the record")
+    grid, mean = moving_mean(time, value, frequency)
+    # the filter needs one period behind each point, so the window starts a period late
+    inside = (grid >= start + 1.0 / frequency) & (grid <= stop) & np.isfinite(mean)
+    final = inside & (grid >= stop - final_window)
+    if not np.any(final) or not np.any(inside):
+        raise MeasureError("no filtered points in the excursion window")
+    departure = mean[inside] - float(np.mean(mean[final]))
+    return float(departure[np.argmax(np.abs(departure))])
+
+
 def final_amplitude(time, amplitude, window):
     """Mean envelope over the last `window` seconds."""
     keep = (time >= time[-1] - window) & np.isfinite(amplitude)

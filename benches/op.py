@@ -35,6 +35,12 @@ BLOCKS = [
             ("xm8", f"{balun}.tail4", f"tail_{balun[-1]}", f"{balun}.tail_source"),
             ("xm9", f"{balun}.tail6", f"tail_{balun[-1]}", f"{balun}.tail_source"),
         )
+    ] + [
+        ("xmtt", "n", "steer_tail", "mirror_gate", "steer_switch"),
+        ("xmqa", "n", "steer_drain_a", "vref_steer", "steer_a"),
+        ("xmqb", "n", "steer_drain_b", "vctrl_mix", "steer_b"),
+        ("xmaa", "p", "tail_a", "steer_drain_a", "vdp"),
+        ("xmbb", "p", "tail_b", "steer_drain_b", "copy_source_b"),
     ]),
     ("buffer", "xbuf", "buffer", [
         ("xfp", "n", "vdda", "gp", "outp"),
@@ -44,8 +50,12 @@ BLOCKS = [
     ]),
 ]
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
-# balun B is off at vctrl 0, so its devices count at 1.0 V only
-SETTINGS = [(0.0, ("xbb.",)), (1.0, ())]
+# vctrl as a fraction of vdda and the devices that do not count there
+# Balun B and its side of the steering are off at vctrl 0. Past the null the
+# clamp holds f by taking MQB into triode, so the steering pair counts at the
+# null (vdda / 2), and the baluns also far past it.
+B_SIDE = ("xbb.", "xmqb", "xmbb")
+SETTINGS = [(0.0, B_SIDE), (0.5, ()), (0.85, ("xmqb",))]
 
 
 class OpError(Exception):
@@ -120,12 +130,13 @@ def probes(netlist_text):
     return plan
 
 
-def deck(plan, header, netlist, root):
+def deck(plan, header, netlist, root, vdd):
     text = [f"LNVGA operating point of the signal devices\n.include {header}\n.include {netlist}\n"
             f".include {root}/design/lnvga.spice",
             f".include {root}/benches/common/fixture.inc\n.include {root}/benches/common/static_on.inc",
             "vsrc src 0 dc 0\nvvc vctrl 0 dc 0\n.control\nset num_threads=1"]
-    for vctrl, skip in SETTINGS:
+    for fraction, skip in SETTINGS:
+        vctrl = round(fraction * vdd, 4)
         text.append(f"alter vvc dc = {vctrl}\nop")
         for block, name, kind, paths in plan:
             if name.startswith(skip):
@@ -137,6 +148,15 @@ def deck(plan, header, netlist, root):
                             f"let sat = {sign}({device}[vds]) - {sign}({device}[vdss])\n"
                             f"let id = abs({device}[ids])\n"
                             f'echo "device {vctrl} {block} {name} {index} $&ov $&sat $&id"')
+        tails = {}
+        for block, name, kind, paths in plan:
+            if block == "vva" and name.split(".")[-1] in ("xm8", "xm9"):
+                tails.setdefault(name.split(".")[0], []).extend(paths)
+        sums = [" + ".join(f"abs(@n.xdut.{path}.n{MODELS['n']}[ids])" for path in tails.get(balun, []))
+                for balun in ("xba", "xbb")]
+        if all(sums):
+            text.append(f"let tail_a = {sums[0]}\nlet tail_b = {sums[1]}\n"
+                        f'echo "tails {fraction} $&tail_a $&tail_b"')
         text.append("destroy all")
     text.append(".endc\n.end\n")
     return "\n".join(text)
@@ -164,14 +184,33 @@ def margins(log, plan, settings=SETTINGS):
     return worst, report
 
 
+def steering(log, settings=SETTINGS):
+    """f = I_B / (I_A + I_B) from the balun tails, by vctrl as a fraction of vdda."""
+    rows = re.findall(r"^tails (\S+) (\S+) (\S+)$", log, re.M)
+    if len(rows) != len(settings):
+        raise OpError(f"{len(rows)} tail lines in the log, {len(settings)} expected")
+    found = {}
+    for fraction, tail_a, tail_b in rows:
+        try:
+            tail_a, tail_b = float(tail_a), float(tail_b)
+        except ValueError:
+            raise OpError(f"unreadable tail currents at {fraction} vdda") from None
+        if not (math.isfinite(tail_a) and math.isfinite(tail_b)) or tail_a + tail_b <= 0:
+            raise OpError(f"no tail currents at {fraction} vdda")
+        found[float(fraction)] = tail_b / (tail_a + tail_b)
+    return found
+
+
 def main():
     root = Path.cwd()
     work = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         plan = probes(Path(netlist).read_text())
-        text = measure.run_ngspice(work, "op", deck(plan, header, netlist, root))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        text = measure.run_ngspice(work, "op", deck(plan, header, netlist, root, vdd))
         worst, report = margins(text, plan)
+        shares = steering(text)
     except (OSError, OpError, measure.MeasureError) as error:
         print(f"op: {error}", file=sys.stderr)
         return 1
@@ -183,6 +222,8 @@ def main():
     for block in ("lna", "vva", "buffer"):
         print(f"{block}_margin_mv = {worst[block]:.3f}")
     print(f"sat_margin_min_mv = {min(worst.values()):.3f}")
+    for fraction, name in ((0.0, "steer_f0"), (0.5, "steer_f_null"), (0.85, "steer_f_far")):
+        print(f"{name} = {shares[fraction]:.4f}")
     return 0
 
 

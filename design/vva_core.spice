@@ -89,54 +89,46 @@ XRG in_ac vb vss rppd w=0.5u l=2.2u b=0                         $ 1.25 k, high-p
 XRLP vdda outp vss rppd w=12u l=3.65u b=0                       $ 85 ohm, load noise below the pairs'
 XRLN vdda outn vss rppd w=12u l=3.65u b=0                       $ 85 ohm
 
-* steering dividers, vctrl / 2 + 3 vdda / 8 against 5 vdda / 8, 10 k units
-* The pair is NMOS, so both inputs sit 3 vdda / 8 above the plain fractions
+* steering dividers, vctrl / 2 + vdda / 3 against 7 vdda / 12, 10 k units
+* The pair is NMOS, so both inputs sit vdda / 3 above the plain fractions
 * vctrl / 2 and vdda / 4. That leaves the tail its V_DS at 1.08 V and the
 * loads theirs at 1.32 V. Both tops go through equal switches, so their
 * on-resistance cancels to first order.
 XMTS1 mix_top runb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1     $ R_on below 0.2 percent of R_b
-XRA1 vctrl mix_a1 vss rppd w=0.5u l=19u b=0                     $ R_a, 3 units to vctrl
-XRA2 mix_a1 mix_a2 vss rppd w=0.5u l=19u b=0
-XRA3 mix_a2 vctrl_mix vss rppd w=0.5u l=19u b=0
-XRB1 mix_top mix_b1 vss rppd w=0.5u l=19u b=0                   $ R_b, 4 units to vdda
+XRA1 vctrl mix_a1 vss rppd w=0.5u l=19u b=0                     $ R_a, 2 units to vctrl
+XRA2 mix_a1 vctrl_mix vss rppd w=0.5u l=19u b=0
+XRB1 mix_top mix_b1 vss rppd w=0.5u l=19u b=0                   $ R_b, 3 units to vdda
 XRB2 mix_b1 mix_b2 vss rppd w=0.5u l=19u b=0
-XRB3 mix_b2 mix_b3 vss rppd w=0.5u l=19u b=0
-XRB4 mix_b3 vctrl_mix vss rppd w=0.5u l=19u b=0
-XRM1 vctrl_mix mix_c1 vss rppd w=0.5u l=19u b=0                 $ R_c, 12 units to vss
+XRB3 mix_b2 vctrl_mix vss rppd w=0.5u l=19u b=0
+XRM1 vctrl_mix mix_c1 vss rppd w=0.5u l=19u b=0                 $ R_c, 6 units to vss
 XRM2 mix_c1 mix_c2 vss rppd w=0.5u l=19u b=0
 XRM3 mix_c2 mix_c3 vss rppd w=0.5u l=19u b=0
 XRM4 mix_c3 mix_c4 vss rppd w=0.5u l=19u b=0
 XRM5 mix_c4 mix_c5 vss rppd w=0.5u l=19u b=0
-XRM6 mix_c5 mix_c6 vss rppd w=0.5u l=19u b=0
-XRM7 mix_c6 mix_c7 vss rppd w=0.5u l=19u b=0
-XRM8 mix_c7 mix_c8 vss rppd w=0.5u l=19u b=0
-XRM9 mix_c8 mix_c9 vss rppd w=0.5u l=19u b=0
-XRM10 mix_c9 mix_c10 vss rppd w=0.5u l=19u b=0
-XRM11 mix_c10 mix_c11 vss rppd w=0.5u l=19u b=0
-XRM12 mix_c11 vss vss rppd w=0.5u l=19u b=0
+XRM6 mix_c5 vss vss rppd w=0.5u l=19u b=0
 XMTS2 ref_top runb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1     $ equal to XMTS1
-XRR3 ref_top ref_1 vss rppd w=0.5u l=19u b=0                    $ 3 units over 5
-XRR4 ref_1 ref_2 vss rppd w=0.5u l=19u b=0
-XRR5 ref_2 vref_steer vss rppd w=0.5u l=19u b=0                $ ref_2 at 3 vdda / 4, the cascode gates
-XRR6 vref_steer ref_4 vss rppd w=0.5u l=19u b=0
-XRR7 ref_4 ref_5 vss rppd w=0.5u l=19u b=0
-XRR8 ref_5 ref_6 vss rppd w=0.5u l=19u b=0
-XRR9 ref_6 ref_7 vss rppd w=0.5u l=19u b=0
-XRR10 ref_7 vss vss rppd w=0.5u l=19u b=0
+XRF1 ref_top ref_1 vss rppd w=0.5u l=19u b=0                    $ 5 units over 7
+XRF2 ref_1 ref_2 vss rppd w=0.5u l=19u b=0
+XRF3 ref_2 ref_3 vss rppd w=0.5u l=19u b=0
+XRF4 ref_3 ref_4 vss rppd w=0.5u l=19u b=0
+XRF5 ref_4 vref_steer vss rppd w=0.5u l=19u b=0
+XRF6 vref_steer ref_6 vss rppd w=0.5u l=19u b=0
+XRF7 ref_6 ref_7 vss rppd w=0.5u l=19u b=0
+XRF8 ref_7 ref_8 vss rppd w=0.5u l=19u b=0
+XRF9 ref_8 ref_9 vss rppd w=0.5u l=19u b=0
+XRF10 ref_9 ref_10 vss rppd w=0.5u l=19u b=0
+XRF11 ref_10 ref_11 vss rppd w=0.5u l=19u b=0
+XRF12 ref_11 vss vss rppd w=0.5u l=19u b=0
 
 * steering pair, degenerated, on I_T
 * It balances at vctrl = vdda / 2, where f = 0.5 and the baluns cancel. MQA
 * takes I_T at vctrl = 0 (balun A), MQB past the null (balun B).
-XMTT steer_tail mirror_gate steer_switch vss sg13_lv_nmos w=27u l=2.5u ng=25  $ I_T, 54 uA, fingers of MJ
+XMTT steer_tail mirror_gate steer_switch vss sg13_lv_nmos w=25u l=2.5u ng=25  $ I_T, 54 uA, fingers of MJ
 XMTW steer_switch run vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XRSA steer_tail steer_a vss rppd w=2u l=3.8u b=0                $ 0.5 k, 27 mV at I_T
 XRSB steer_tail steer_b vss rppd w=2u l=3.8u b=0                $ equal to XRSA
-XMQA steer_low_a vref_steer steer_a vss sg13_lv_nmos w=160u l=1u ng=32  $ weak inversion at every corner, 0.5 mV offset
-XMQB steer_low_b vctrl_mix steer_b vss sg13_lv_nmos w=160u l=1u ng=32   $ equal to XMQA
-* The cascodes give both halves the same V_DS whatever their loads do. Their
-* gates sit vdda / 8 above the reference, which leaves the pair about 0.1 V.
-XMGA steer_drain_a ref_2 steer_low_a vss sg13_lv_nmos w=80u l=0.5u ng=16  $ low V_GS
-XMGB steer_drain_b ref_2 steer_low_b vss sg13_lv_nmos w=80u l=0.5u ng=16  $ equal to MGA
+XMQA steer_drain_a vref_steer steer_a vss sg13_lv_nmos w=160u l=1u ng=32  $ weak inversion at every corner, 0.5 mV offset
+XMQB steer_drain_b vctrl_mix steer_b vss sg13_lv_nmos w=160u l=1u ng=32  $ equal to XMQA
 XMDA2 steer_drain_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16  $ i_a
 
 * clamp
@@ -146,7 +138,7 @@ XMDA2 steer_drain_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16  $ i_a
 * MJR and XRJ repeat MQA and XRSA, so that MJ sees MTT's V_DS.
 XMJR pj_bias vref_steer j_source vss sg13_lv_nmos w=160u l=1u ng=32  $ equal to MQA
 XRJ j_drain j_source vss rppd w=2u l=3.8u b=0                   $ equal to XRSA
-XMJ j_drain mirror_gate j_switch vss sg13_lv_nmos w=14.04u l=2.5u ng=13  $ 0.52 I_T, 13 of MTT's fingers
+XMJ j_drain mirror_gate j_switch vss sg13_lv_nmos w=13u l=2.5u ng=13  $ 0.52 I_T, 13 of MTT's fingers
 XMJW j_switch run vss vss sg13_lv_nmos w=4u l=0.13u ng=1         $ equal to MTW
 XMJD pj_bias pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16      $ 0.52 I_T reference
 XMJB steer_source_b pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16  $ equal to MJD

@@ -439,3 +439,41 @@ def sampled_frame(value):
 @pytest.mark.parametrize("value", [0b0101_1000, 0b0000_0001, 0b1000_0000])
 def test_serial_frame_sends_msb_first(value):
     assert sampled_frame(value) == value
+
+
+def step_under_tone(step_at, step_v, tone_v=0.01, frequency=402e6, end=400e-9, decay=None):
+    """A 402 MHz tone on a DC level that steps by step_v at step_at and decays back with decay."""
+    time = np.linspace(0.0, end, 40001)
+    level = np.where(time >= step_at, step_v, 0.0)
+    if decay:
+        level = level * np.exp(-np.clip(time - step_at, 0.0, None) / decay)
+    return time, level + tone_v * np.sin(2 * np.pi * frequency * time)
+
+
+def test_dc_excursion_of_a_decaying_step():
+    time, value = step_under_tone(100e-9, -0.05, decay=20e-9)
+    excursion = measure.dc_excursion(time, value, 402e6, 90e-9, 400e-9, 50e-9)
+    assert excursion == pytest.approx(-0.05, abs=0.004)
+
+
+def test_dc_excursion_keeps_the_sign_of_a_rising_step():
+    time, value = step_under_tone(100e-9, 0.03, decay=20e-9)
+    assert measure.dc_excursion(time, value, 402e6, 90e-9, 400e-9, 50e-9) == pytest.approx(0.03, abs=0.003)
+
+
+def test_dc_excursion_ignores_the_tone_and_a_settled_offset():
+    time, value = step_under_tone(0.0, 0.2, tone_v=0.05)
+    assert abs(measure.dc_excursion(time, value, 402e6, 50e-9, 400e-9, 50e-9)) < 1e-3
+
+
+def test_dc_excursion_starts_at_its_window():
+    time, value = step_under_tone(100e-9, -0.05, decay=5e-9)
+    assert abs(measure.dc_excursion(time, value, 402e6, 200e-9, 400e-9, 50e-9)) < 1e-3
+
+
+def test_dc_excursion_refuses_a_window_outside_the_record():
+    time, value = step_under_tone(100e-9, -0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_excursion(time, value, 402e6, 90e-9, 500e-9, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.dc_excursion(time, value, 402e6, 300e-9, 200e-9, 50e-9)

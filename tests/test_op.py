@@ -29,6 +29,8 @@ def test_extracted_fingers_are_all_found_either_way_round():
     assert plan[("vva", "xba.xm4")] == ["xvva.xcore.x7", "xvva.xcore.x8"]
     assert plan[("vva", "xbb.xm4")] == ["xvva.xcore.x14", "xvva.xcore.x15"]
     assert plan[("lna", "xmp")] == ["xlna.xcore.x6"]
+    # the steering pair's fingers, one of them drawn the other way round
+    assert plan[("vva", "xmqa")] == ["xvva.xcore.x22", "xvva.xcore.x23"]
 
 
 def test_a_device_that_is_not_there_fails():
@@ -66,3 +68,23 @@ def test_a_garbled_figure_fails(figure):
                   "1.0 lna xm1 0 0.1 0.2 1e-3", "1.0 lna xm1 1 0.1 0.2 1e-3", "1.0 vva xbb.xm4 0 0.05 0.3 5e-3"])
     with pytest.raises(op.OpError):
         op.margins(log, PLAN, SETTINGS)
+
+
+STEER_SETTINGS = [(0.0, ()), (0.5, ()), (0.85, ())]
+
+
+def test_steering_share_from_the_tail_currents():
+    log = "tails 0.0 7.6e-3 0.1e-3\ntails 0.5 3.8e-3 3.8e-3\ntails 0.85 3.6e-3 3.9e-3\n"
+    shares = op.steering(log, STEER_SETTINGS)
+    assert shares[0.0] == pytest.approx(0.1 / 7.7)
+    assert shares[0.5] == pytest.approx(0.5)
+    # balun B's share, not balun A's
+    assert shares[0.85] == pytest.approx(3.9 / 7.5)
+
+
+@pytest.mark.parametrize("log", ["tails 0.0 7.6e-3 0.1e-3\ntails 0.5 3.8e-3 3.8e-3\n",
+                                 "tails 0.0 7.6e-3 0.1e-3\ntails 0.5 nan 3.8e-3\ntails 0.85 3.6e-3 3.9e-3\n",
+                                 "tails 0.0 7.6e-3 0.1e-3\ntails 0.5 0 0\ntails 0.85 3.6e-3 3.9e-3\n"])
+def test_steering_refuses_a_missing_or_garbled_line(log):
+    with pytest.raises(op.OpError):
+        op.steering(log, STEER_SETTINGS)

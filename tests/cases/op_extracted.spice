@@ -9,7 +9,7 @@ X5 out vc tied vss sg13_lv_nmos w=2u l=0.13u
 X6 boost pbias vp vdda sg13_lv_pmos w=2u l=0.13u
 X99 out pk2 vss rppd w=20u l=4.5u b=0
 .ends lna_core
-.subckt vva_core vdda vss in_ac vctrl ib outp outn en vb
+.subckt vva_core vdda vss in_ac vctrl ib outp outn en precharge vb
 X7 outn in_ac XBA_tail4 vss sg13_lv_nmos w=2u l=0.13u
 X8 XBA_tail4 in_ac outn vss sg13_lv_nmos w=2u l=0.13u
 X9 vdda vb XBA_tail4 vss sg13_lv_nmos w=2u l=0.13u
@@ -24,6 +24,12 @@ X17 outn vb XBB_tail6 vss sg13_lv_nmos w=2u l=0.13u
 X18 vdda in_ac XBB_tail6 vss sg13_lv_nmos w=2u l=0.13u
 X19 XBB_tail4 tail_b XBB_tail_source vss sg13_lv_nmos w=2u l=0.13u
 X20 XBB_tail6 tail_b XBB_tail_source vss sg13_lv_nmos w=2u l=0.13u
+X21 steer_tail mirror_gate steer_switch vss sg13_lv_nmos w=1u l=2.5u
+X22 steer_drain_a vref_steer steer_a vss sg13_lv_nmos w=5u l=1u
+X23 steer_a vref_steer steer_drain_a vss sg13_lv_nmos w=5u l=1u
+X24 steer_drain_b vctrl_mix steer_b vss sg13_lv_nmos w=5u l=1u
+X25 tail_a steer_drain_a vdp vdp sg13_lv_pmos w=5u l=1u
+X26 tail_b steer_drain_b copy_source_b vdp sg13_lv_pmos w=5u l=1u
 Cw0 outp vss 1.5e-15
 .ends vva_core
 .subckt buffer vdda vss inp inn outp outn ib en

@@ -17,9 +17,14 @@ XM7 vdda in tail6 vss sg13_lv_nmos w=336u l=0.13u ng=84
 XM9 tail6 tail_bias tail_source vss sg13_lv_nmos w=350u l=0.5u ng=70
 XMS tail_source en vss vss sg13_lv_nmos w=400u l=0.13u ng=80
 .ends vva_balun
-.subckt vva_core vdda vss in_ac vctrl ib outp outn en vb
+.subckt vva_core vdda vss in_ac vctrl ib outp outn en precharge vb
 XBA vdda vss in_ac vb outp outn tail_a en vva_balun
 XBB vdda vss in_ac vb outn outp tail_b en vva_balun
+xmtt steer_tail mirror_gate steer_switch vss sg13_lv_nmos w=25u l=2.5u ng=25
+xmqa steer_drain_a vref_steer steer_a vss sg13_lv_nmos w=160u l=1u ng=32
+xmqb steer_drain_b vctrl_mix steer_b vss sg13_lv_nmos w=160u l=1u ng=32
+xmaa tail_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16
+xmbb tail_b steer_drain_b copy_source_b vdp sg13_lv_pmos w=80u l=1u ng=16
 .ends vva_core
 .subckt buffer vdda vss inp inn outp outn ib en
 xfp vdda gp outp vss sg13_lv_nmos w=90u l=0.13u ng=30
