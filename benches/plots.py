@@ -16,6 +16,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SOURCE = "extracted core, signoff run signoff/lnvga.toml"
 SWEEP = re.compile(r"^sweep vctrl (\S+) gain_1ghz (\S+) s11_max (\S+)$", re.M)
 FIGURE = re.compile(r"^gain_1ghz_db = (\S+)$", re.M)
+NULL = re.compile(r"^v_null_v = (\S+)$\n^v_null_ratio = (\S+)$", re.M)
+POWER = re.compile(r"^vctrl (\S+) V: (\S+) mW$", re.M)
+POWER_FIRST = re.compile(r"^power_mw = (\S+)$", re.M)
 
 
 class PlotError(Exception):
@@ -59,18 +62,64 @@ def note(axes, benches):
     axes.text(0.0, -0.2, f"{SOURCE}, {benches}", transform=axes.transAxes, fontsize=7, color="0.35")
 
 
+def supply(log_path):
+    """The supply of an ac run, from its printed null and null ratio."""
+    text = log_path.read_text(errors="replace")
+    match = NULL.search(text)
+    if not match:
+        raise PlotError(f"{log_path}: no null ratio")
+    try:
+        return float(match.group(1)) / float(match.group(2))
+    except (ValueError, ZeroDivisionError) as error:
+        raise PlotError(f"{log_path}: {error}") from error
+
+
+def power_sweep(log_path):
+    """(vctrl, supply power in mW) from the power bench's log, vctrl = 0 first."""
+    try:
+        text = log_path.read_text(errors="replace")
+    except OSError as error:
+        raise PlotError(f"cannot read {log_path}: {error}") from error
+    first = POWER_FIRST.search(text)
+    points = POWER.findall(text)
+    if not first or len(points) != 12:
+        raise PlotError(f"{log_path}: no power sweep")
+    try:
+        return np.array([(0.0, float(first.group(1)))] + [(float(v), float(p)) for v, p in points])
+    except ValueError as error:
+        raise PlotError(f"{log_path}: {error}") from error
+
+
 def plot_gain_control(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        sweep = gain_sweep(spec / "ac" / corner / "run.log")
-        axes.plot(sweep[:, 0], sweep[:, 1], marker=".", label=corner)
-    axes.set_xlabel("vctrl (V)")
+        log = spec / "ac" / corner / "run.log"
+        sweep = gain_sweep(log)
+        axes.plot(sweep[:, 0] / supply(log), sweep[:, 1], marker=".", label=corner)
+    axes.set_xlabel("vctrl / vdda")
     axes.set_ylabel("gain at 1 GHz (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     note(axes, "ac bench")
     figure.tight_layout()
     figure.savefig(out / "gain_vctrl.png", dpi=110)
+    plt.close(figure)
+
+
+def plot_power(spec, out, corner="tt"):
+    power = power_sweep(spec / "power" / corner / "run.log")
+    sweep = gain_sweep(spec / "ac" / corner / "run.log")
+    gain = np.interp(power[:, 0], sweep[:, 0], sweep[:, 1])
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(gain, power[:, 1], marker="o")
+    for (vctrl, mw), g in zip(power, gain):
+        axes.annotate(f"{vctrl:.1f} V", (g, mw), fontsize=6, xytext=(2, 3), textcoords="offset points")
+    axes.set_xlabel(f"gain at 1 GHz (dB), {corner}, vctrl from 0 to 1.2 V")
+    axes.set_ylabel("analog supply power (mW)")
+    axes.grid(True, alpha=0.3)
+    note(axes, "power and ac benches")
+    figure.tight_layout()
+    figure.savefig(out / "power_gain.png", dpi=110)
     plt.close(figure)
 
 
@@ -124,6 +173,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         plot_gain_control(args.spec, args.out)
+        plot_power(args.spec, args.out)
         plot_band(args.spec, args.out)
         plot_wake(args.spec, args.out)
     except PlotError as error:

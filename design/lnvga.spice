@@ -12,12 +12,15 @@ xp2 y ab vdda vdda sg13_lv_pmos w=2u l=0.13u       ; drives the block's own inve
 xn2 y ab vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lnvga_inbuf
 
-* two-input OR on vdda
+* two-input OR on vdda, quick to rise and slow to fall
+* precharge falls as rf_en rises, so the output must ride through the moment
+* when both are low. The weak pull-up and cyb hold it high for about 2 ns.
 .subckt lnvga_or vdda vss a b y
-xp1 mid a vdda vdda sg13_lv_pmos w=2u l=0.13u
-xp2 yb b mid vdda sg13_lv_pmos w=2u l=0.13u
-xn1 yb a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xn2 yb b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp1 mid a vdda vdda sg13_lv_pmos w=0.5u l=1u
+xp2 yb b mid vdda sg13_lv_pmos w=0.5u l=1u
+xn1 yb a vss vss sg13_lv_nmos w=1u l=0.13u
+xn2 yb b vss vss sg13_lv_nmos w=1u l=0.13u
+cyb yb vss 20f                                     ; wire and gate estimate with margin
 xp3 y yb vdda vdda sg13_lv_pmos w=2u l=0.13u       ; drives the block's own inverters
 xn3 y yb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends lnvga_or
@@ -59,7 +62,8 @@ xis1 vdda vss mux_sel1 sel1 lnvga_inbuf
 xis2 vdda vss mux_sel2 sel2 lnvga_inbuf
 
 * LNA and bias outputs run from precharge on, so lna_out has settled at rf_en
-xor vdda vss rf_on pre_on run_on lnvga_or
+* The OR takes the pins, as rf_on rises slowly under the switches it drives.
+xor vdda vss rf_en precharge run_on lnvga_or
 
 * input coil and DC block
 xin rf_in x vss lnvga_input

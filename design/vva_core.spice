@@ -26,9 +26,11 @@ XMS tail_source en vss vss sg13_lv_nmos w=800u l=0.13u ng=160   $ 0.8 ohm
 
 * run = en or precharge
 * The bias side of the VVA (mirrors, steering, vb) runs from precharge on, so
-* that it has settled when en starts the balun tails.
-XMPO1 run_mid en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-XMPO2 runb precharge run_mid vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* that it has settled when en starts the balun tails. precharge falls as en
+* rises, and en rises slowly under the tail switches, so runb has a weak
+* pull-up that rides through the gap.
+XMPO1 run_mid en vdda vdda sg13_lv_pmos w=0.5u l=2u ng=1
+XMPO2 runb precharge run_mid vdda sg13_lv_pmos w=0.5u l=2u ng=1
 XMNO1 runb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNO2 runb precharge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPR run runb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
@@ -81,6 +83,10 @@ XMRQS precharge_switch precharge vss vss sg13_lv_nmos w=32u l=0.13u ng=8  $ equa
 * level through standby.
 XMRK vb vb keeper_tail vss sg13_lv_nmos w=1.5u l=0.13u ng=1     $ MR / 32
 XRTK keeper_tail vss vss rppd w=0.5u l=48u b=0                  $ 27 k, 32 x XRT
+* In power-down nothing else holds vb, and the first operating point at
+* ss_cold failed with it floating. In standby this pull-down moves vb by
+* about 25 mV against the keeper, which the precharge takes back.
+XMDV vb runb vss vss sg13_lv_nmos w=0.15u l=10u ng=1            $ under 1 uA
 
 * input bias, shared by both baluns (the coupling capacitor is in vva.spice)
 XRG in_ac vb vss rppd w=0.5u l=2.2u b=0                         $ 1.25 k, high-pass corner 19 MHz
@@ -161,7 +167,11 @@ XMSA tail_a_source run vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1  $ equal to MSB
 XMDA tail_a runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * baluns
-XBA vdda vss in_ac vb outp outn tail_a en vva_balun
-XBB vdda vss in_ac vb outn outp tail_b en vva_balun
+* The tail switches turn on over about 20 ns. Switched at once, the input pairs
+* drew their channel charge from in_ac in a few ns and stepped the output by
+* 17 mV, since vb sits on 20 pF and in_ac on 4.4 pF.
+XREN en tail_enable vss rppd w=0.5u l=19u b=0                   $ 10 k, 19 ns with both tail switches
+XBA vdda vss in_ac vb outp outn tail_a tail_enable vva_balun
+XBB vdda vss in_ac vb outn outp tail_b tail_enable vva_balun
 
 .ends vva_core
