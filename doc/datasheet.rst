@@ -232,33 +232,48 @@ model/ holds a Python model of the chain that is fitted at each corner from
 block runs on the extracted core: the LNA's G_m1 = g_m1 (1 + g_m3 R_3), its
 cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B, gain and noise factor after
 section 2.2 of the SBCCI 2015 paper "Wideband Low Noise Variable Gain
-Amplifier", and the VVA as balun A minus balun B after its section 2.3. It
-matches the whole circuit's gain at 1 GHz over the upper 20 dB of control
-within 0.38 to 0.62 dB over the corners (row model_gain, at most 1 dB), and its gain against
-vctrl and frequency at each corner is in Model records (``make
-model-records``). Its noise figure keeps only the terms of equation 2 and the
-VVA's, so it reads 0.9 to 1.4 dB below the whole circuit's (the model bench's
-own noise run at 1 GHz and maximum gain, which repeats the noise bench and
-gives the same figure): 2.31 against 3.40 dB at tt, 2.35 against 3.25 at
-ss_cold, 3.14 against 4.18 at ss_hot and 2.34 against 3.70 at ff_hot. The
-noise bench sets the noise figure row.
+Amplifier", and the VVA as balun A minus balun B after its section 2.3. The
+LNA and the VVA share vdda and the ground return, so the model solves them
+together with the VVA's input admittance and its supply current. It matches
+the whole circuit's gain at 1 GHz over the upper 20 dB of control within
+0.11 to 0.14 dB over the corners (row model_gain, at most 1 dB), and its
+gain against vctrl and frequency at each corner is in Model records (``make
+model-records``).
 
-The same noise run measures the cancellation. With the input matched, M1's
-drain noise reaches the output reduced by the magnitude of e / (2 - e)
-against the source's noise, where e is the cancellation error, so M1's part
-of F - 1 is (e / (2 - e))^2 (gamma/alpha)_1 g_m1 R_S. In the whole circuit
-that part is M1's drain-noise share of the output noise times F - 1, and it
-gives a residual of 0.17 to 0.19 at every corner where equation 1 gives
-0.003 to 0.10: at 1 GHz more of M1's noise is left than the low-frequency
-condition predicts, and the model, which takes the condition from
-resistances and g_m alone, cannot say where the difference comes from. The
-part is 0.006 to 0.009, under 1 % of F - 1, so the noise figure hardly
+Its noise factor at 1 GHz carries every noise source that the whole
+circuit's noise run shows above 3 % of the output noise. Each LNA source is
+a noise current at its node, from the operating point's drain noise or the
+kit's resistors, through that node's transimpedance to the LNA output. M1
+goes through the cancellation at the frequency, and the VVA with the buffer
+through its input-referred noise from a noise run of the VVA block driven
+from the LNA's output impedance. The model's noise figure follows the whole
+circuit's within 0.09 to 0.12 dB (row model_noise, at most 0.5 dB):
+
+=======  ==========  ================  =============  ==================
+corner   model (dB)  whole circuit     difference     gain error (dB)
+                     (dB)              (dB)
+=======  ==========  ================  =============  ==================
+tt       3.30        3.40              0.10           0.13
+ss_cold  3.16        3.25              0.09           0.14
+ss_hot   4.07        4.18              0.11           0.11
+ff_hot   3.58        3.70              0.12           0.11
+=======  ==========  ================  =============  ==================
+
+The row noise_cancellation holds the low-frequency error e. At 1 GHz the
+CG drain lags X by 25 to 35 degrees, mostly because the boosted G_m1 lags,
+so more of M1's noise is left than the low-frequency condition predicts.
+With the input matched, M1's noise reaches the output reduced by its
+residual against the source's noise, e / (2 - e) at low frequency, and M1's
+part of F - 1 is the residual squared times (gamma/alpha)_1 g_m1 R_S. At
+1 GHz the residual is 0.23 to 0.25 in the model and 0.20 to 0.22 in the
+whole circuit, where the low-frequency condition gives 0.003 to 0.10. That
+part is 0.010 to 0.016, about 1 % of F - 1, so the noise figure hardly
 depends on it.
 
-These figures come from the model bench of the sign-off run in the last
-clean-clone CI, on the extracted core. The model's gain error grew from
-about 0.1 dB when the bench fixture gained its ground return, and the cause
-is not yet found (design notes).
+The figures come from ``signoff sim signoff/lnvga.toml model --corner
+CORNER --samples 0 --out build/sim_model`` at tt, ss_hot and ff_hot, one
+at a time, and from ``make model-records`` at ss_cold, all on the extracted
+core. The noise bench still sets the noise figure row.
 
 Production gain screen
 ----------------------

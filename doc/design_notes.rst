@@ -384,8 +384,8 @@ Equation 2 reads about 1 dB below the noise bench
   The terms that equation 2 holds (M2B, R_d1, R_d2, M2A) agree with the
   noise bench's contributions at tt. It leaves out R_s1 (0.10 of F - 1), the
   gate noise of M2B (0.06), the boost PMOS (0.05) and M3 (0.04), so the
-  noise figure row stays on the noise bench, and the model's NF is printed
-  beside it only.
+  noise figure row stays on the noise bench. The model's noise factor now
+  carries these terms (below).
 
 R_d1 at half its value passed the noise figure row
   With R_d1's resistor drawn at half length, NF at tt rose from 3.38 to
@@ -422,13 +422,151 @@ Model gain error grew to 0.54 dB with the ground return
   With vss returned through 0.3 nH and 0.1 ohm the model's gain error at tt
   rose from 0.09 to 0.54 dB (``signoff sim signoff/lnvga.toml model --corner
   tt``), 0.38 to 0.62 dB over the four corners (``make model-records``). The
-  model stays about 0.35 dB below the whole circuit at maximum gain and
+  model stayed about 0.35 dB below the whole circuit at maximum gain and
   0.5 dB near the 20 dB point. With the return shorted (1 fF) in the fixture
-  and the block decks the error was 0.14 dB, so most of it comes from the
-  shared ground impedance. Referring the LNA block's responses and the VVA
-  block's drive to vss in place of the bench ground moved it by 0.02 dB only,
-  so that was not kept. The cause is not yet found. The row (at most 1 dB)
-  is met at every corner.
+  and the block decks the error was 0.14 dB. Referring the LNA block's
+  responses and the VVA block's drive to vss in place of the bench ground
+  moved it by 0.02 dB only, so that was not kept.
+
+  The cause is that the LNA is not unilateral through the supply and the
+  ground return that it shares with the VVA, while each block run had only
+  its own currents in the fixture. The VVA's input current returns through
+  the ground return and moves rf_in, which is the reference of the gain. The
+  VVA also draws a supply current of 3.9 - 1.5j mS per volt at its input at
+  1 GHz, mostly the common-mode current of the balun tails, and that moves
+  vdda, which R_d1 and R_d2 feed into the CG drain and the output. The LNA
+  block now also reads rf_in per ampere into its output (Z_r), and its output
+  and rf_in per ampere drawn from vdda into vss (Z_so, Z_si), the VVA block
+  reads its supply current per volt (Y_supply), and the model solves the two
+  blocks together:
+
+  ::
+
+      v(out)   = A / (1 + Z_o Y_vva - Z_so Y_supply)
+      v(rf_in) = s - (Z_r Y_vva - Z_si Y_supply) v(out)
+
+  At tt Z_so is 3.04 + 0.95j ohm, and 1.18 ohm with the return shorted by
+  hand in the LNA deck, which is why the return brought the error. At
+  maximum gain and 1 GHz the model reads 20.81 dB without either path,
+  20.96 dB with Z_r and 21.11 dB with both, against 21.16 dB for the whole
+  circuit. The gain error over the upper 20 dB of control is now 0.13, 0.14,
+  0.11 and 0.11 dB at tt, ss_cold, ss_hot and ff_hot (``signoff sim
+  signoff/lnvga.toml model --corner CORNER --samples 0 --out build/sim_model``
+  for tt, ss_hot and ff_hot, one at a time, and ``make model-records`` for
+  ss_cold, extracted core). The VVA's own error, 0.06 to 0.11 dB
+  (vva_error_db), is most of what is left. At maximum gain the model also
+  follows the whole circuit over the band, within 0.08 dB from 0.4 to
+  2.5 GHz at tt where it read 1.1 dB high at 2.5 GHz before (a whole-circuit
+  .ac at vctrl 0, run by hand with the netlist of the tt run).
+
+The model's noise figure read 0.8 to 1.3 dB low (design review R21)
+  The model's noise factor held equation 2 and the VVA's output noise with
+  its input grounded, and it took M1's residual from the low-frequency
+  cancellation condition. The whole circuit's noise run at 1 GHz and maximum
+  gain shows more terms above 3 % of the output noise than equation 2 holds
+  (R_s1, the input coil's loss and the VVA's loads), and at 1 GHz the CG
+  drain lags X by 25 to 35 degrees over the corners, so M1's residual is
+  about 0.2 where the condition gives 0.003 to 0.10.
+
+  The model now takes each LNA noise source as a noise current at its node
+  and refers it to the open LNA output through that node's transimpedance.
+  The LNA block drives a test current into each node in turn (X, the CG
+  drain, the tied node, M2B's gate, ib and M1's gate), and a source adds
+
+  ::
+
+      F_n = i_n^2 |Z_n|^2 / (|A|^2 4 k T0 R_S)
+
+  to F - 1, with A the open output per volt of source. The drain noise
+  comes from the operating point, and a resistor and the coil in series with
+  it give 4 k T Re(1 / Z_b). Next to the terms of equation 2 this covers
+  R_s1 with its switch, M2B's gate bias (R_b2B and the M2 bias replica at ib)
+  and M1's gate (M3, its PMOS source and R_3). The input coil's loss is in
+  series with the source, (T / T0) R / R_S. M1 goes through the cancellation
+  at the frequency, with e taken from the CG drain's complex response and Z_X,
+  Z_dd and Z_xd the impedance at X, at the drain, and at X per ampere into
+  the drain:
+
+  ::
+
+      e   = 1 - g_m2A v(drain1) / (g_m2B v(X))
+      rho = (Z_X (2 - e) - Z_dd g_m2A / g_m2B - Z_xd) / (R_S S (2 - e))
+      F_1 = |rho|^2 (gamma/alpha)_1 g_m1 R_S
+
+  With an ideal match rho is e / (2 - e). The VVA's part is its
+  input-referred noise from a .noise of the VVA block, driven through a
+  noiseless R and L equal to the LNA's output impedance at 1 GHz, against
+  the source's noise through A. Its vb source's part is the noise at vb
+  times the gain from vb to the output, about 0.001 of F - 1 at every
+  corner.
+
+  At tt the terms agree with the whole circuit's noise run (its device
+  contributions grouped the same way, F - 1 at 1 GHz and maximum gain):
+
+  ==============================================  =======  =============
+  source                                          model    whole circuit
+  ==============================================  =======  =============
+  M2B                                             0.330    0.340
+  R_d1 with L_d1's loss                           0.194    0.189
+  VVA and buffer                                  0.185    0.179
+  R_s1 with its switch                            0.114    0.114
+  R_d2 with L_d2's loss and the load switch       0.085    0.093
+  M2B's gate bias                                 0.080    0.075
+  M2A                                             0.051    0.053
+  input coil                                      0.049    0.049
+  M1's gate (M3, its PMOS source, R_3)            0.036    0.038
+  M1                                              0.012    0.009
+  the rest, each below 1.1 %                      none     0.050
+  F - 1                                           1.137    1.188
+  ==============================================  =======  =============
+
+  Over the corners, from ``signoff sim signoff/lnvga.toml model --corner
+  CORNER --samples 0 --out build/sim_model`` at tt, ss_hot and ff_hot one at
+  a time, and ss_cold from ``make model-records``, all on the extracted core:
+
+  =======  =========  ============  ============  ===========  ============  ===========
+  corner   model NF   whole NF      nf_error_db   drain phase  M1 residual,  same, whole
+           (dB)       (dB)                        (deg)        model         circuit
+  =======  =========  ============  ============  ===========  ============  ===========
+  tt       3.30       3.40          0.10          -30.0        0.232         0.201
+  ss_cold  3.16       3.25          0.09          -35.0        0.245         0.217
+  ss_hot   4.07       4.18          0.11          -34.0        0.245         0.219
+  ff_hot   3.58       3.70          0.12          -24.7        0.230         0.196
+  =======  =========  ============  ============  ===========  ============  ===========
+
+  The model reads 0.09 to 0.12 dB low, which is about what the small sources
+  that it leaves out add (the cascode, the bias block's output, R_b2A). The row
+  model_noise holds it to 0.5 dB at every corner. M1's part of F - 1 is
+  0.010 to 0.016, so the residual's 15 % over the whole circuit's moves NF
+  by under 0.02 dB.
+
+  What did not work on the way, each at tt from the same run, or from its
+  LNA deck with an analysis added by hand where that is said:
+
+  - The residual as e / (2 - e) with the complex e above gave 0.32, and
+    with the drain's phase on the low-frequency e 0.27, against 0.20 from
+    the LNA block's own transfer of M1's noise. The drain lags X because
+    the boosted G_m1 lags at 1 GHz, while the drain's own impedance
+    (301 - 32j ohm) is only 6 degrees from real, so M1's noise at the drain
+    is not delayed like the signal. The form above keeps X's and the
+    drain's impedances apart and gives 0.23.
+  - Referring M2B's noise to the combiner current g_m2B v(X) + g_m2A
+    v(drain1) put it at 0.316 against 0.330 through the tied node's
+    transimpedance, because M2B's gate gets only 0.90 of X through its
+    10 pF at 1 GHz (v(g2b) / v(X) printed by hand).
+  - PSP's induced gate noise from the operating point (sig) did not give
+    the gate-noise vector of an LNA block .noise (the model bench's LNA deck
+    with a .noise added by hand) by orders of magnitude. The drain noise
+    alone gives M2B within 2 % of its total in that run, so the model leaves
+    the induced gate noise out.
+  - The whole circuit's residual read 0.176, not 0.201, because ngspice
+    prints only the part of a device's drain noise that is not correlated
+    with its induced gate noise, S_id (1 - c^2), as the drain-noise vector,
+    and adds the rest to the gate noise's (c = cigid, 0.49 for M1). The
+    bench now divides by 1 - c^2.
+  - A second .noise in one setting of the VVA deck failed with "no such plot
+    named noise1", because ngspice numbers a noise run's plot after the runs
+    before it. Each noise run now reads its spectrum from the current plot.
 
 Production screen
 -----------------

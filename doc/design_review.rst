@@ -334,11 +334,17 @@ Extracted design
        the low-frequency condition gives 0.05. At 1 GHz the CG drain lags X
        by 29 degrees, and with e = -0.108 that alone accounts for 0.26.
      - margin
-     - Open, for the VVA steering. The model takes the cancellation at
-       the frequency with the drain's phase and keeps every noise term above
-       3 % of the output noise, so that its noise figure follows the whole
-       circuit's within 0.5 dB (the architecture plan, revision 2, Model).
-     - model bench.
+     - Fixed. The model takes M1's residual from the cancellation at the
+       frequency, with the CG drain's complex response and the impedances
+       at X and at the drain, and carries every noise source above 3 % of
+       the output noise as a noise current through its node's
+       transimpedance, with the VVA's input-referred noise from its own
+       block run. Its noise figure reads 0.09 to 0.12 dB below the whole
+       circuit's at the four corners, and its residual 0.23 to 0.25 against
+       0.20 to 0.22 (design notes). The drain's lag comes mostly from the
+       boosted G_m1, so e / (2 - e) with the lagging e overstates the
+       residual.
+     - model bench (row model_noise, at most 0.5 dB, every corner).
    * - R22
      - At ss_cold and 1.08 V, a steering pair comparing vctrl with vref_c
        near 0.54 V would need its common node at 0.54 + 0.46 + 0.20 V, and

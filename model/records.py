@@ -60,10 +60,11 @@ def corner_table(model):
 
 
 def comparison(folder):
+    """The gain error and the whole circuit's noise figure (dB) from the bench's comparison."""
     path = folder / "comparison.json"
     try:
         figures = json.loads(path.read_text())
-        return float(figures["gain_error_db"])
+        return float(figures["gain_error_db"]), float(figures["nf_transistor_db"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ModelError(f"no comparison with the transistors ({error.__class__.__name__})") from None
 
@@ -80,12 +81,13 @@ def write(runs, output, command):
             failed.append(f"- {corner}: {error}, see {folder / 'command.log'}")
             continue
         try:
-            error_db = f"{comparison(folder):.2f}"
+            error_db, whole_db = (f"{figure:.2f}" for figure in comparison(folder))
         except ModelError as error:
-            error_db = "failed"
+            error_db = whole_db = "failed"
             failed.append(f"- {corner}: {error}, see {folder / 'command.log'}")
         figures.append([corner, error_db, f"{10 * math.log10(model.lna.noise_factor):.2f}",
-                        f"{10 * math.log10(model.noise_factor(0)):.2f}", f"{model.lna.cancellation_error:.3f}"])
+                        f"{10 * math.log10(model.noise_factor(0)):.2f}", whole_db,
+                        f"{model.lna.cancellation_error:.3f}"])
 
     text = [
         "Model records",
@@ -98,12 +100,13 @@ def write(runs, output, command):
         "The model is fitted at each corner from the LNA and VVA block runs of",
         "benches/model.py. Gain is v(vout_p, vout_n) / v(rf_in). The rows of each",
         "corner are the first points of the 10 mV control sweep at or past 0, 5, 10,",
-        "15 and 20 dB below maximum gain at 1 GHz. The noise figure adds the VVA and",
-        "buffer's output noise, referred to the source through the model's gain, to",
-        "equation 2 for the LNA, so it leaves out the LNA noise that equation 2 does",
-        "not hold (R_s1, the gate noise of M2B, the boost source). The model error",
-        "is the bench's comparison with the whole circuit at 1 GHz over the upper",
-        "20 dB of control; the other frequencies are not compared there.",
+        "15 and 20 dB below maximum gain at 1 GHz. The chain's noise figure is the",
+        "model's at 1 GHz: every LNA noise source above 3 % of the output noise",
+        "through its node's transimpedance, M1 through the cancellation at the",
+        "frequency, and the VVA and buffer through their input-referred noise. The",
+        "LNA's equation 2 is given beside it. The model error is the bench's",
+        "comparison with the whole circuit at 1 GHz over the upper 20 dB of",
+        "control; the other frequencies are not compared there.",
         "",
     ]
     if failed:
@@ -111,7 +114,7 @@ def write(runs, output, command):
     if figures:
         text += ["Figures at 1 GHz", "----------------", "",
                  table(["corner", "model error (dB)", "LNA NF, eq. 2 (dB)", "chain NF (dB)",
-                        "cancellation error"], figures), ""]
+                        "whole circuit NF (dB)", "cancellation error"], figures), ""]
     output.write_text("\n".join(text + tables))
     return 1 if failed else 0
 

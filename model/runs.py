@@ -3,7 +3,7 @@
 Every figure a block deck echoes starts with the word "model", followed by one of:
 
     model freq F1 F2 ...                        analysis frequencies (Hz)
-    model op SETTING DEVICE FINGER gm gmb gds ids sid vds
+    model op SETTING DEVICE FINGER gm gmb gds ids sid vds cigid
     model res NAME OHMS                         a resistor measured alone
     model dc NAME VOLTS
     model ac SETTING QUANTITY re|im V1 V2 ...   one value per frequency
@@ -22,7 +22,8 @@ class ModelError(Exception):
     pass
 
 
-OP_FIELDS = ("gm", "gmb", "gds", "ids", "sid", "vds")
+# cigid is PSP's correlation of induced gate and drain noise, imaginary
+OP_FIELDS = ("gm", "gmb", "gds", "ids", "sid", "vds", "cigid")
 # these add up over the fingers of one device
 SUMMED = ("gm", "gmb", "gds", "ids", "sid")
 
@@ -106,7 +107,7 @@ class BlockRun:
         if not fingers:
             raise ModelError(f"{self.name}: no operating point of {name} at {setting}")
         total = {field: sum(f[field] for f in fingers) for field in SUMMED}
-        total["vds"] = fingers[0]["vds"]
+        total["vds"], total["cigid"] = fingers[0]["vds"], fingers[0]["cigid"]
         return total
 
     def response(self, setting, quantity):

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .lna import SOURCE_NOISE
+
 
 @dataclass
 class Device:
@@ -85,3 +87,22 @@ def load_admittance(gain, balun_a, balun_b):
                       gain * a * b - current_n * b + current_p * a])
     guess = (current_n - current_p) / gain - (a + b) / 2
     return complex(roots[np.argmin(np.abs(roots - guess))])
+
+
+def input_noise_term(input_noise, gain):
+    """The VVA's part of F - 1: S_in / (|A|^2 4 k T0 R_S).
+
+    S_in is the VVA's input-referred noise (V^2/Hz) with its input driven from
+    the LNA's output impedance, so it holds the baluns, loads, vb source and
+    buffer together. A is the LNA's open output per volt of source.
+    """
+    return input_noise / (abs(gain) ** 2 * SOURCE_NOISE)
+
+
+def vb_share(vb_noise, vb_gain, output_noise):
+    """The part of the VVA's output noise that reaches it through vb: S_vb |H_vb|^2 / S_out.
+
+    S_vb is the noise at vb, H_vb the output per volt at vb with the drive
+    quiet, and S_out the VVA's whole output noise.
+    """
+    return vb_noise * abs(vb_gain) ** 2 / output_noise
