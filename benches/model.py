@@ -135,7 +135,7 @@ rbond_g vss_w 0 0.1
 {decaps}
 
 * the enables sit at vdda as the top level's input buffers drive them
-xbias vdda vss vdda ib_lna ib_vva ib_buf ib_det vb_lna vref bias
+xbias vdda vss vdda vdda vdda vdda ib_lna ib_vva ib_buf ib_det vb_keep vb_lna vref bias
 """
 
 
@@ -239,12 +239,12 @@ op
 ac {FREQUENCIES}
 {echo_response(label, "gain", "(v(vout_p) - v(vout_n)) / v(lna_out)")}
 {echo_response(label, "admittance", "-i(vin) / v(lna_out)")}
-{echo_response(label, "drive", "(v(xvva.in_ac) - v(xvva.vb)) / v(lna_out)")}
+{echo_response(label, "drive", "(v(xvva.in_ac) - v(vb_keep)) / v(lna_out)")}
 {echo_response(label, "supply", "i(vsupply) / v(lna_out)")}
 alter vin ac = 0
 alter ivb ac = 1
 ac {FREQUENCIES}
-{echo_response(label, "vb_gain", "(v(vout_p) - v(vout_n)) / v(xvva.vb)")}
+{echo_response(label, "vb_gain", "(v(vout_p) - v(vout_n)) / v(vb_keep)")}
 alter ivb ac = 0
 alter vin ac = 1
 noise v(vout_p, vout_n) vin lin 1 {hz} {hz} 1
@@ -253,7 +253,7 @@ echo model noise {label} output $&density
 let density = inoise_spectrum^2
 echo model noise {label} input $&density
 destroy all
-noise v(xvva.vb) vin lin 1 {hz} {hz} 1
+noise v(vb_keep) vin lin 1 {hz} {hz} 1
 let density = onoise_spectrum^2
 echo model noise {label} vb $&density
 destroy all""")
@@ -263,8 +263,8 @@ vin drive 0 dc {lna_level:.4f} ac 1
 {source_impedance(output_impedance, NOISE_FREQUENCY)}
 vvc vctrl 0 dc 0
 vsupply vdda vdda_vva dc 0
-xvva vdda_vva vss lna_out vctrl ib_vva vout_p vout_n vdda vva
-ivb vss xvva.vb dc 0 ac 0
+xvva vdda_vva vss lna_out vctrl ib_vva vb_keep vout_p vout_n vdda vss vva
+ivb vss vb_keep dc 0 ac 0
 xbuf vdda vss vout_p vout_n out_p out_n ib_buf vdda buffer
 
 * top-level wires, the mux's common-mode tap and the next stage
