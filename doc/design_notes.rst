@@ -475,6 +475,32 @@ Substrate ties off vss
   The tie ring had no path to the vss port. Wires from a tie strip to the vss
   bus join them.
 
+PMOS units closer than their pSD spacing
+  The steering block's PMOS units sit 0.6 um apart, and the pSD that each
+  PCell draws 0.18 um past its active area left gaps of 0.24 um (pSD.b,
+  0.31 um). pSD is now drawn over the gap between neighbouring units, which
+  also gives every unit the same surroundings.
+
+Divider nodes lost their names
+  The divider units are joined head to head in Metal1, and nothing else
+  touches their inner nodes, so LVS could not tie them to the schematic and
+  the extracted netlist named them by position (net_100_01_n118_68). A label
+  on each strap keeps the schematic's name (mix_a1 to mix_c11, ref_1 and
+  ref_4 to ref_7), and a bench can start them from a nodeset.
+
+Hazards found by resizing the steering devices
+  The steering block is drawn from the schematic's sizes, so it was also
+  built with every steering device about 10 percent larger and smaller. Two
+  DRC errors came up that the present sizes happen to miss. On the tail
+  mirror's 1.08 um fingers a source or drain bar is 0.24 um high, and a via
+  pad beside a via column stood out of it on both sides (M2.b), so bars
+  under 0.3 um are now drawn 0.3 um high. The tie column down the left edge
+  abutted the tie strips at both ends, and at some lengths its end contacts
+  came within 0.18 um of theirs (Cnt.b). It now stops 0.5 um short of both,
+  with Metal1 still joining them. A resistor head and a tail-row drop of the
+  same net (j_drain) also landed 0.03 um apart on one bus (M3.b, V3.b), so a
+  drop that would land within 1 um of another of its net now shares its x.
+
 Signal nets far above the wire estimates
   The first drawn core put 218 fF on each VVA output (estimate 15 fF), 244 fF
   on in_ac and 78 fF on M2B's gate net, and the extracted circuit lost 5 dB at

@@ -33,9 +33,9 @@ def write(layout, name):
 # vva_core
 schematic = os.path.join(ROOT, "design", "vva_core.spice")
 _, balun = read_subckt(schematic, "vva_balun")
-_, core = read_subckt(schematic, "vva_core")
+ports, core = read_subckt(schematic, "vva_core")
 layout = new_layout()
-vva.draw(Canvas(layout, "vva_core"), balun, core)
+vva.draw(Canvas(layout, "vva_core"), balun, core, ports)
 write(layout, "vva_core")
 
 # lna_core

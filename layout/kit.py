@@ -512,3 +512,18 @@ def trunk(canvas, net, buses, x, width=0.6, step=0.8, tries=40):
                 canvas.via_array(4, Box(wire.x1, box.y1, wire.x2, box.y2))
             return wire
     raise ValueError(f"no room for a trunk of {net} near x = {x:.2f}")
+
+
+def join(canvas, net, buses, x, width=0.6):
+    """Join buses of one net (Metal4) with one Metal5 wire at exactly x."""
+    low = min(buses, key=lambda box: box.y1)
+    high = max(buses, key=lambda box: box.y2)
+    wire = Box(x - width / 2, low.y1, x + width / 2, high.y2)
+    for box in buses:
+        if not (box.x1 <= wire.x1 and wire.x2 <= box.x2):
+            raise ValueError(f"{net} at x = {x:.2f} is off its bus at {box}")
+    canvas.claim(5, wire, net)
+    canvas.box("Metal5", wire)
+    for box in buses:
+        canvas.via_array(4, Box(wire.x1, box.y1, wire.x2, box.y2))
+    return wire

@@ -2,11 +2,13 @@
 
 from kit import GAP, GATE_SIDE, TAP, TAP_GAP, Channel, Mos, Size, drop_near, ptap, row, rppd, split, trunk
 from rows import Rows
+import steer
 
 COLUMN_GAP = 1.2
 CLEAR = 0.4
 SIGNAL_SPACE = 1.5
 TAIL_BUS = 0.5
+BLOCK_SIDE = 2.0
 
 
 def dummy(canvas, kind, x, y, finger, l, gate, far_tap, tap_column):
@@ -22,7 +24,7 @@ def dummy(canvas, kind, x, y, finger, l, gate, far_tap, tap_column):
     return device
 
 
-def draw(canvas, balun, core):
+def draw(canvas, balun, core, ports):
     """Draw vva_core; balun and core are the instance tables of the two subcircuits."""
     m4, m5, m6, m7 = (Size(balun[name][2]) for name in ("xm4", "xm5", "xm6", "xm7"))
     m8, m9, ms = (Size(balun[name][2]) for name in ("xm8", "xm9", "xms"))
@@ -252,9 +254,14 @@ def draw(canvas, balun, core):
     for x in (left_tap + TAP + 1.0, right_tap - 1.0):
         drop_near(canvas, "vss", x, 0.6, taps["t3"], 1, c2["vss"], 4)
 
-    names = [name for name in core if name not in ("xba", "xbb", "xrlp", "xrln")]
-    bias = Rows(canvas, core, names, c4.y, left_tap, wide={"vdda": 1.0, "vss": 1.0, "vdp": 1.0})
-    ptap(canvas, tap_left.x1 - 0.09, bias.first_tap.y2 + 0.09, tap_left.x2 + 0.09, tap_left.y1 - 0.09)
+    # steering block, then the remaining bias devices and switches in rows
+    block = steer.draw(canvas, core, c4.y, left_tap + BLOCK_SIDE, right_tap + TAP - BLOCK_SIDE)
+    block.join()
+    names = [name for name in core if name not in ("xba", "xbb", "xrlp", "xrln") and name not in block.drawn]
+    bias = Rows(canvas, core, names, block.y, left_tap, wide={"vdda": 1.0, "vss": 1.0, "vdp": 1.0})
+    # The column stops short of both tie strips, because at some lengths its end
+    # contacts came closer than 0.18 um to theirs when it abutted them.
+    ptap(canvas, tap_left.x1 - 0.09, bias.first_tap.y2 + 0.5, tap_left.x2 + 0.09, tap_left.y1 - 0.5)
     canvas.rect("Metal1", tap_left.x1, bias.first_tap.y1, tap_left.x2, tap_left.y1 + 1.0)
 
     # trunks between the channels
@@ -270,28 +277,29 @@ def draw(canvas, balun, core):
         for x in columns:
             trunk(canvas, net, [c2[net], c3[net]], x + 8.0 + 2.0 * i)
     bias.finish()
+    array = [c1, c2, c3, c4]
     holders = {}
-    for channel in [c1, c2, c3, c4] + bias.channels:
+    for channel in array + block.channels + bias.channels:
         for net, box in channel.buses.items():
             holders.setdefault(net, []).append((channel, box))
     x = left_tap + 8.0
-    # A bias net joins only the lowest array channel that holds it, so that its trunk
-    # does not run up over the whole array.
+    # A bias net joins only the lowest channel that holds it in the array and in the
+    # steering block, so that its trunk does not run up over the whole array.
     for net, held in holders.items():
         if len(held) > 1 and any(channel in bias.channels for channel, _ in held):
             boxes = [box for channel, box in held if channel in bias.channels]
-            array = [box for channel, box in held if channel not in bias.channels]
-            if array:
-                boxes.append(min(array, key=lambda box: box.y1))
+            for group in (array, block.channels):
+                above = [box for channel, box in held if channel in group]
+                if above:
+                    boxes.append(min(above, key=lambda box: box.y1))
             trunk(canvas, net, boxes, x, 1.0 if net in ("vdda", "vss") else 0.6)
             x += 2.5
-    for channel in [c1, c2, c3, c4] + bias.channels:
+    for channel in array + block.channels + bias.channels:
         channel.trim()
 
-    # port labels
-    for channel, net in ((c1, "vdda"), (c2, "vss"), (c1, "in_ac"), (c1, "vb"), (c1, "outp"), (c1, "outn"), (c2, "en")):
-        bus = channel[net]
-        canvas.label("Metal4", bus.x1 + 1.0, bus.yc, net)
-    for net in ("ib", "vctrl"):
-        bus = next(box for channel, box in holders[net])
-        canvas.label("Metal4", bus.x1 + 0.5, bus.yc, net)
+    # port labels, on the array's bus where there is one
+    for net in ports:
+        if net not in holders:
+            raise ValueError(f"port {net} has no bus")
+        channel, bus = holders[net][0]
+        canvas.label("Metal4", bus.x1 + (1.0 if channel in array else 0.5), bus.yc, net)

@@ -171,7 +171,7 @@ builds the controller, draws and extracts the core, runs the tests and then
 | folder | contents |
 |---|---|
 | design/ | one SPICE subcircuit per block |
-| layout/ | the KLayout script that draws the core, and the finger merge for its extracted netlist |
+| layout/ | the KLayout scripts that draw the core, and the finger merge for its extracted netlist |
 | rtl/ | the controller, and its self-checking bench and reset test in rtl/tb/ |
 | flow/ | the stock OpenROAD flow's configuration for the controller, its constraints and the slack script |
 | benches/ | the sign-off benches (ngspice decks and command scripts), the measurement code, and the table and plot writers |
