@@ -24,31 +24,31 @@ set start_nets = ( $start_nets xdut.xlna.pbias xdut.xlna.pk1 xdut.xlna.drain1 xd
 set start_nets = ( $start_nets xdut.xlna.g2b xdut.xlna.g2a xdut.xlna.pk2 xdut.xlna.pk3 xdut.xlna.xcore.enb xdut.xlna.xcore.tied )
 set start_nets = ( $start_nets xdut.xlna.xcore.vp xdut.xlna.xcore.nrs xdut.xlna.xcore.nb3 xdut.xlna.xcore.xref xdut.xlna.xcore.st xdut.xlna.xcore.t2 )
 set start_nets = ( $start_nets xdut.xlna.xcore.vcr xdut.xlna.xcore.xs xdut.xlna.xcore.xrs xdut.xlna.xcore.vcs xdut.xlna.xcore.xsen xdut.xlna.xcore.sd )
-set start_nets = ( $start_nets xdut.xlna.xcore.vcrs xdut.vout_p xdut.vout_n xdut.xvva.in_ac xdut.xvva.xcore.run_mid xdut.xvva.xcore.runb )
-set start_nets = ( $start_nets xdut.xvva.xcore.run xdut.xvva.xcore.prechargeb xdut.xvva.xcore.vdp xdut.xvva.xcore.pgate xdut.xvva.xcore.mirror_in xdut.xvva.xcore.mirror_gate )
-set start_nets = ( $start_nets xdut.xvva.xcore.mirror_out xdut.xvva.xcore.p0_drain xdut.xvva.xcore.vrefp xdut.xvva.xcore.reference_low xdut.xvva.xcore.replica_tail xdut.xvva.xcore.replica_switch )
-set start_nets = ( $start_nets xdut.xvva.xcore.precharge_source xdut.xvva.xcore.precharge_tail xdut.xvva.xcore.precharge_switch xdut.xvva.xcore.keeper_tail xdut.xvva.xcore.mix_top xdut.xvva.xcore.mix_a1 )
-set start_nets = ( $start_nets xdut.xvva.xcore.vctrl_mix xdut.xvva.xcore.mix_b1 xdut.xvva.xcore.mix_b2 xdut.xvva.xcore.mix_c1 xdut.xvva.xcore.mix_c2 xdut.xvva.xcore.mix_c3 )
-set start_nets = ( $start_nets xdut.xvva.xcore.mix_c4 xdut.xvva.xcore.mix_c5 xdut.xvva.xcore.ref_top xdut.xvva.xcore.ref_1 xdut.xvva.xcore.ref_2 xdut.xvva.xcore.ref_3 )
-set start_nets = ( $start_nets xdut.xvva.xcore.ref_4 xdut.xvva.xcore.vref_steer xdut.xvva.xcore.ref_6 xdut.xvva.xcore.ref_7 xdut.xvva.xcore.ref_8 xdut.xvva.xcore.ref_9 )
-set start_nets = ( $start_nets xdut.xvva.xcore.ref_10 xdut.xvva.xcore.ref_11 xdut.xvva.xcore.steer_tail xdut.xvva.xcore.steer_switch xdut.xvva.xcore.steer_a xdut.xvva.xcore.steer_b )
-set start_nets = ( $start_nets xdut.xvva.xcore.steer_drain_a xdut.xvva.xcore.steer_drain_b xdut.xvva.xcore.pj_bias xdut.xvva.xcore.j_source xdut.xvva.xcore.j_drain xdut.xvva.xcore.j_switch )
-set start_nets = ( $start_nets xdut.xvva.xcore.steer_source_b xdut.xvva.xcore.copy_source_b xdut.xvva.xcore.tail_b xdut.xvva.xcore.diode_b xdut.xvva.xcore.tail_b_source xdut.xvva.xcore.tail_a )
-set start_nets = ( $start_nets xdut.xvva.xcore.diode_a xdut.xvva.xcore.tail_a_source xdut.xvva.xcore.xba.tail4 xdut.xvva.xcore.xba.tail_source xdut.xvva.xcore.xba.tail6 xdut.xvva.xcore.xbb.tail4 )
-set start_nets = ( $start_nets xdut.xvva.xcore.xbb.tail_source xdut.xvva.xcore.xbb.tail6 xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop xdut.xbuf.vc )
-set start_nets = ( $start_nets xdut.xbuf.vstk xdut.xbuf.vsw xdut.xbuf.dd xdut.xbuf.dsw xdut.xbuf.vg xdut.xbuf.gp )
-set start_nets = ( $start_nets xdut.xbuf.gn xdut.xbuf.tsp xdut.xbuf.tsn xdut.det xdut.det_ref xdut.xdet.enb )
-set start_nets = ( $start_nets xdut.xdet.nbs xdut.xdet.inp_g xdut.xdet.inn_g xdut.xdet.ref_g xdut.xdet.sdet xdut.xdet.st1 )
-set start_nets = ( $start_nets xdut.xdet.sref xdut.xdet.st2 xdut.x_sense xdut.vcm xdut.vhalf xdut.vh_sw )
-set start_nets = ( $start_nets xdut.xmux.sel0b xdut.xmux.sel1b xdut.xmux.sel2b xdut.xmux.off0 xdut.xmux.xd0.n1 xdut.xmux.xd0.n2 )
-set start_nets = ( $start_nets xdut.xmux.xd0.n3 xdut.xmux.on0 xdut.xmux.off1 xdut.xmux.xd1.n1 xdut.xmux.xd1.n2 xdut.xmux.xd1.n3 )
-set start_nets = ( $start_nets xdut.xmux.on1 xdut.xmux.off2 xdut.xmux.xd2.n1 xdut.xmux.xd2.n2 xdut.xmux.xd2.n3 xdut.xmux.on2 )
-set start_nets = ( $start_nets xdut.xmux.off3 xdut.xmux.xd3.n1 xdut.xmux.xd3.n2 xdut.xmux.xd3.n3 xdut.xmux.on3 xdut.xmux.off4 )
-set start_nets = ( $start_nets xdut.xmux.xd4.n1 xdut.xmux.xd4.n2 xdut.xmux.xd4.n3 xdut.xmux.on4 xdut.xmux.off5 xdut.xmux.xd5.n1 )
-set start_nets = ( $start_nets xdut.xmux.xd5.n2 xdut.xmux.xd5.n3 xdut.xmux.on5 xdut.xmux.off6 xdut.xmux.xd6.n1 xdut.xmux.xd6.n2 )
-set start_nets = ( $start_nets xdut.xmux.xd6.n3 xdut.xmux.on6 xdut.xmux.off7 xdut.xmux.xd7.n1 xdut.xmux.xd7.n2 xdut.xmux.xd7.n3 )
-set start_nets = ( $start_nets xdut.xmux.on7 xdut.xd1.mid xdut.xd2.mid xdut.xd3.mid xdut.xd4.mid xdut.xd5.mid )
-set start_nets = ( $start_nets xdut.xd6.mid xdut.xd7.mid xdut.xd8.mid xdut.xdd1.mid )
+set start_nets = ( $start_nets xdut.xlna.xcore.vcrs xdut.vout_p xdut.vout_n xdut.xvva.in_ac xdut.xvva.xcore.tail_enable xdut.xvva.xcore.xbb_tail_source )
+set start_nets = ( $start_nets xdut.xvva.xcore.xbb_tail4 xdut.xvva.xcore.precharge_source xdut.xvva.xcore.pgate xdut.xvva.xcore.vdp xdut.xvva.xcore.xba_tail4 xdut.xvva.xcore.xba_tail_source )
+set start_nets = ( $start_nets xdut.xvva.xcore.copy_source_b xdut.xvva.xcore.steer_drain_b xdut.xvva.xcore.tail_b xdut.xvva.xcore.pj_bias xdut.xvva.xcore.vref_steer xdut.xvva.xcore.j_source )
+set start_nets = ( $start_nets xdut.xvva.xcore.diode_b xdut.xvva.xcore.tail_a xdut.xvva.xcore.steer_drain_a xdut.xvva.xcore.steer_switch xdut.xvva.xcore.mirror_gate xdut.xvva.xcore.steer_tail )
+set start_nets = ( $start_nets xdut.xvva.xcore.ref_8 xdut.xvva.xcore.ref_7 xdut.xvva.xcore.xbb_tail6 xdut.xvva.xcore.replica_tail xdut.xvva.xcore.runb xdut.xvva.xcore.p0_drain )
+set start_nets = ( $start_nets xdut.xvva.xcore.vrefp xdut.xvva.xcore.xba_tail6 xdut.xvva.xcore.diode_a xdut.xvva.xcore.run xdut.xvva.xcore.steer_b xdut.xvva.xcore.steer_a )
+set start_nets = ( $start_nets xdut.xvva.xcore.vctrl_mix xdut.xvva.xcore.steer_source_b xdut.xvva.xcore.prechargeb xdut.xvva.xcore.keeper_tail xdut.xvva.xcore.j_switch xdut.xvva.xcore.j_drain )
+set start_nets = ( $start_nets xdut.xvva.xcore.ref_6 xdut.xvva.xcore.replica_switch xdut.xvva.xcore.precharge_switch xdut.xvva.xcore.tail_b_source xdut.xvva.xcore.mirror_in xdut.xvva.xcore.tail_a_source )
+set start_nets = ( $start_nets xdut.xvva.xcore.precharge_tail xdut.xvva.xcore.ref_4 xdut.xvva.xcore.ref_10 xdut.xvva.xcore.ref_11 xdut.xvva.xcore.mirror_out xdut.xvva.xcore.run_mid )
+set start_nets = ( $start_nets xdut.xvva.xcore.reference_low xdut.xvva.xcore.ref_9 xdut.xvva.xcore.ref_top xdut.xvva.xcore.mix_b2 xdut.xvva.xcore.mix_c2 xdut.xvva.xcore.mix_c1 )
+set start_nets = ( $start_nets xdut.xvva.xcore.mix_a1 xdut.xvva.xcore.mix_top xdut.xvva.xcore.mix_c5 xdut.xvva.xcore.ref_1 xdut.xvva.xcore.mix_c4 xdut.xvva.xcore.mix_b1 )
+set start_nets = ( $start_nets xdut.xvva.xcore.mix_c3 xdut.xvva.xcore.ref_3 xdut.xvva.xcore.ref_2 xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop )
+set start_nets = ( $start_nets xdut.xbuf.vc xdut.xbuf.vstk xdut.xbuf.vsw xdut.xbuf.dd xdut.xbuf.dsw xdut.xbuf.vg )
+set start_nets = ( $start_nets xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.tsp xdut.xbuf.tsn xdut.det xdut.det_ref )
+set start_nets = ( $start_nets xdut.xdet.enb xdut.xdet.nbs xdut.xdet.inp_g xdut.xdet.inn_g xdut.xdet.ref_g xdut.xdet.sdet )
+set start_nets = ( $start_nets xdut.xdet.st1 xdut.xdet.sref xdut.xdet.st2 xdut.x_sense xdut.vcm xdut.vhalf )
+set start_nets = ( $start_nets xdut.vh_sw xdut.xmux.sel0b xdut.xmux.sel1b xdut.xmux.sel2b xdut.xmux.off0 xdut.xmux.xd0.n1 )
+set start_nets = ( $start_nets xdut.xmux.xd0.n2 xdut.xmux.xd0.n3 xdut.xmux.on0 xdut.xmux.off1 xdut.xmux.xd1.n1 xdut.xmux.xd1.n2 )
+set start_nets = ( $start_nets xdut.xmux.xd1.n3 xdut.xmux.on1 xdut.xmux.off2 xdut.xmux.xd2.n1 xdut.xmux.xd2.n2 xdut.xmux.xd2.n3 )
+set start_nets = ( $start_nets xdut.xmux.on2 xdut.xmux.off3 xdut.xmux.xd3.n1 xdut.xmux.xd3.n2 xdut.xmux.xd3.n3 xdut.xmux.on3 )
+set start_nets = ( $start_nets xdut.xmux.off4 xdut.xmux.xd4.n1 xdut.xmux.xd4.n2 xdut.xmux.xd4.n3 xdut.xmux.on4 xdut.xmux.off5 )
+set start_nets = ( $start_nets xdut.xmux.xd5.n1 xdut.xmux.xd5.n2 xdut.xmux.xd5.n3 xdut.xmux.on5 xdut.xmux.off6 xdut.xmux.xd6.n1 )
+set start_nets = ( $start_nets xdut.xmux.xd6.n2 xdut.xmux.xd6.n3 xdut.xmux.on6 xdut.xmux.off7 xdut.xmux.xd7.n1 xdut.xmux.xd7.n2 )
+set start_nets = ( $start_nets xdut.xmux.xd7.n3 xdut.xmux.on7 xdut.xd1.mid xdut.xd2.mid xdut.xd3.mid xdut.xd4.mid )
+set start_nets = ( $start_nets xdut.xd5.mid xdut.xd6.mid xdut.xd7.mid xdut.xd8.mid xdut.xdd1.mid )
 
 * Results live in the const plot, which survives destroy, so they are made before any analysis.
 let gain_min_db = 0

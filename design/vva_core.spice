@@ -85,8 +85,8 @@ XMRK vb vb keeper_tail vss sg13_lv_nmos w=1.5u l=0.13u ng=1     $ MR / 32
 XRTK keeper_tail vss vss rppd w=0.5u l=48u b=0                  $ 27 k, 32 x XRT
 * In power-down nothing else holds vb, and the first operating point at
 * ss_cold failed with it floating. In standby this pull-down moves vb by
-* about 25 mV against the keeper, which the precharge takes back.
-XMDV vb runb vss vss sg13_lv_nmos w=0.15u l=10u ng=1            $ under 1 uA
+* about 50 mV against the keeper, which the precharge takes back.
+XMDV vb runb vss vss sg13_lv_nmos w=0.6u l=20u ng=1             $ about 2 uA
 
 * input bias, shared by both baluns (the coupling capacitor is in vva.spice)
 XRG in_ac vb vss rppd w=0.5u l=2.2u b=0                         $ 1.25 k, high-pass corner 19 MHz

@@ -17,7 +17,6 @@ VIA_PAD = 0.3
 # unit order of each matched row, mirrored so that every device has the row's centroid
 LOADS = ["xmda2", "xmdb2", "xmbb", "xmaa", "xmaa", "xmbb", "xmdb2", "xmda2"] * 2
 CLAMP = ["xmjd", "xmjb", "xmjc", "xmjc", "xmjb", "xmjd"] * 2
-CASCODES = ["xmga", "xmgb", "xmgb", "xmga"] * 2
 PAIR = ["xmjr", "xmjr"] + ["xmqa", "xmqb", "xmqb", "xmqa"] * 2 + ["xmjr", "xmjr"]
 TAILS = ["xmtt", "xmj", "xmtt"]
 PRECHARGE_SOURCE = ["xmpq"] * 5
@@ -25,10 +24,9 @@ REPLICAS = ["xmrq", "xmrk"]
 
 # divider chains left to right, each with the net at its first head and that head's side
 DIVIDERS = [
-    (["xra1", "xra2", "xra3", "xrb4", "xrb3", "xrb2", "xrb1"], "vctrl", "bottom"),
-    (["xrr3", "xrr4", "xrr5", "xrr6", "xrr7", "xrr8", "xrr9", "xrr10"], "ref_top", "top"),
-    (["xrm1", "xrm2", "xrm3", "xrm4", "xrm5", "xrm6", "xrm7", "xrm8", "xrm9", "xrm10", "xrm11", "xrm12"],
-     "vctrl_mix", "top"),
+    (["xra1", "xra2", "xrb3", "xrb2", "xrb1"], "vctrl", "bottom"),
+    ([f"xrf{k}" for k in range(1, 13)], "ref_top", "top"),
+    ([f"xrm{k}" for k in range(1, 7)], "vctrl_mix", "top"),
 ]
 DEGENERATION = ["xrj", "xrsa", "xrsb"]
 KEEPER_SEGMENTS = 3
@@ -39,7 +37,6 @@ JOINS = {
     "steer_source_b": 20.0, "copy_source_b": 22.0,
     "vdp": 40.0,
     "pj_bias": 30.0,
-    "steer_low_a": -10.0, "steer_low_b": -8.0,
     "vref_steer": -24.0, "vctrl_mix": -22.0,
     "steer_a": 4.0, "steer_b": 6.0, "j_source": 8.0,
     "vss": 50.0,
@@ -326,16 +323,15 @@ def draw(canvas, core, top, left, right):
     channel = block.channel(nets_of(core, PAIR, "vss"))
     block.mos_row("nmos", channel, dummies(pattern(core, PAIR)))
 
-    # resistors with the cascodes beside them, then the tail mirror and the vb replicas
+    # resistors, then the tail mirror and the vb replicas
     # The resistors' lower heads take the upper buses of the channel under them and
     # the tail row the lower ones, so that drops from above and below meet only on
     # the buses they share.
-    upper = block.channel(["steer_low_a", "steer_low_b", "steer_drain_a", "steer_drain_b", "ref_2", "steer_a",
-                           "steer_b", "j_source", "precharge_switch", "vctrl_mix", "mix_top", "ref_top", "vss"])
-    heads = ["vctrl", "vref_steer", "steer_tail", "j_drain", "precharge_tail", "keeper_tail"]
+    upper = block.channel(["steer_a", "steer_b", "j_source", "precharge_switch", "vctrl_mix", "mix_top", "ref_top",
+                           "vss"])
+    heads = ["vctrl", "vctrl_mix", "vref_steer", "steer_tail", "j_drain", "precharge_tail", "keeper_tail"]
     lower = block.resistor_row(upper, heads + [net for net in nets_of(core, TAILS + REPLICAS, "vss")
                                                if net not in heads])
-    block.mos_row("nmos", upper, dummies(pattern(core, CASCODES)), end=block.resistor_left - GROUP_GAP - MARGIN)
     # MTT is split about MJ, so that the clamp copy and I_T share one centroid.
     replicas = [(name, Size(core[name][2]).ng) for name in REPLICAS]
     block.mos_row("nmos", lower, dummies(pattern(core, TAILS)) + replicas)

@@ -113,7 +113,7 @@ def draw(canvas, balun, core, ports):
     y_ms = max(c3.y, y_t2 + TAP + TAP_GAP)
     y_t3 = y_ms + ms.finger + GATE_SIDE + TAP_GAP
     c2 = Channel(canvas, y_ms + ms.finger + GATE_SIDE, left_tap, right_tap + TAP, lazy=True)
-    c2.bus("en", 0.8)
+    c2.bus("tail_enable", 0.8)
     c2.bus("vss", 8.0)
     c2.bus("ts_A", 2.0)
     c2.bus("ts_B", 2.0)
@@ -216,7 +216,7 @@ def draw(canvas, balun, core, ports):
             for dx in (-2.0, 2.0):
                 canvas.drop(net, drain_bar.xc + dx, 1.0, drain_bar, 2, c2[net], 4)
             shared_drops.setdefault(i, [drain_bar.xc - 2.0, drain_bar.xc + 2.0])
-            canvas.drop("en", device.gate.xc, 0.4, device.gate, 1, c2["en"], 4)
+            canvas.drop("tail_enable", device.gate.xc, 0.4, device.gate, 1, c2["tail_enable"], 4)
             x = device.active.x2 + GAP
 
     # tail sources and gates into their channels
