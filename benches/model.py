@@ -43,7 +43,7 @@ LNA_DEVICES += [
     ("xr2", "n", "t2", "ib", "vss"),
 ]
 VVA_DEVICES = [entry for entry in op.BLOCKS[1][3]
-               if entry[0].split(".")[1] in ("xm4", "xm5", "xm6", "xm7", "xm8", "xm9")]
+               if entry[0].split(".")[-1] in ("xm4", "xm5", "xm6", "xm7", "xm8", "xm9")]
 
 # name, cell, model, nets
 ELEMENTS = [
