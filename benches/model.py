@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from model.chain import (Model, fit_lna, fit_vva, frequency_index, gain_error, noise_figure_error,  # noqa: E402
                          whole_circuit_noise)
 from model import lna as lna_equations  # noqa: E402
+from model import vva as vva_equations  # noqa: E402
 from model.runs import BlockRun, ModelError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -403,6 +404,12 @@ def main():
     print(f"gain_error_vctrl_v = {where:.4f}")
     print(f"vctrl_20db_v = {v_limit:.4f}")
     print(f"vva_error_db = {vva_error_db:.4f}")
+    print(f"steer_f0 = {model.vva.share[0]:.4f}")
+    try:
+        print(f"v_null_share_v = {vva_equations.share_null(model.vva.vctrl, model.vva.share):.4f}")
+    except ValueError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     print(f"nf_db = {10 * math.log10(lna.noise_factor):.4f}")
     print(f"nf_chain_db = {10 * math.log10(model.noise_factor(0)):.4f}")
     print(f"nf_transistor_db = {10 * math.log10(f_whole):.4f}")

@@ -39,6 +39,9 @@ Parameters and their meaning, per corner:
                                its drains on the outputs, from the operating point
     Y_L                        the shared load per output with the buffer, from the
                                VVA block at vctrl = 0
+    f(vctrl)                   balun B's share I_B / (I_A + I_B) of the steered tail
+                               current, from the tail devices' currents; the baluns
+                               are equal, and the gain nulls, where f = 0.5
     S_in, S_out(vctrl)         the VVA's input-referred and output noise at 1 GHz,
                                driven from the LNA's output impedance
     S_vb, H_vb(vctrl)          the noise at vb and the output per volt at vb
@@ -193,6 +196,7 @@ class Vva:
     vb_noise: np.ndarray
     vb_gain: np.ndarray
     block_gain: np.ndarray
+    share: np.ndarray
 
     def gain(self, setting, index):
         return self.drive[setting][index] * vva_equations.vva_gain(
@@ -281,6 +285,13 @@ def fit_vva(run, settings, frequencies):
         return np.array([run.noise_density(label, quantity) for label in labels])
 
     block_gain, drive = responses("gain"), responses("drive")
+    # f(vctrl) from the tail currents, which the steering pair sets
+    tails = [[sum(run.device(label, f"{name}.{device}")["ids"] for device in ("xm8", "xm9"))
+              for name in ("xba", "xbb")] for label in labels]
+    try:
+        share = np.array([vva_equations.steering_share(tail_a, tail_b) for tail_a, tail_b in tails])
+    except ValueError as error:
+        raise ModelError(str(error)) from None
     if not balun_a[0].gm > balun_b[0].gm:
         raise ModelError(f"balun B is not below balun A at vctrl = 0 ({balun_b[0].gm} against {balun_a[0].gm} S)")
     if np.any(np.abs(drive[0]) == 0):
@@ -290,7 +301,7 @@ def fit_vva(run, settings, frequencies):
     fit = Vva(vctrl=np.array([v for _, v in settings]), balun_a=balun_a, balun_b=balun_b, drive=drive,
               y_load=y_load, y_in=responses("admittance"), supply=responses("supply"),
               output_noise=densities("output"), input_noise=densities("input"), vb_noise=densities("vb"),
-              vb_gain=responses("vb_gain"), block_gain=block_gain)
+              vb_gain=responses("vb_gain"), block_gain=block_gain, share=share)
     _finite("the VVA fit", [b.gm for b in balun_a + balun_b], fit.drive, fit.y_load, fit.y_in, fit.supply,
             fit.vb_gain, fit.output_noise, fit.input_noise, fit.vb_noise)
     for name in ("output_noise", "input_noise"):

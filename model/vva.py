@@ -106,3 +106,22 @@ def vb_share(vb_noise, vb_gain, output_noise):
     quiet, and S_out the VVA's whole output noise.
     """
     return vb_noise * abs(vb_gain) ** 2 / output_noise
+
+
+def steering_share(tail_a, tail_b):
+    """f = I_B / (I_A + I_B), balun B's share of the one VVA tail current."""
+    total = tail_a + tail_b
+    if not total > 0 or tail_a < 0 or tail_b < 0:
+        raise ValueError(f"tail currents {tail_a} and {tail_b} A give no share")
+    return tail_b / total
+
+
+def share_null(vctrl, share):
+    """The vctrl at which f first reaches 0.5, where both baluns carry the same current.
+
+    Linear between the two settings around the crossing.
+    """
+    for (v0, f0), (v1, f1) in zip(zip(vctrl, share), zip(vctrl[1:], share[1:])):
+        if f0 < 0.5 <= f1:
+            return v0 + (v1 - v0) * (0.5 - f0) / (f1 - f0)
+    raise ValueError("f never reaches 0.5")

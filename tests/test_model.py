@@ -489,3 +489,25 @@ def test_records_table():
     text = records.table(["corner", "NF (dB)"], [["tt", "2.38"], ["ss_cold", "12.40"]])
     assert text.splitlines() == ["=======  =======", "corner   NF (dB)", "=======  =======",
                                  "tt          2.38", "ss_cold    12.40", "=======  ======="]
+
+
+def test_steering_share_is_balun_b_part():
+    assert vva.steering_share(7.5e-3, 2.5e-3) == pytest.approx(0.25)
+    # swapped, balun A's part would read 0.75
+    assert vva.steering_share(2.5e-3, 7.5e-3) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("tails", [(0.0, 0.0), (-1e-3, 2e-3), (float("nan"), 1e-3)])
+def test_steering_share_refuses_no_or_negative_current(tails):
+    with pytest.raises(ValueError):
+        vva.steering_share(*tails)
+
+
+def test_share_null_interpolates_the_crossing():
+    vctrl = [0.0, 0.5, 0.6, 0.7]
+    assert vva.share_null(vctrl, [0.0, 0.4, 0.6, 0.52]) == pytest.approx(0.55)
+
+
+def test_share_null_refuses_a_share_below_half():
+    with pytest.raises(ValueError):
+        vva.share_null([0.0, 0.5, 1.0], [0.0, 0.3, 0.45])
