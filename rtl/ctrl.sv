@@ -3,11 +3,11 @@
 // Test-mode register and power sequencer of the LNVGA. The serial port is
 // oversampled by clk: a frame of exactly 8 sclk rising edges is latched when
 // csb rises, any other frame is dropped, and the old contents shift out on sdo.
-// A rising en raises bias_en after a two-stage synchroniser and rf_en
-// rf_delay cycles later, and precharge is high from the synchronised en until
-// rf_en rises, also when keep_bias already holds bias_en. A falling en clears
-// rf_en and precharge at once without waiting for clk, because the receiver may
-// stop clk for the idle slot; bias_en falls with them unless keep_bias holds it.
+// A rising en raises bias_en at once, and precharge after a two-stage
+// synchroniser until rf_en rises rf_delay cycles later. A falling en clears
+// rf_en, precharge and bias_en at once without waiting for clk, because the
+// receiver may stop clk for the idle slot, and keep_bias holds bias_en high
+// through it.
 module ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -75,9 +75,9 @@ module ctrl (
   // edge, and keep_bias lets bias_on ride through. The delay counter also waits
   // for the synchroniser, so when en rises only en_sync[0] can leave reset
   // near a clk edge with a 1 at its input, even when keep_bias already holds
-  // bias_on, and en_sync[1] resolves it. precharge_on rises at the edge that
-  // sees en_sync[1], with bias_on on a wake from power-down, and falls at the
-  // edge where rf_on rises.
+  // bias_on, and en_sync[1] resolves it. precharge_on and bias_on rise at the
+  // edge that sees en_sync[1], and precharge_on falls at the edge where rf_on
+  // rises.
   // Written as always_comb, so that both resets see an edge at time 0 when en
   // starts low; a continuous assign left the sequencer unknown in simulation
   // until the first clk edge.
@@ -109,8 +109,16 @@ module ctrl (
     else if (en_sync[1]) bias_on <= 1'b1;
   end
 
+  // bias_en follows en without waiting for the synchroniser, so that the bias
+  // has started by the time rf_en rises, and bias_on holds it after en falls
+  // when keep_bias is set. bias_on rises only while en holds bias_en high, and
+  // an edge of en, rst_n or keep_bias moves the two terms the same way or only
+  // one of them, so bias_en cannot glitch. The exception is en falling within
+  // a clk-to-q of the edge that sets bias_on with keep_bias set, which can
+  // leave bias_en low for a fraction of a ns before the hold takes over.
+  assign bias_en = bias_on | (en & rst_n);
   assign rf_en   = rf_on;
-  assign bias_en = bias_on;
+
   // precharge_on falls at the edge where rf_on rises. The gate keeps precharge
   // low while rf_on is high even when the two flops switch a little apart at
   // that edge, and each of its transitions moves one input, or both towards 0,

@@ -312,7 +312,8 @@ def test_controller_deck_without_its_file_fails(tmp_path, vvp):
         measure.run_ngspice(tmp_path / "Run_B", "waking", WAKING.format(controller=measure.controller(1.2)), vvp=vvp)
 
 
-# precharge in d_cosim: high from bias_en rising until rf_en rises, which also
+# bias_en and precharge in d_cosim: bias_en rises with en, and precharge is high
+# from the clk edge that sees the synchronised en until rf_en rises, which also
 # shows that the output bridge takes the controller's outputs in port order
 
 PRECHARGE = """controller precharges
@@ -337,17 +338,20 @@ echo "figures $&bias_rise $&precharge_rise $&precharge_fall $&rf_rise $&det_max"
 """
 
 
-def test_controller_precharges_from_bias_en_to_rf_en(tmp_path):
+def test_controller_raises_bias_en_with_en_and_precharges_until_rf_en(tmp_path):
     assert VVP.is_file(), "make rtl builds the controller"
     text = measure.run_ngspice(tmp_path, "precharge", PRECHARGE.format(controller=measure.controller(1.2)), vvp=VVP)
     lines = [line.split()[1:] for line in text.splitlines() if line.startswith("figures ")]
     assert len(lines) == 1
     bias_rise, precharge_rise, precharge_fall, rf_rise, det_max = (float(value) for value in lines[0])
-    # bias_en at the third clk edge after en, 98.75 ns, and rf_en four cycles later at reset;
-    # the edges are placed on the simulator's steps of at most 0.1 ns
-    assert 98.75e-9 < bias_rise < 101e-9
-    assert rf_rise == pytest.approx(bias_rise + 4 * 31.25e-9, abs=0.1e-9)
-    assert precharge_rise == pytest.approx(bias_rise, abs=0.1e-9)
+    # en crosses half the supply at 30.1 ns and the third clk edge after it at 98.85 ns,
+    # and every output follows its cause by the same co-simulation lag (1.15 ns here).
+    # rf_en comes four cycles after precharge at reset, and the edges are placed on
+    # the simulator's steps of at most 0.1 ns.
+    lag = bias_rise - 30.1e-9
+    assert 0 < lag < 2e-9
+    assert precharge_rise == pytest.approx(98.85e-9 + lag, abs=0.1e-9)
+    assert rf_rise == pytest.approx(precharge_rise + 4 * 31.25e-9, abs=0.1e-9)
     assert precharge_fall == pytest.approx(rf_rise, abs=0.1e-9)
     assert det_max == pytest.approx(0.0, abs=0.01)
 

@@ -58,12 +58,13 @@ module ctrl_tb;
   end
 
   // reference model: wake sequencer
-  // bias_en rises one clk after the two-stage synchroniser. rf_en follows
-  // rf_delay cycles after both the synchronised en and bias_en are high, which
-  // when keep_bias already holds bias_en is the synchroniser's output.
-  // precharge is high from the clk that sees the synchronised en, where bias_en
-  // rises on a wake from power-down, until rf_en rises.
+  // bias_en rises with en, and the held bias (bias_on in the controller) is set
+  // one clk after the two-stage synchroniser. rf_en follows rf_delay cycles
+  // after both the synchronised en and the held bias are high, which when
+  // keep_bias already holds the bias is the synchroniser's output. precharge is
+  // high from the clk that sees the synchronised en until rf_en rises.
   logic model_bias = 1'b0;
+  logic model_bias_held = 1'b0;
   logic model_rf = 1'b0;
   logic model_precharge = 1'b0;
   int   wake_edges = 0;
@@ -78,14 +79,14 @@ module ctrl_tb;
     if (en && rst_n) begin
       wake_edges = 0;
       wake_at    = $realtime;
-      ready_edge = model_bias ? SYNC_STAGES : SYNC_STAGES + 1;
+      ready_edge = model_bias_held ? SYNC_STAGES : SYNC_STAGES + 1;
     end
   end
 
   always @(posedge clk) begin
     if (rst_n && en) begin
       wake_edges++;
-      if (wake_edges == SYNC_STAGES + 1) model_bias = 1'b1;
+      if (wake_edges == SYNC_STAGES + 1) model_bias_held = 1'b1;
       if (wake_edges >= ready_edge + rf_delay_cycles(model_register)) model_rf = 1'b1;
       model_precharge = wake_edges >= SYNC_STAGES + 1 && !model_rf;
     end
@@ -93,14 +94,15 @@ module ctrl_tb;
 
   always @(en or rst_n or model_register) begin
     if (!rst_n) begin
-      model_bias      = 1'b0;
+      model_bias_held = 1'b0;
       model_rf        = 1'b0;
       model_precharge = 1'b0;
     end else if (!en) begin
       model_rf        = 1'b0;
       model_precharge = 1'b0;
-      if (!model_register[5]) model_bias = 1'b0;
+      if (!model_register[5]) model_bias_held = 1'b0;
     end
+    model_bias = model_bias_held || (en && rst_n);
   end
 
   // comparison
@@ -126,10 +128,10 @@ module ctrl_tb;
   // precharge between the sampled comparisons. Each check runs 1 ps after its
   // event, once the outputs have settled. precharge is never high together
   // with rf_en or while en or rst_n is low. It rises only at the clk edge that
-  // sees the synchronised en, together with bias_en unless bias_en was already
-  // high when the wake began, and it falls only as rf_en rises or at once when
-  // en or rst_n falls. Every change is checked, so that a glitch, even one of
-  // zero width, is a miss, and the rises are counted against the model's.
+  // sees the synchronised en, while bias_en is already high, and it falls only
+  // as rf_en rises or at once when en or rst_n falls. Every change is checked,
+  // so that a glitch, even one of zero width, is a miss, and the rises are
+  // counted against the model's.
   localparam real SETTLE = 0.001;
   realtime clk_rise_at = -1.0, bias_rise_at = -1.0, rf_rise_at = -1.0, precharge_fall_at = -1.0;
   int precharge_rises = 0, model_precharge_rises = 0;
@@ -167,7 +169,7 @@ module ctrl_tb;
       else if (wake_edges != SYNC_STAGES + 1)
         precharge_miss($sformatf("rose at clk %0d after the wake began", wake_edges));
       if (bias_en !== 1'b1) precharge_miss("rose without bias_en");
-      else if (bias_rise_at != at && bias_rise_at >= wake_at) precharge_miss("rose after bias_en");
+      else if (bias_rise_at == at) precharge_miss("rose together with bias_en");
       precharge_last = precharge;
     end else if (precharge === 1'b0 && was === 1'b1) begin
       precharge_fall_at = at;
@@ -186,6 +188,40 @@ module ctrl_tb;
     at = $realtime;
     #(SETTLE);
     if (precharge_fall_at != at) precharge_miss("did not fall as rf_en rose");
+  end
+
+  // bias_en between the sampled comparisons, in the same way. It rises only at
+  // the instant the wake begins (en rising with rst_n high, or rst_n rising
+  // with en high), whether clk runs or not.
+  int bias_rises = 0, model_bias_rises = 0;
+  logic bias_last = 1'b0;
+
+  always @(posedge model_bias) model_bias_rises++;
+
+  task automatic bias_miss(input string what);
+    failures++;
+    $display("miss at %0.3f ns, bias_en %s", $realtime, what);
+  endtask
+
+  always @(bias_en) begin
+    logic was;
+    realtime at;
+    was = bias_last;
+    bias_last = bias_en;
+    at = $realtime;
+    if (bias_en !== 1'b0 && bias_en !== 1'b1) begin
+      bias_miss("unknown");
+    end else if (bias_en === 1'b1 && was !== 1'b1) begin
+      bias_rises++;
+      #(SETTLE);
+      if (bias_en !== 1'b1) bias_miss("rose for less than 1 ps");
+      if (wake_at != at) bias_miss("rose away from the start of a wake");
+      bias_last = bias_en;
+    end else if (bias_en === 1'b0 && was === 1'b1) begin
+      #(SETTLE);
+      if (bias_en !== 1'b0) bias_miss("fell for less than 1 ps");
+      bias_last = bias_en;
+    end
   end
 
   // stimulus
@@ -270,11 +306,33 @@ module ctrl_tb;
     sleep_without_clk(label);
   endtask
 
-  // precharge must rise with bias_en and fall as rf_en rises; "from clk 3 to 5"
-  // means high at the third clk after en rose and low again at the fifth
+  // en rises with clk stopped low, and clk restarts 500 ns later
+  localparam real BIAS_LAG = 2.0;
+
+  task automatic wake_without_clk(input string label);
+    int edges;
+    @(negedge clk);
+    clk_on = 1'b0;
+    #(2 * CLK_PERIOD);
+    edges = clk_edges;
+    en = 1'b1;
+    #(BIAS_LAG);
+    if (bias_en !== 1'b1) bias_miss($sformatf("low %0.1f ns after en rose with clk stopped in %s", BIAS_LAG, label));
+    check_outputs(label);
+    #500;
+    check_outputs(label);
+    if (clk_edges != edges) $fatal(1, "ctrl_tb: clk ran before the wake in %s", label);
+    clk_on = 1'b1;
+  endtask
+
+  // bias_en must be high before the first clk after en rose, and precharge
+  // must rise at the clk that sees the synchronised en and fall as rf_en
+  // rises; "from clk 3 to 5" means high at the third clk after en rose and
+  // low again at the fifth. Cycle 0 is the time before the first clk.
   task automatic report_delay(input int setting);
     int bias_cycle, rf_cycle, precharge_cycle, precharge_low_cycle;
-    bias_cycle = -1;
+    #1;
+    bias_cycle = bias_en === 1'b1 ? 0 : -1;
     rf_cycle = -1;
     precharge_cycle = -1;
     precharge_low_cycle = -1;
@@ -289,9 +347,10 @@ module ctrl_tb;
     end
     $display("rf_delay %0d: bias_en at clk %0d and rf_en at clk %0d after en rose, precharge from clk %0d to %0d",
              setting, bias_cycle, rf_cycle, precharge_cycle, precharge_low_cycle);
-    if (precharge_cycle != bias_cycle || precharge_low_cycle != rf_cycle || bias_cycle < 0 || rf_cycle < 0) begin
+    if (bias_cycle != 0 || precharge_cycle != SYNC_STAGES + 1 || precharge_low_cycle != rf_cycle || rf_cycle < 0) begin
       failures++;
-      $display("miss, wake, rf_delay %0d: precharge is not high from bias_en to rf_en", setting);
+      $display("miss, wake, rf_delay %0d: bias_en is late, or precharge is not high from the synchronised en to rf_en",
+               setting);
     end
   endtask
 
@@ -357,14 +416,24 @@ module ctrl_tb;
     check_outputs("en low in precharge, clk running");
     clock_cycles("en low in precharge, clk running", 4);
 
-    // keep_bias through an idle slot with clk stopped, then a wake with the bias held
+    // keep_bias through an idle slot with clk stopped, then a wake with the bias held.
+    // An en shorter than the synchroniser leaves nothing for keep_bias to hold.
     frame("keep_bias write", 8, 8'h72, SCLK_HALF);
+    raise_en;
+    clock_cycles("short en, keep_bias", 1);
+    lower_en;
+    check_outputs("short en, keep_bias");
+    clock_cycles("after short en, keep_bias", 8);
     raise_en;
     clock_cycles("wake, keep_bias", 12);
     sleep_without_clk("en low with clk stopped, keep_bias");
     clock_cycles("idle, keep_bias", 20);
     raise_en;
     clock_cycles("wake with bias held", 12);
+    sleep_without_clk("en low with clk stopped, keep_bias");
+    clock_cycles("idle, keep_bias", 4);
+    wake_without_clk("wake with bias held and clk stopped");
+    clock_cycles("wake with bias held, clk restarted", 12);
     sleep_without_clk("en low with clk stopped, keep_bias");
     clock_cycles("idle, keep_bias", 4);
     raise_en;
@@ -382,6 +451,12 @@ module ctrl_tb;
     raise_en;
     clock_cycles("wake to precharge", 3);
     sleep_in_precharge("en low in precharge with clk stopped");
+    clock_cycles("idle", 4);
+
+    // en rising with clk stopped raises bias_en alone, and the rest follows once clk runs
+    wake_without_clk("wake with clk stopped");
+    clock_cycles("wake with clk stopped, clk restarted", 12);
+    sleep_without_clk("en low with clk stopped after a wake with clk stopped");
     clock_cycles("idle", 4);
 
     // reset in a frame while awake, the frame is dropped and the chain wakes again
@@ -418,6 +493,8 @@ module ctrl_tb;
 
     $display("precharge rose %0d times, the model's %0d times", precharge_rises, model_precharge_rises);
     if (precharge_rises != model_precharge_rises) failures++;
+    $display("bias_en rose %0d times, the model's %0d times", bias_rises, model_bias_rises);
+    if (bias_rises != model_bias_rises) failures++;
     $display("failures = %0d", failures);
     $finish;
   end
