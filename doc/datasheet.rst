@@ -116,7 +116,8 @@ One 8-bit register, reset value 0x40.
    * - 7:6
      - rf_delay
      - 1
-     - clk cycles from bias_en to rf_en, 2(n + 1)
+     - clk cycles from precharge rising to rf_en on a wake from power-down,
+       2(n + 1)
 
 Serial port
 ~~~~~~~~~~~
@@ -134,22 +135,26 @@ also in the middle of a frame.
 Wake and sleep
 ~~~~~~~~~~~~~~
 
-A rising en passes a two-stage synchroniser and raises bias_en (3 clk
-periods, 94 ns at 32 MHz), which starts the beta multiplier. rf_en follows
-rf_delay later (4 clk periods at reset, 125 ns), which powers the LNA, the VVA
-and the buffer. The gain is within 1 dB of its final value 363 to 383 ns after
-en rises (chain bench, register at reset, worse of maximum gain and the 30 dB
-setting). If keep_bias already holds the bias, rf_en follows the synchroniser
-by rf_delay alone, 162 ns after en, and the gain settles 236 to 273 ns after
-en at maximum gain (Standby with keep_bias, below). The controller's
-precharge output is high from the clk edge that sees the synchronised en
-(where bias_en rises on a wake from power-down) until rf_en rises, on a wake
-from power-down and from standby alike.
+A rising en raises bias_en at once, without waiting for clk, and bias_en
+starts the beta multiplier. en also passes a two-stage synchroniser, and the
+clk edge that sees the synchronised en (3 clk periods, 94 ns at 32 MHz) raises
+the controller's precharge output. rf_en follows rf_delay later (4 clk periods
+at reset, 125 ns), which powers the LNA, the VVA and the buffer and ends the
+precharge. The bias block takes 61 to 120 ns to start over the corners
+(startup bench), so it runs well before rf_en rises. The gain is within 1 dB
+of its final value 363 to 383 ns after en rises (chain bench, register at
+reset, worse of maximum gain and the 30 dB setting). If keep_bias already
+holds the bias, rf_en follows the synchroniser by rf_delay alone, 162 ns after
+en, and the gain settles 236 to 273 ns after en at maximum gain (Standby with
+keep_bias, below). precharge still rises at the third clk edge in that case,
+so it is one clk period shorter.
 
 A falling en clears rf_en, precharge and bias_en at once, without a clk edge,
 so clk may stop as soon as en is low. keep_bias holds bias_en (and only
-bias_en) through the idle slot. Both enables are low about 1.2 ns after en
-falls in the whole-circuit benches, with clk stopped 1 ns after the edge.
+bias_en) through the idle slot, once the clk edge that sees the synchronised
+en has passed. An en pulse shorter than that leaves the bias off. Both
+enables are low about 1.2 ns after en falls in the whole-circuit benches, with
+clk stopped 1 ns after the edge.
 
 Electrical characteristics
 --------------------------
