@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES = ac noise power powerdown stability startup chain iip3 detector model
 
-.PHONY: all rtl test logic flow typical signoff layout extract crossings model-records datasheet clean
+.PHONY: all rtl test logic flow typical signoff layout extract starts crossings model-records datasheet clean
 
 all: rtl
 
@@ -71,6 +71,10 @@ extract: layout
 	$(SIGNOFF) extract layout/extract.toml $(CORE) --to build/magic
 	mkdir -p build/extracted
 	for cell in $(CORE); do $(PYTHON) layout/merge_fingers.py build/magic/$$cell.spice > build/extracted/$$cell.spice || exit 1; done
+
+# the ac bench's nodeset list, from the extracted core; rerun after the layout changes
+starts: extract
+	$(PYTHON) benches/start_nets.py
 
 clean:
 	rm -rf build

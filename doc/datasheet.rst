@@ -236,10 +236,10 @@ range from the LNA's output impedance into the buffer.
 Under the balun array, the VVA core holds its steering side in rows. From
 the top, the PMOS loads and copies, the clamp mirror and the precharge source
 share one well on vdp. Then come the steering pair with the clamp replica
-MJR at both ends, the cascodes beside the resistors, and the tail mirror
-with the vb replicas. Each matched group is interleaved in one row, its
-units mirrored about the row's middle so that every device has the same
-centroid (ABBA for the pair and the cascodes), with dummies at both ends.
+MJR at both ends, the resistors, and the tail mirror with the vb replicas.
+Each matched group is interleaved in one row, its units mirrored about the
+row's middle so that every device has the same centroid (ABBA for the
+pair), with dummies at both ends.
 The two steering dividers are one array of equal 10 k units in the same
 orientation, so the null depends on unit ratios alone. The rest of the bias
 (mirror input, vb source, tail references, switches and the run gate) fills

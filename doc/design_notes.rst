@@ -279,6 +279,101 @@ The null is about 15 dB shallower at 2.45 GHz than at 402 MHz
   (1.25 V) at every frequency. The lowest ranges that phase sets are those of
   ss_cold sample 9 (56.1, 48.3 and 41.2 dB).
 
+VVA steering
+------------
+
+Revision 2 steers one tail current I_T between the two baluns' tail mirrors.
+The entries below are in the order we met them. Unless an entry names
+another run, its figures come from a DC and 1 GHz sweep of the VVA block on
+its schematic at the four corners (benches/blocks/vva_tb.sp, run from
+build/blocks/vva).
+
+The steering tail is the VVA's bias current, not vdda / R
+  The plan made I_T vdda / R, so that the degeneration's I R scales with the
+  divider fractions. A resistor from vdda gives (vdda - V_GS) / R in
+  practice, which would have moved the balun current by -35 % to +30 % over
+  the corners and with it the gain and the noise. We kept I_T on the
+  constant-g_m mirror (54 uA at tt, 50 uA at ss_cold) and made the pair weak
+  enough in inversion, and its degeneration small enough (0.5 kohm, 27 mV),
+  that the pair is fully switched well before vctrl = 0.1 vdda: f(0) is
+  0.0002 to 0.003 and f at 0.1 V is at most 0.012 (ss_hot).
+
+A PMOS pair on vctrl / 2 could not take I_T at vctrl = 0
+  With its gate at 0 V and its drain on a diode at 0.45 V, MSA sat in triode
+  and pushed 2 to 6 % of I_T into balun B (f(0) = 0.056). The pair is now
+  NMOS on vctrl / 2 + vdda / 3 against 7 vdda / 12, which keeps the null at
+  vctrl = vdda / 2 and gives every device of the stack its V_DS at ss_cold
+  and 1.08 V (op bench: 93 mV of margin or more in the VVA).
+
+The clamp first copied the excess past 0.52 I_T
+  Balun B's reference was i_b less a copy of what exceeded 0.52 I_T. The
+  copy's error on up to 0.48 I_T let f run to 0.54 to 0.59 past the null.
+  The clamp is now a series PMOS (MJB, 0.52 I_T by a mirror ratio of 13 to
+  25 fingers) in MQB's load. Past the null MJB runs out of V_DS, MQB drops
+  into triode and the pair sends the rest of I_T to balun A. f stops at
+  0.52 to 0.53, and the far branch is 27 to 29 dB below maximum.
+
+I_T 8 % high from narrow tail fingers
+  XMTT and MJ were first drawn with 0.43 um fingers to get 13 and 25 of them,
+  and ran 8 % above the mirror's copy. They now have 1 um fingers at 2.5 um
+  length with the same W / L.
+
+MJ copied I_T at the wrong V_DS
+  MJ's drain sat on the PMOS diode at 0.8 V against MTT's at 0.45 V, so the
+  clamp came out at 0.564. MJR and XRJ now repeat half of the pair over MJ,
+  which gives it MTT's V_DS, and the clamp is at 0.52.
+
+The null sits 1.5 % of vdda above vdda / 2
+  At the null MJB takes about 90 mV from MQB's drain, and the pair's current
+  follows its V_DS in weak inversion, so f is 0.47 to 0.48 where the pair's
+  gates balance. Cascodes over the pair removed the offset, but at ss_cold
+  and 1.08 V the stack then left balun B's side 62 mV of margin in all,
+  against 150 mV for three devices at 50 mV each. One more finger on MQB
+  (3 %) moved the null by only 3 mV. We kept the plain pair. On the
+  extracted core the null ratio is 0.513 to 0.520 over the corners, and the
+  40 mismatch samples spread it from 0.505 to 0.540 (ac bench of a whole
+  ``signoff run signoff/lnvga.toml``). The pair's offset, the PMOS loads
+  and copies, the clamp mirror and the divider units each add a few mV. The
+  null_ratio rows hold 0.49 to 0.55, the systematic 0.015 and about three
+  standard deviations of the samples on either side.
+
+Two resistors named XRR1
+  The new divider reused the names of the cascode reference divider, and
+  ngspice stopped with "device already exists". The steering reference units
+  are XRF1 to XRF12.
+
+The wake stepped the output by 76 mV at tt
+  ctrl drops precharge as rf_en rises, and the OR that runs the LNA and the
+  VVA's bias side took rf_on, which rises over 4 ns under the tail switches
+  it drives. For those 4 ns both inputs were low, the LNA and the VVA's
+  mirrors went off, and lna_out fell to 0 V (chain bench, schematic VVA,
+  tt). The top-level OR now takes the pins and holds its output through
+  2 ns of both-low, and the VVA's own NOR has a weak pull-up on runb. The
+  step fell to 35 mV.
+
+The balun pairs drew their channel charge from in_ac
+  Switched on at once, M4 and M7 took about 50 fC from in_ac, which sits on
+  4.4 pF, while M5 and M6 took theirs from vb on 20 pF. The output stepped
+  by 17 mV with the LNA settled (standby record, tt). The tail switches now
+  turn on through 10 kohm, over about 20 ns, and the standby step is 8 mV
+  at ss_cold.
+
+At ss_cold the LNA had not settled at rf_en
+  The bias block takes 74 to 120 ns to start, and it started with
+  precharge, 94 ns after en. At ss_cold that left the LNA about 5 ns before
+  rf_en, and lna_out was still falling through the coupling capacitor: the
+  wake from power-down stepped the output by 97 mV. bias_en now rises with
+  en and only precharge and rf_en wait for the synchroniser, so the bias runs
+  94 ns longer before rf_en. The step at ss_cold fell to 17 mV and the wake
+  from 374 to 270 ns (chain bench, schematic VVA, ss_cold).
+
+The first operating point failed at ss_cold
+  The chain's transient starts powered down, and with the keeper off vb had
+  no path to ground but a diode at zero current. Gmin and source stepping
+  failed at ss_cold. A weak pull-down (0.6 / 20 um, about 2 uA) holds vb
+  low while the VVA sleeps. In standby it pulls vb about 50 mV below the
+  keeper's level, which the precharge replica takes back in about 10 ns.
+
 Bias and buffer
 ---------------
 

@@ -20,10 +20,10 @@ points, gave R22 to R26.
 
 Each row gives the failing case, how much it matters, what was changed, and
 the run that shows it now. A fix marked *open* is not built yet, and its last
-column names the run that will hold it. Most open rows belong to the VVA
-steering, in which one tail current is steered between the two baluns (the
-architecture plan, revision 2, Blocks), and R20 to the large-signal work
-after it.
+column names the run that will hold it. The VVA steering of revision 2 (one
+tail current steered between the two baluns) is built, and R20 is left for
+the large-signal work after it. Two fixes were built differently from the
+plan, R22 and R23, with the reason in their rows.
 
 Severity: *blocks* means the design misses a row of the specification or a
 limit of the project's own, *margin* means a row passes with less margin than
@@ -271,12 +271,15 @@ Extracted design
        corners, and a gain loop clamped below the lowest null kept only
        15 dB of range at ff_hot.
      - blocks
-     - Open, for the VVA steering. A single VVA tail current is steered
-       between the baluns by a pair referred to vref_c, a resistor fraction
-       of vdda. The power then does not change with the gain, the null sits
-       at vref_c at every corner, and a clamp holds f past the null.
-     - power bench at every vctrl step, and ac bench v_null_v at every
-       corner and sample.
+     - Fixed. One tail current I_T is steered between the two baluns' tail
+       mirrors by a degenerated NMOS pair that balances at vctrl = vdda / 2
+       (vctrl / 2 + vdda / 3 against 7 vdda / 12, matched 10 kohm units).
+       The supply power stays within 0.4 mW over vctrl from 0 to 1.2 V, and
+       the null sits at 0.51 to 0.52 vdda at every corner (design notes,
+       VVA steering).
+     - power bench at every 0.1 V step of vctrl (row power_any_gain), ac
+       bench v_null_ratio at every corner and sample (rows null_ratio and
+       null_ratio_mismatch, fault divider_unit).
    * - R17
      - At tt the differential output jumped by -105 mV 40 ns after rf_en,
        more than ten times the 9.25 mV tone. vb and the AC-coupled balun
@@ -284,18 +287,24 @@ Extracted design
        through the coupling capacitor. At the 30 dB setting the tone was
        still 8.8 dB above its final level at 380 ns.
      - margin
-     - Open, for the VVA steering. vb and the balun inputs are brought to
-       their bias levels while the bias runs, through the precharge output
-       of ctrl, and the differential step must stay below 20 mV.
-     - chain bench, a row of the project's own on the step.
+     - Fixed. The LNA, the VVA's mirrors, the steering and a second vb
+       replica run from ctrl's precharge output, the balun tails start
+       through 10 kohm over about 20 ns, and bias_en rises with en, so the
+       bias has started when precharge begins. The step fell from 105 mV to
+       17 mV at ss_cold (design notes, VVA steering).
+     - chain bench, wake_step_mv, worst of maximum gain and the 30 dB
+       setting from power-down and from standby (row wake_step).
    * - R18
      - In keep_bias standby at tt the analog supply drew 366 uA. Of that,
        149 uA were bias currents for the VVA, buffer and detector, sunk in
        the clamps of blocks that were asleep.
      - margin
-     - Open, for the VVA steering. rf_en and det_en switch the bias outputs
-       off at their mirrors, which brings standby below 250 uA at tt.
-     - chain bench standby record, a row of the project's own.
+     - Fixed. Each bias output is switched at its mirror by the enable of
+       the block that it feeds (precharge or rf_en for the LNA and VVA,
+       rf_en for the buffer, det_en for the detector). Standby draws 178 uA
+       at tt on the schematic VVA.
+     - chain bench standby records at both settings (row
+       standby_current).
    * - R19
      - At ss_cold, mismatch samples 4 and 10 lost the ac bench's operating
        point at one vctrl step each, with every node at NaN, vdda included.
@@ -352,10 +361,11 @@ Extracted design
        tail would starve, I_T would no longer hold, and about 5 uA would be
        left to charge 6.45 pF of tail gate.
      - blocks
-     - Open, for the VVA steering. The pair compares matched rppd fractions
-       of the two voltages (vctrl/2 against vdda/4), NMOS cascodes carry its
-       currents into the tail mirrors, and the stack is part of the headroom
-       row.
+     - Fixed differently. The pair is NMOS on matched fractions that sit
+       vdda / 3 above vctrl / 2 and vdda / 4, with PMOS loads that copy its
+       currents into the tail mirrors. Cascodes over the pair did not fit at
+       ss_cold and 1.08 V (design notes). The stack keeps at least 93 mV of
+       margin there at vctrl 0 and at the null.
      - op bench at ss_cold and 1.08 V, at vctrl 0 and at the null (row
        signal_path_headroom).
    * - R23
@@ -364,19 +374,23 @@ Extracted design
        about 0.055, and 0.11 at the ff, 1.08 V, 85 C crossing. That costs
        1.3 dB of gain and about 0.3 dB of noise figure.
      - margin
-     - Open, for the VVA steering. The steering tail is vdda/R in the same
-       rppd as the degeneration, which keeps f(0) below 0.02 at every corner
-       with f reaching 0.02 by vctrl = 0.1 vdda.
-     - ac bench printing f(0) at every corner.
+     - Fixed differently. The steering tail stays on the constant-g_m
+       mirror, since (vdda - V_GS) / R would move the balun current by
+       -35 % to +30 %. The pair runs in weak inversion with 27 mV of
+       degeneration, so it is fully switched well before 0.1 vdda: f(0) is
+       at most 0.003 and f(0.1 V) at most 0.012 on the schematic.
+     - op bench printing steer_f0 from the balun tails at every corner (the
+       ac deck cannot name the extracted core's renumbered devices), and the
+       model bench's steer_f0.
    * - R24
      - Holding vb in keep_bias standby with its 324 uA source, on top of the
        217 uA left after R18, would draw 0.54 mA against 250 uA. A 10 kohm
        keeper on 20 pF would instead need 200 ns, longer than the 125 ns of
        rf_delay.
      - blocks
-     - Open, for the VVA steering. ctrl gains a precharge output, high from
-       the synchronised en until rf_en rises, and the strong vb replica runs
-       only in that window. In standby a keeper of at most 20 uA holds vb.
+     - Fixed. ctrl's precharge output runs a second vb replica (about
+       11 ns with vb's 20 pF) only in that window, and in standby the bias
+       block's 10 uA keeper output holds vb through a 1/32 replica.
      - chain bench standby record, and the logic bench.
    * - R25
      - At ss_cold and the 30 dB setting each tail mirror would get half the
@@ -384,17 +398,19 @@ Extracted design
        and balancing to 0.2 % about 55 ns more, so the wake would come to
        about 400 ns against the 319 ns budgeted.
      - margin
-     - Open, for the VVA steering. The steering pair runs from precharge, so
-       the tail-mirror gates are at their set levels when rf_en rises.
+     - Fixed. The steering and the tail mirrors run from precharge, and the
+       30 dB setting wakes in 265 to 270 ns at tt and ss_cold on the
+       schematic VVA.
      - chain bench at ss_cold and the 30 dB setting (row wake).
    * - R26
      - A clamp at f = 0.55 past the null would leave the far branch only
        19.6 to 20.3 dB below maximum, and 18 dB with a 1 % clamp error. A
        detector loop that overshoots the null would settle at the clamp.
      - minor
-     - Open, for the VVA steering. The clamp is set at f = 0.52 by a mirror
-       ratio, which keeps the far branch 23 dB or more down.
-     - ac bench, far_branch_down_db.
+     - Fixed. A series PMOS of 13 of I_T's 25 fingers in balun B's side of
+       the pair clamps f at 0.52 to 0.53, and the far branch is 27 to 29 dB
+       down.
+     - ac bench, far_branch_down_db at every corner (row far_branch).
 
 Measurement code
 ----------------

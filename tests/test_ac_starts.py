@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -57,3 +58,12 @@ def test_parameter_out_of_order_fails():
 def test_list_restarted_fails():
     with pytest.raises(ValueError, match="twice"):
         deck_nets("set start_nets = ( a )\nset start_nets = ( b )\n")
+
+
+def test_nodesets_name_the_nets_of_the_extracted_core():
+    # make extract writes the core that the ac bench runs; make starts rewrites the list from it
+    sys.path.insert(0, str(ROOT / "benches"))
+    import start_nets
+    for cell in start_nets.EXTRACTED_CELLS:
+        assert (ROOT / "build/extracted" / f"{cell}.spice").is_file(), "run make extract first"
+    assert start_nets.start_nets() == deck_nets((ROOT / "benches/ac.sp").read_text())

@@ -15,17 +15,17 @@ packets.
 rf_in -L-||- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer]-- out_p/n
    coil Cdc                                   ^ vctrl                         |
 [bias: beta multiplier] -> ib, vb    [ctrl.sv] -> bias_en, rf_en,     [detector]--[mux]-- test
-                                                  det_en, mux_en, mux_sel
+                                                  precharge, det_en, mux_en, mux_sel
 ```
 
 | block | file | what it does |
 |---|---|---|
 | lna_core | design/lna_core.spice | drawn: CG match M1 with gm-boost M3, M2A/M2B noise-cancelling combiner under a cascode, X held at 0.2 V by a servo |
 | lna | design/lna.spice | lna_core with its coils (16 nH, 7.5 nH), coupling capacitors and decoupling |
-| vva_core | design/vva_core.spice | drawn: balun A (fixed) and balun B (vctrl), each balun as section 2.3 of the SBCCI 2015 paper, 85 ohm shared loads, cascoded tail mirrors |
-| vva | design/vva.spice | vva_core with its input coupling capacitor and 20 pF on the AC-ground node vb |
+| vva_core | design/vva_core.spice | drawn: balun A and balun B, each as section 2.3 of the SBCCI 2015 paper, on 85 ohm shared loads; one tail current steered between their tail mirrors by a degenerated NMOS pair on vctrl / 2 + vdda / 3 against 7 vdda / 12, clamped at f = 0.52; vb replica, precharge replica and standby keeper |
+| vva | design/vva.spice | vva_core with its input coupling capacitor and 20 pF on the AC-ground node vb, which is also the port for the bias block's keeper current |
 | buffer | design/buffer.spice | two AC-coupled NMOS source followers, 1.5 mA each |
-| bias | design/bias.spice | beta multiplier whose unit is one M2B finger at M2B's current density, cascoded, with start-up, power-down and four 50 uA outputs (at tt) |
+| bias | design/bias.spice | beta multiplier whose unit is one M2B finger at M2B's current density, cascoded, with start-up and power-down; four 50 uA outputs (at tt), each switched at its mirror by the enable of the block it feeds, and a 10 uA keeper output |
 | detector | design/detector.spice | square-law pair against a matched reference pair, 10 ns filters |
 | mux | design/mux.spice | eight transmission gates to the test pin, all open when disabled |
 | coil | design/coil.spice | lumped inductor, series L and R with Q = 8 at 2.5 GHz, outside the drawn core |
