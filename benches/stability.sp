@@ -29,9 +29,9 @@ rsrc_s s_src s_rf 50 noisy=0
 vsrc_s s_src 0 dc 0
 cpad_s s_rf s_vss 100f
 xin_s s_rf s_x s_vss lnvga_input
-xbias_s s_vdda s_vss s_en s_ib_lna s_ib_vva s_ib_buf s_ib_det s_vb s_vref bias
+xbias_s s_vdda s_vss s_en s_en s_en s_en s_ib_lna s_ib_vva s_ib_buf s_ib_det s_keep s_vb s_vref bias
 xlna_s s_vdda s_vss s_x s_lna_out s_ib_lna s_vb s_en s_boost s_gate lna
-xvva_s s_vdda s_vss s_lna_out s_vctrl s_ib_vva s_vout_p s_vout_n s_en vva
+xvva_s s_vdda s_vss s_lna_out s_vctrl s_ib_vva s_keep s_vout_p s_vout_n s_en s_vss vva
 xbuf_s s_vdda s_vss s_vout_p s_vout_n s_out_p s_out_n s_ib_buf s_en buffer
 cl_p s_out_p s_vss 300f
 cl_n s_out_n s_vss 300f

@@ -11,47 +11,49 @@ lbond_g vss mid_g 0.3n
 rbond_g mid_g 0 0.1
 .ends startup_supply
 
-* each output ends in the diode of its receiving block, the first through an ammeter
-.subckt startup_loads ib_lna ib_vva ib_buf ib_det vss
+* each output ends in the diode of its receiving block, the first through an ammeter;
+* every output's own enable follows the bias block's
+.subckt startup_loads ib_lna ib_vva ib_buf ib_det keep vss
 vm1 ib_lna d1 0
 xd1 d1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1
 xd2 ib_vva ib_vva vss vss sg13_lv_nmos w=4u l=1u ng=1
 xd3 ib_buf ib_buf vss vss sg13_lv_nmos w=4u l=1u ng=1
 xd4 ib_det ib_det vss vss sg13_lv_nmos w=4u l=1u ng=1
+xd5 keep keep vss vss sg13_lv_nmos w=1u l=1u ng=1
 .ends startup_loads
 
 * Forced start: the start-up device is disabled in .control and the loop is
 * held at zero by .ic, then a 60 uA pulse into vb_lna starts it and is removed.
 vforce srcr 0 {vdd}
 xsr vddr gndr srcr startup_supply
-xbr vddr gndr vddr r1 r2 r3 r4 vbr vrefr bias
-xlr r1 r2 r3 r4 gndr startup_loads
+xbr vddr gndr vddr vddr vddr vddr r1 r2 r3 r4 kr vbr vrefr bias
+xlr r1 r2 r3 r4 kr gndr startup_loads
 ikick 0 vbr pwl(0 0 100n 0 105n 60u 300n 60u 320n 0)
 
 * 1 us ramp, en with vdda
 vfast srcf 0 pwl(0 0 {ramp_start} 0 {ramp_start+1u} {vdd})
 xsf vddf gndf srcf startup_supply
-xbf vddf gndf vddf f1 f2 f3 f4 vbf vreff bias
-xlf f1 f2 f3 f4 gndf startup_loads
+xbf vddf gndf vddf vddf vddf vddf f1 f2 f3 f4 kf vbf vreff bias
+xlf f1 f2 f3 f4 kf gndf startup_loads
 
 * 1 ms ramp, en with vdda
 vslow srcs 0 pwl(0 0 {ramp_start} 0 {ramp_start+1m} {vdd})
 xss vdds gnds srcs startup_supply
-xbs vdds gnds vdds s1 s2 s3 s4 vbs vrefs bias
-xls s1 s2 s3 s4 gnds startup_loads
+xbs vdds gnds vdds vdds vdds vdds s1 s2 s3 s4 ks vbs vrefs bias
+xls s1 s2 s3 s4 ks gnds startup_loads
 
 * en toggle with vdda up, 200 ps edges
 vtog srct 0 {vdd}
 xst vddt gndt srct startup_supply
 ven ent 0 pwl(0 {vdd} {t_off} {vdd} {t_off+0.2n} 0 {t_on} 0 {t_on+0.2n} {vdd})
-xbt vddt gndt ent t1 t2 t3 t4 vbt vreft bias
-xlt t1 t2 t3 t4 gndt startup_loads
+xbt vddt gndt ent ent ent ent t1 t2 t3 t4 kt vbt vreft bias
+xlt t1 t2 t3 t4 kt gndt startup_loads
 
 * loop held at zero with its start-up active
 vzero srcz 0 {vdd}
 xsz vddz gndz srcz startup_supply
-xbz vddz gndz vddz z1 z2 z3 z4 vbz vrefz bias
-xlz z1 z2 z3 z4 gndz startup_loads
+xbz vddz gndz vddz vddz vddz vddz z1 z2 z3 z4 kz vbz vrefz bias
+xlz z1 z2 z3 z4 kz gndz startup_loads
 .ic v(vbr)=0 v(xbr.vbp)={vdd} v(vbz)=0 v(xbz.vbp)={vdd}
 
 .control

@@ -135,7 +135,7 @@ XRSA steer_tail steer_a vss rppd w=2u l=3.8u b=0                $ 0.5 k, 27 mV a
 XRSB steer_tail steer_b vss rppd w=2u l=3.8u b=0                $ equal to XRSA
 XMQA steer_drain_a vref_steer steer_a vss sg13_lv_nmos w=160u l=1u ng=32  $ weak inversion at every corner, 0.5 mV offset
 XMQB steer_drain_b vctrl_mix steer_b vss sg13_lv_nmos w=160u l=1u ng=32  $ equal to XMQA
-XMDA2 steer_drain_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16  $ i_a
+XMDA2 steer_drain_a steer_drain_a vdp vdp sg13_lv_pmos w=240u l=1u ng=24  $ i_a
 
 * clamp
 * MQB's load sits under MJB, a copy of 0.52 I_T. Past the null MJB runs out of
@@ -148,11 +148,11 @@ XMJ j_drain mirror_gate j_switch vss sg13_lv_nmos w=13u l=2.5u ng=13  $ 0.52 I_T
 XMJW j_switch run vss vss sg13_lv_nmos w=4u l=0.13u ng=1         $ equal to MTW
 XMJD pj_bias pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16      $ 0.52 I_T reference
 XMJB steer_source_b pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16  $ equal to MJD
-XMDB2 steer_drain_b steer_drain_b steer_source_b vdp sg13_lv_pmos w=80u l=1u ng=16  $ i_b = f I_T
+XMDB2 steer_drain_b steer_drain_b steer_source_b vdp sg13_lv_pmos w=240u l=1u ng=24  $ i_b = f I_T, wide for a low V_SG
 
 * balun B tail reference, a copy of i_b
 XMJC copy_source_b pj_bias vdp vdp sg13_lv_pmos w=64u l=1u ng=16  $ equal to MJB
-XMBB tail_b steer_drain_b copy_source_b vdp sg13_lv_pmos w=80u l=1u ng=16  $ equal to MDB2
+XMBB tail_b steer_drain_b copy_source_b vdp sg13_lv_pmos w=240u l=1u ng=24  $ equal to MDB2
 * The cascode holds the diode's drain at the tails' V_DS (vb less one M4 V_GS).
 XMNB diode_b tail_b tail_b_source vss sg13_lv_nmos w=10u l=0.7u ng=1  $ one tail finger
 XMCB tail_b vb diode_b vss sg13_lv_nmos w=16u l=0.13u ng=4      $ M4 density, diode at the tail V_DS
@@ -160,7 +160,7 @@ XMSB tail_b_source run vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1  $ MS scaled to 
 XMDB tail_b runb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * balun A tail reference, a copy of i_a
-XMAA tail_a steer_drain_a vdp vdp sg13_lv_pmos w=80u l=1u ng=16  $ equal to MDA2
+XMAA tail_a steer_drain_a vdp vdp sg13_lv_pmos w=240u l=1u ng=24  $ equal to MDA2
 XMNA diode_a tail_a tail_a_source vss sg13_lv_nmos w=10u l=0.7u ng=1  $ one tail finger
 XMCA tail_a vb diode_a vss sg13_lv_nmos w=16u l=0.13u ng=4      $ equal to MCB
 XMSA tail_a_source run vss vss sg13_lv_nmos w=5.7u l=0.13u ng=1  $ equal to MSB

@@ -327,7 +327,7 @@ def draw(canvas, core, top, left, right):
     # The resistors' lower heads take the upper buses of the channel under them and
     # the tail row the lower ones, so that drops from above and below meet only on
     # the buses they share.
-    upper = block.channel(["steer_a", "steer_b", "j_source", "precharge_switch", "vctrl_mix", "mix_top", "ref_top",
+    upper = block.channel(["steer_a", "steer_b", "j_source", "precharge_switch", "vctrl_mix", "vref_steer", "mix_top", "ref_top",
                            "vss"])
     heads = ["vctrl", "vctrl_mix", "vref_steer", "steer_tail", "j_drain", "precharge_tail", "keeper_tail"]
     lower = block.resistor_row(upper, heads + [net for net in nets_of(core, TAILS + REPLICAS, "vss")

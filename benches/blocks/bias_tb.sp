@@ -12,7 +12,8 @@ rbond mid vdda 0.2
 .ends supply
 
 * each ib output ends in the diode of its receiving block
-.subckt loads ib_lna ib_vva ib_buf ib_det vss
+.subckt loads ib_lna ib_vva ib_buf ib_det keep vss
+xd5 keep keep vss vss sg13_lv_nmos w=1u l=1u ng=1
 vm1 ib_lna d1 0
 xd1 d1 d1 vss vss sg13_lv_nmos w=4u l=1u ng=1
 vm2 ib_vva d2 0
@@ -29,45 +30,45 @@ xd4 d4 d4 vss vss sg13_lv_nmos w=4u l=1u ng=1
 * settled current does not depend on the start-up circuit.
 vforce srcr 0 {vdd}
 xsr vddr srcr supply
-xbr vddr 0 vddr r1 r2 r3 r4 vbr vrefr bias
-xlr r1 r2 r3 r4 0 loads
+xbr vddr 0 vddr vddr vddr vddr r1 r2 r3 r4 kr vbr vrefr bias
+xlr r1 r2 r3 r4 kr 0 loads
 ikick 0 vbr pwl(0 0 100n 0 105n 60u 300n 60u 320n 0)
 
 * 1 us supply ramp, en follows vdda
 vfast srcf 0 pwl(0 0 {ramp_start} 0 {ramp_start+1u} {vdd})
 xsf vddf srcf supply
-xbf vddf 0 vddf f1 f2 f3 f4 vbf vreff bias
-xlf f1 f2 f3 f4 0 loads
+xbf vddf 0 vddf vddf vddf vddf f1 f2 f3 f4 kf vbf vreff bias
+xlf f1 f2 f3 f4 kf 0 loads
 
 * 1 ms supply ramp, en follows vdda
 vslow srcs 0 pwl(0 0 {ramp_start} 0 {ramp_start+1m} {vdd})
 xss vdds srcs supply
-xbs vdds 0 vdds s1 s2 s3 s4 vbs vrefs bias
-xls s1 s2 s3 s4 0 loads
+xbs vdds 0 vdds vdds vdds vdds s1 s2 s3 s4 ks vbs vrefs bias
+xls s1 s2 s3 s4 ks 0 loads
 
 * en toggle with vdda up: on, off (power-down current), on again (wake)
 vtog srct 0 {vdd}
 xst vddt srct supply
 ven ent 0 pwl(0 {vdd} {t_off} {vdd} {t_off+0.2n} 0 {t_on} 0 {t_on+0.2n} {vdd})
-xbt vddt 0 ent t1 t2 t3 t4 vbt vreft bias
-xlt t1 t2 t3 t4 0 loads
+xbt vddt 0 ent ent ent ent t1 t2 t3 t4 kt vbt vreft bias
+xlt t1 t2 t3 t4 kt 0 loads
 iripple 0 vbt dc 0 ac 1u
 
 * loop held at zero current, with and without its start-up device
 vzero srcz 0 {vdd}
 xsz vddz srcz supply
-xbz vddz 0 vddz z1 z2 z3 z4 vbz vrefz bias
-xlz z1 z2 z3 z4 0 loads
+xbz vddz 0 vddz vddz vddz vddz z1 z2 z3 z4 kz vbz vrefz bias
+xlz z1 z2 z3 z4 kz 0 loads
 vnone srcn 0 {vdd}
 xsn vddn srcn supply
-xbn vddn 0 vddn n1 n2 n3 n4 vbn vrefn bias
-xln n1 n2 n3 n4 0 loads
+xbn vddn 0 vddn vddn vddn vddn n1 n2 n3 n4 kn vbn vrefn bias
+xln n1 n2 n3 n4 kn 0 loads
 .ic v(vbr)=0 v(xbr.vbp)={vdd} v(vbz)=0 v(xbz.vbp)={vdd} v(vbn)=0 v(xbn.vbp)={vdd}
 
 * outputs held at 0.4, 0.55, 0.7 and 0.85 V
 vload srcv 0 {vdd}
 xsv vddv srcv supply
-xbv vddv 0 vddv v1 v2 v3 v4 vbv vrefv bias
+xbv vddv 0 vddv vddv vddv vddv v1 v2 v3 v4 kv vbv vrefv bias
 vl1 v1 0 0.4
 vl2 v2 0 0.55
 vl3 v3 0 0.7

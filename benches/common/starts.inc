@@ -45,23 +45,23 @@
 + v(xdut.xlna.xcore.st)={ns77} v(xdut.xlna.xcore.t2)={ns78} v(xdut.xlna.xcore.vcr)={ns79} v(xdut.xlna.xcore.xs)={ns80}
 + v(xdut.xlna.xcore.xrs)={ns81} v(xdut.xlna.xcore.vcs)={ns82} v(xdut.xlna.xcore.xsen)={ns83} v(xdut.xlna.xcore.sd)={ns84}
 + v(xdut.xlna.xcore.vcrs)={ns85} v(xdut.vout_p)={ns86} v(xdut.vout_n)={ns87} v(xdut.xvva.in_ac)={ns88}
-+ v(xdut.xvva.xcore.tail_enable)={ns89} v(xdut.xvva.xcore.xbb_tail_source)={ns90} v(xdut.xvva.xcore.xbb_tail4)={ns91} v(xdut.xvva.xcore.precharge_source)={ns92}
-+ v(xdut.xvva.xcore.pgate)={ns93} v(xdut.xvva.xcore.vdp)={ns94} v(xdut.xvva.xcore.xba_tail4)={ns95} v(xdut.xvva.xcore.xba_tail_source)={ns96}
-+ v(xdut.xvva.xcore.copy_source_b)={ns97} v(xdut.xvva.xcore.steer_drain_b)={ns98} v(xdut.xvva.xcore.tail_b)={ns99} v(xdut.xvva.xcore.pj_bias)={ns100}
-+ v(xdut.xvva.xcore.vref_steer)={ns101} v(xdut.xvva.xcore.j_source)={ns102} v(xdut.xvva.xcore.diode_b)={ns103} v(xdut.xvva.xcore.tail_a)={ns104}
-+ v(xdut.xvva.xcore.steer_drain_a)={ns105} v(xdut.xvva.xcore.steer_switch)={ns106} v(xdut.xvva.xcore.mirror_gate)={ns107} v(xdut.xvva.xcore.steer_tail)={ns108}
-+ v(xdut.xvva.xcore.ref_8)={ns109} v(xdut.xvva.xcore.ref_7)={ns110} v(xdut.xvva.xcore.xbb_tail6)={ns111} v(xdut.xvva.xcore.replica_tail)={ns112}
-+ v(xdut.xvva.xcore.runb)={ns113} v(xdut.xvva.xcore.p0_drain)={ns114} v(xdut.xvva.xcore.vrefp)={ns115} v(xdut.xvva.xcore.xba_tail6)={ns116}
-+ v(xdut.xvva.xcore.diode_a)={ns117} v(xdut.xvva.xcore.run)={ns118} v(xdut.xvva.xcore.steer_b)={ns119} v(xdut.xvva.xcore.steer_a)={ns120}
-+ v(xdut.xvva.xcore.vctrl_mix)={ns121} v(xdut.xvva.xcore.steer_source_b)={ns122} v(xdut.xvva.xcore.prechargeb)={ns123} v(xdut.xvva.xcore.keeper_tail)={ns124}
-+ v(xdut.xvva.xcore.j_switch)={ns125} v(xdut.xvva.xcore.j_drain)={ns126} v(xdut.xvva.xcore.ref_6)={ns127} v(xdut.xvva.xcore.replica_switch)={ns128}
-+ v(xdut.xvva.xcore.precharge_switch)={ns129} v(xdut.xvva.xcore.tail_b_source)={ns130} v(xdut.xvva.xcore.mirror_in)={ns131} v(xdut.xvva.xcore.tail_a_source)={ns132}
-+ v(xdut.xvva.xcore.precharge_tail)={ns133} v(xdut.xvva.xcore.ref_4)={ns134} v(xdut.xvva.xcore.ref_10)={ns135} v(xdut.xvva.xcore.ref_11)={ns136}
-+ v(xdut.xvva.xcore.mirror_out)={ns137} v(xdut.xvva.xcore.run_mid)={ns138} v(xdut.xvva.xcore.reference_low)={ns139} v(xdut.xvva.xcore.ref_9)={ns140}
-+ v(xdut.xvva.xcore.ref_top)={ns141} v(xdut.xvva.xcore.mix_b2)={ns142} v(xdut.xvva.xcore.mix_c2)={ns143} v(xdut.xvva.xcore.mix_c1)={ns144}
-+ v(xdut.xvva.xcore.mix_a1)={ns145} v(xdut.xvva.xcore.mix_top)={ns146} v(xdut.xvva.xcore.mix_c5)={ns147} v(xdut.xvva.xcore.ref_1)={ns148}
-+ v(xdut.xvva.xcore.mix_c4)={ns149} v(xdut.xvva.xcore.mix_b1)={ns150} v(xdut.xvva.xcore.mix_c3)={ns151} v(xdut.xvva.xcore.ref_3)={ns152}
-+ v(xdut.xvva.xcore.ref_2)={ns153} v(xdut.xbuf.enb)={ns154} v(xdut.xbuf.invm)={ns155} v(xdut.xbuf.vtop)={ns156}
++ v(xdut.xvva.xcore.tail_enable)={ns89} v(xdut.xvva.xcore.xbb_tail_source)={ns90} v(xdut.xvva.xcore.xbb_tail4)={ns91} v(xdut.xvva.xcore.xba_tail4)={ns92}
++ v(xdut.xvva.xcore.xba_tail_source)={ns93} v(xdut.xvva.xcore.vdp)={ns94} v(xdut.xvva.xcore.pgate)={ns95} v(xdut.xvva.xcore.precharge_source)={ns96}
++ v(xdut.xvva.xcore.precharge_tail)={ns97} v(xdut.xvva.xcore.steer_drain_b)={ns98} v(xdut.xvva.xcore.vctrl_mix)={ns99} v(xdut.xvva.xcore.steer_b)={ns100}
++ v(xdut.xvva.xcore.p0_drain)={ns101} v(xdut.xvva.xcore.tail_a)={ns102} v(xdut.xvva.xcore.steer_drain_a)={ns103} v(xdut.xvva.xcore.vref_steer)={ns104}
++ v(xdut.xvva.xcore.steer_a)={ns105} v(xdut.xvva.xcore.copy_source_b)={ns106} v(xdut.xvva.xcore.tail_b)={ns107} v(xdut.xvva.xcore.xbb_tail6)={ns108}
++ v(xdut.xvva.xcore.runb)={ns109} v(xdut.xvva.xcore.run_mid)={ns110} v(xdut.xvva.xcore.steer_source_b)={ns111} v(xdut.xvva.xcore.xba_tail6)={ns112}
++ v(xdut.xvva.xcore.prechargeb)={ns113} v(xdut.xvva.xcore.pj_bias)={ns114} v(xdut.xvva.xcore.vrefp)={ns115} v(xdut.xvva.xcore.ref_10)={ns116}
++ v(xdut.xvva.xcore.ref_9)={ns117} v(xdut.xvva.xcore.j_source)={ns118} v(xdut.xvva.xcore.ref_top)={ns119} v(xdut.xvva.xcore.mirror_gate)={ns120}
++ v(xdut.xvva.xcore.mirror_in)={ns121} v(xdut.xvva.xcore.diode_b)={ns122} v(xdut.xvva.xcore.steer_tail)={ns123} v(xdut.xvva.xcore.steer_switch)={ns124}
++ v(xdut.xvva.xcore.precharge_switch)={ns125} v(xdut.xvva.xcore.j_drain)={ns126} v(xdut.xvva.xcore.j_switch)={ns127} v(xdut.xvva.xcore.mirror_out)={ns128}
++ v(xdut.xvva.xcore.replica_switch)={ns129} v(xdut.xvva.xcore.run)={ns130} v(xdut.xvva.xcore.ref_8)={ns131} v(xdut.xvva.xcore.mix_b2)={ns132}
++ v(xdut.xvva.xcore.keeper_tail)={ns133} v(xdut.xvva.xcore.replica_tail)={ns134} v(xdut.xvva.xcore.mix_c2)={ns135} v(xdut.xvva.xcore.mix_c1)={ns136}
++ v(xdut.xvva.xcore.mix_a1)={ns137} v(xdut.xvva.xcore.diode_a)={ns138} v(xdut.xvva.xcore.tail_a_source)={ns139} v(xdut.xvva.xcore.mix_top)={ns140}
++ v(xdut.xvva.xcore.ref_11)={ns141} v(xdut.xvva.xcore.mix_c5)={ns142} v(xdut.xvva.xcore.ref_1)={ns143} v(xdut.xvva.xcore.reference_low)={ns144}
++ v(xdut.xvva.xcore.mix_c4)={ns145} v(xdut.xvva.xcore.mix_b1)={ns146} v(xdut.xvva.xcore.mix_c3)={ns147} v(xdut.xvva.xcore.ref_4)={ns148}
++ v(xdut.xvva.xcore.ref_3)={ns149} v(xdut.xvva.xcore.ref_2)={ns150} v(xdut.xvva.xcore.ref_7)={ns151} v(xdut.xvva.xcore.ref_6)={ns152}
++ v(xdut.xvva.xcore.tail_b_source)={ns153} v(xdut.xbuf.enb)={ns154} v(xdut.xbuf.invm)={ns155} v(xdut.xbuf.vtop)={ns156}
 + v(xdut.xbuf.vc)={ns157} v(xdut.xbuf.vstk)={ns158} v(xdut.xbuf.vsw)={ns159} v(xdut.xbuf.dd)={ns160}
 + v(xdut.xbuf.dsw)={ns161} v(xdut.xbuf.vg)={ns162} v(xdut.xbuf.gp)={ns163} v(xdut.xbuf.gn)={ns164}
 + v(xdut.xbuf.tsp)={ns165} v(xdut.xbuf.tsn)={ns166} v(xdut.det)={ns167} v(xdut.det_ref)={ns168}
