@@ -12,7 +12,9 @@ The input stage is a common-gate LNA whose matching device has its
 transconductance raised by a local common-source feedback transistor
 (gm-boosting), with a common-source path that cancels the matching device's
 channel noise at the combiner. A voltage-variable attenuator (VVA) follows,
-made of two active baluns whose cross-connected outputs subtract, and two
+made of two active baluns whose cross-connected outputs subtract. One tail
+current is steered between the two baluns by vctrl, so the supply power does
+not change with the gain, and the null sits at a resistor ratio of vdda. Two
 source followers drive the next stage (300 fF on each output). A beta
 multiplier biases every block, and a small controller loads a serial test
 register and sequences the power-up.
@@ -26,7 +28,7 @@ Block diagram
    rf_in -||-- X --[LNA]-- lna_out --[VVA: balun A - balun B]-- vout_p/n --[buffer]-- out_p/n
           Cdc                                  ^ vctrl                          |
    [bias: beta multiplier] -> ib, vb    [ctrl] -> bias_en, rf_en,         [detector]--[mux]-- test
-                                                  det_en, mux_en, mux_sel
+                                                  precharge, det_en, mux_en, mux_sel
 
 Gain is the voltage gain v(vout_p, vout_n)/v(rf_in), from the input pin
 where S11 is measured to the VVA's differential output loaded by the buffer.
@@ -81,6 +83,27 @@ Pins
    * - vss
      - supply
      - ground
+
+The controller drives the analog blocks through their own input buffers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - signal
+     - what it runs
+   * - bias_en
+     - the beta multiplier and its mirrors; rises with en, held by keep_bias
+   * - precharge
+     - from the synchronised en until rf_en rises: the LNA, the VVA's mirrors
+       and steering, and a second vb replica, together with the bias outputs
+       that feed them
+   * - rf_en
+     - the LNA, the VVA (its balun tails through a 20 ns ramp) and the buffer
+   * - det_en
+     - the detector and its bias output
+   * - mux_en, mux_sel
+     - the test mux and its vdda / 2 divider
 
 Test register
 -------------

@@ -374,6 +374,20 @@ The first operating point failed at ss_cold
   low while the VVA sleeps. In standby it pulls vb about 50 mV below the
   keeper's level, which the precharge replica takes back in about 10 ns.
 
+MQB at 19 mV of margin at ss_hot
+  At the null MJB's drop and MDB2's V_SG left MQB 18.7 mV over V_dsat at
+  ss_hot and 19.4 mV at ff, 1.08 V, 85 C (op bench, extracted core, the
+  first whole run after the steering). MDA2, MDB2 and their copies went from
+  80 to 240 um, which lowers their V_SG by about 45 mV in weak inversion. The
+  VVA's smallest margin is now 73 mV (ss_hot) and 78 mV (ff at 1.08 V).
+
+The first planted divider fault did not build
+  The fault drew one divider unit twice as long, and the layout script
+  refuses unequal units, so signoff counted a failed build and no catch. A
+  unit drawn at the wrong length is a slip the script itself stops. The
+  planted fault is now the steering reference tapped one unit low (6/12 of
+  vdda), which draws cleanly and moves the null to about vdda / 3.
+
 Bias and buffer
 ---------------
 
@@ -744,6 +758,19 @@ Signal nets far above the wire estimates
 
 Benches and tools
 -----------------
+
+The ac bench's nodeset list went stale with the new core
+  The list of nets that the ac bench starts from had been written by hand,
+  and the steering removed or renamed a dozen of the VVA's nets. It is now
+  written from the top level's schematic and the extracted core by
+  benches/start_nets.py (``make starts``), and a test checks it against the
+  extracted core that ``make extract`` builds.
+
+The stability and startup decks stopped on the bias block's new ports
+  Both instance the bias block and the VVA directly, and the first whole run
+  after the steering gave no value for boost_loop_stability and
+  bias_startup ("too few parameters"). Their instances take the output
+  enables and the keeper port now, with every output enabled.
 
 The lumped inductor was dropped from the netlist
   A subcircuit of our own named ``inductor`` never reached the simulation
