@@ -29,13 +29,10 @@ set start_nets = ( $start_nets xdut.xvva.xcore.xbb_tail4 xdut.xvva.xcore.xba_tai
 set start_nets = ( $start_nets xdut.xvva.xcore.precharge_tail xdut.xvva.xcore.steer_drain_b xdut.xvva.xcore.vctrl_mix xdut.xvva.xcore.steer_b xdut.xvva.xcore.p0_drain xdut.xvva.xcore.tail_a )
 set start_nets = ( $start_nets xdut.xvva.xcore.steer_drain_a xdut.xvva.xcore.vref_steer xdut.xvva.xcore.steer_a xdut.xvva.xcore.copy_source_b xdut.xvva.xcore.tail_b xdut.xvva.xcore.xbb_tail6 )
 set start_nets = ( $start_nets xdut.xvva.xcore.runb xdut.xvva.xcore.run_mid xdut.xvva.xcore.steer_source_b xdut.xvva.xcore.xba_tail6 xdut.xvva.xcore.prechargeb xdut.xvva.xcore.pj_bias )
-set start_nets = ( $start_nets xdut.xvva.xcore.vrefp xdut.xvva.xcore.ref_10 xdut.xvva.xcore.ref_9 xdut.xvva.xcore.j_source xdut.xvva.xcore.ref_top xdut.xvva.xcore.mirror_gate )
-set start_nets = ( $start_nets xdut.xvva.xcore.mirror_in xdut.xvva.xcore.diode_b xdut.xvva.xcore.steer_tail xdut.xvva.xcore.steer_switch xdut.xvva.xcore.precharge_switch xdut.xvva.xcore.j_drain )
-set start_nets = ( $start_nets xdut.xvva.xcore.j_switch xdut.xvva.xcore.mirror_out xdut.xvva.xcore.replica_switch xdut.xvva.xcore.run xdut.xvva.xcore.ref_8 xdut.xvva.xcore.mix_b2 )
-set start_nets = ( $start_nets xdut.xvva.xcore.keeper_tail xdut.xvva.xcore.replica_tail xdut.xvva.xcore.mix_c2 xdut.xvva.xcore.mix_c1 xdut.xvva.xcore.mix_a1 xdut.xvva.xcore.diode_a )
-set start_nets = ( $start_nets xdut.xvva.xcore.tail_a_source xdut.xvva.xcore.mix_top xdut.xvva.xcore.ref_11 xdut.xvva.xcore.mix_c5 xdut.xvva.xcore.ref_1 xdut.xvva.xcore.reference_low )
-set start_nets = ( $start_nets xdut.xvva.xcore.mix_c4 xdut.xvva.xcore.mix_b1 xdut.xvva.xcore.mix_c3 xdut.xvva.xcore.ref_4 xdut.xvva.xcore.ref_3 xdut.xvva.xcore.ref_2 )
-set start_nets = ( $start_nets xdut.xvva.xcore.ref_7 xdut.xvva.xcore.ref_6 xdut.xvva.xcore.tail_b_source xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop )
+set start_nets = ( $start_nets xdut.xvva.xcore.vrefp xdut.xvva.xcore.j_source xdut.xvva.xcore.ref_top xdut.xvva.xcore.mirror_gate xdut.xvva.xcore.mirror_in xdut.xvva.xcore.diode_b )
+set start_nets = ( $start_nets xdut.xvva.xcore.steer_tail xdut.xvva.xcore.steer_switch xdut.xvva.xcore.precharge_switch xdut.xvva.xcore.j_drain xdut.xvva.xcore.j_switch xdut.xvva.xcore.mirror_out )
+set start_nets = ( $start_nets xdut.xvva.xcore.replica_switch xdut.xvva.xcore.run xdut.xvva.xcore.keeper_tail xdut.xvva.xcore.replica_tail xdut.xvva.xcore.diode_a xdut.xvva.xcore.tail_a_source )
+set start_nets = ( $start_nets xdut.xvva.xcore.mix_top xdut.xvva.xcore.reference_low xdut.xvva.xcore.tail_b_source xdut.xbuf.enb xdut.xbuf.invm xdut.xbuf.vtop )
 set start_nets = ( $start_nets xdut.xbuf.vc xdut.xbuf.vstk xdut.xbuf.vsw xdut.xbuf.dd xdut.xbuf.dsw xdut.xbuf.vg )
 set start_nets = ( $start_nets xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.tsp xdut.xbuf.tsn xdut.det xdut.det_ref )
 set start_nets = ( $start_nets xdut.xdet.enb xdut.xdet.nbs xdut.xdet.inp_g xdut.xdet.inn_g xdut.xdet.ref_g xdut.xdet.sdet )

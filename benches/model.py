@@ -29,8 +29,8 @@ import noise_shares  # noqa: E402
 import op  # noqa: E402
 
 FREQUENCIES = "lin 22 0.4G 2.5G"
-VCTRL_STEP = 0.01
-VCTRL_MAX = 1.0
+VCTRL_STEP = 0.02
+VCTRL_MAX = 0.8
 LOSS_DB = 20.0
 SUPPLY_CELLS = 8
 

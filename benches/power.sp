@@ -22,7 +22,9 @@ vsel2 mux_sel2 0 0
 .control
 set num_threads=1
 save i(vsup_a) i(vsup_d) v(vdda_pin)
-tran 50p 1800n
+* Only settled averages are read, so the step may grow to 1 ns; held to 50 ps
+* the record took 12 minutes in a loaded CI run.
+tran 50p 1800n 0 1n
 meas tran ia avg i(vsup_a) from=500n to=600n
 meas tran vs avg v(vdda_pin) from=500n to=600n
 let power_mw = -ia * vs * 1e3

@@ -22,6 +22,10 @@ EXTRACTED_CELLS = ["lna_core", "vva_core"]
 FIXTURE_NETS = ["vdda_w", "vdda", "vddd_w", "vddd", "vss", "vss_w", "rf_in", "out_p", "out_n", "test"]
 # nets that Magic names after their place, which move with every layout change
 PLACE_NAME = re.compile(r"^(net_|a_\d|\$)")
+# the steering dividers' inner nodes, which the resistors settle at once; a
+# planted fault that moves a tap renames them, and a nodeset on a missing net
+# stops ngspice
+DIVIDER_NODE = re.compile(r"^(ref_\d+|mix_[abc]\d+)$")
 PER_LINE = 6
 
 
@@ -38,7 +42,7 @@ def nets(cells, name, prefix, mapping):
         model = terminals[-1].lower()
         for terminal in terminals[:-1]:
             net = terminal.lower()
-            if net in mapping or net == "0" or PLACE_NAME.match(net):
+            if net in mapping or net == "0" or PLACE_NAME.match(net) or DIVIDER_NODE.match(net):
                 continue
             flat = f"{prefix}{net}"
             if flat not in found:

@@ -21,8 +21,7 @@
 + ns171=0 ns172=0 ns173=0 ns174=0 ns175=0 ns176=0 ns177=0 ns178=0 ns179=0 ns180=0 ns181=0 ns182=0 ns183=0
 + ns184=0 ns185=0 ns186=0 ns187=0 ns188=0 ns189=0 ns190=0 ns191=0 ns192=0 ns193=0 ns194=0 ns195=0 ns196=0
 + ns197=0 ns198=0 ns199=0 ns200=0 ns201=0 ns202=0 ns203=0 ns204=0 ns205=0 ns206=0 ns207=0 ns208=0 ns209=0
-+ ns210=0 ns211=0 ns212=0 ns213=0 ns214=0 ns215=0 ns216=0 ns217=0 ns218=0 ns219=0 ns220=0 ns221=0 ns222=0
-+ ns223=0 ns224=0 ns225=0 ns226=0 ns227=0 ns228=0 ns229=0 ns230=0 ns231=0 ns232=0 ns233=0
++ ns210=0 ns211=0 ns212=0 ns213=0 ns214=0 ns215=0
 .nodeset v(vdda_w)={ns1} v(vdda)={ns2} v(vddd_w)={ns3} v(vddd)={ns4}
 + v(vss)={ns5} v(vss_w)={ns6} v(rf_in)={ns7} v(out_p)={ns8}
 + v(out_n)={ns9} v(test)={ns10} v(xdut.bias_on)={ns11} v(xdut.xib.ab)={ns12}
@@ -51,34 +50,29 @@
 + v(xdut.xvva.xcore.p0_drain)={ns101} v(xdut.xvva.xcore.tail_a)={ns102} v(xdut.xvva.xcore.steer_drain_a)={ns103} v(xdut.xvva.xcore.vref_steer)={ns104}
 + v(xdut.xvva.xcore.steer_a)={ns105} v(xdut.xvva.xcore.copy_source_b)={ns106} v(xdut.xvva.xcore.tail_b)={ns107} v(xdut.xvva.xcore.xbb_tail6)={ns108}
 + v(xdut.xvva.xcore.runb)={ns109} v(xdut.xvva.xcore.run_mid)={ns110} v(xdut.xvva.xcore.steer_source_b)={ns111} v(xdut.xvva.xcore.xba_tail6)={ns112}
-+ v(xdut.xvva.xcore.prechargeb)={ns113} v(xdut.xvva.xcore.pj_bias)={ns114} v(xdut.xvva.xcore.vrefp)={ns115} v(xdut.xvva.xcore.ref_10)={ns116}
-+ v(xdut.xvva.xcore.ref_9)={ns117} v(xdut.xvva.xcore.j_source)={ns118} v(xdut.xvva.xcore.ref_top)={ns119} v(xdut.xvva.xcore.mirror_gate)={ns120}
-+ v(xdut.xvva.xcore.mirror_in)={ns121} v(xdut.xvva.xcore.diode_b)={ns122} v(xdut.xvva.xcore.steer_tail)={ns123} v(xdut.xvva.xcore.steer_switch)={ns124}
-+ v(xdut.xvva.xcore.precharge_switch)={ns125} v(xdut.xvva.xcore.j_drain)={ns126} v(xdut.xvva.xcore.j_switch)={ns127} v(xdut.xvva.xcore.mirror_out)={ns128}
-+ v(xdut.xvva.xcore.replica_switch)={ns129} v(xdut.xvva.xcore.run)={ns130} v(xdut.xvva.xcore.ref_8)={ns131} v(xdut.xvva.xcore.mix_b2)={ns132}
-+ v(xdut.xvva.xcore.keeper_tail)={ns133} v(xdut.xvva.xcore.replica_tail)={ns134} v(xdut.xvva.xcore.mix_c2)={ns135} v(xdut.xvva.xcore.mix_c1)={ns136}
-+ v(xdut.xvva.xcore.mix_a1)={ns137} v(xdut.xvva.xcore.diode_a)={ns138} v(xdut.xvva.xcore.tail_a_source)={ns139} v(xdut.xvva.xcore.mix_top)={ns140}
-+ v(xdut.xvva.xcore.ref_11)={ns141} v(xdut.xvva.xcore.mix_c5)={ns142} v(xdut.xvva.xcore.ref_1)={ns143} v(xdut.xvva.xcore.reference_low)={ns144}
-+ v(xdut.xvva.xcore.mix_c4)={ns145} v(xdut.xvva.xcore.mix_b1)={ns146} v(xdut.xvva.xcore.mix_c3)={ns147} v(xdut.xvva.xcore.ref_4)={ns148}
-+ v(xdut.xvva.xcore.ref_3)={ns149} v(xdut.xvva.xcore.ref_2)={ns150} v(xdut.xvva.xcore.ref_7)={ns151} v(xdut.xvva.xcore.ref_6)={ns152}
-+ v(xdut.xvva.xcore.tail_b_source)={ns153} v(xdut.xbuf.enb)={ns154} v(xdut.xbuf.invm)={ns155} v(xdut.xbuf.vtop)={ns156}
-+ v(xdut.xbuf.vc)={ns157} v(xdut.xbuf.vstk)={ns158} v(xdut.xbuf.vsw)={ns159} v(xdut.xbuf.dd)={ns160}
-+ v(xdut.xbuf.dsw)={ns161} v(xdut.xbuf.vg)={ns162} v(xdut.xbuf.gp)={ns163} v(xdut.xbuf.gn)={ns164}
-+ v(xdut.xbuf.tsp)={ns165} v(xdut.xbuf.tsn)={ns166} v(xdut.det)={ns167} v(xdut.det_ref)={ns168}
-+ v(xdut.xdet.enb)={ns169} v(xdut.xdet.nbs)={ns170} v(xdut.xdet.inp_g)={ns171} v(xdut.xdet.inn_g)={ns172}
-+ v(xdut.xdet.ref_g)={ns173} v(xdut.xdet.sdet)={ns174} v(xdut.xdet.st1)={ns175} v(xdut.xdet.sref)={ns176}
-+ v(xdut.xdet.st2)={ns177} v(xdut.x_sense)={ns178} v(xdut.vcm)={ns179} v(xdut.vhalf)={ns180}
-+ v(xdut.vh_sw)={ns181} v(xdut.xmux.sel0b)={ns182} v(xdut.xmux.sel1b)={ns183} v(xdut.xmux.sel2b)={ns184}
-+ v(xdut.xmux.off0)={ns185} v(xdut.xmux.xd0.n1)={ns186} v(xdut.xmux.xd0.n2)={ns187} v(xdut.xmux.xd0.n3)={ns188}
-+ v(xdut.xmux.on0)={ns189} v(xdut.xmux.off1)={ns190} v(xdut.xmux.xd1.n1)={ns191} v(xdut.xmux.xd1.n2)={ns192}
-+ v(xdut.xmux.xd1.n3)={ns193} v(xdut.xmux.on1)={ns194} v(xdut.xmux.off2)={ns195} v(xdut.xmux.xd2.n1)={ns196}
-+ v(xdut.xmux.xd2.n2)={ns197} v(xdut.xmux.xd2.n3)={ns198} v(xdut.xmux.on2)={ns199} v(xdut.xmux.off3)={ns200}
-+ v(xdut.xmux.xd3.n1)={ns201} v(xdut.xmux.xd3.n2)={ns202} v(xdut.xmux.xd3.n3)={ns203} v(xdut.xmux.on3)={ns204}
-+ v(xdut.xmux.off4)={ns205} v(xdut.xmux.xd4.n1)={ns206} v(xdut.xmux.xd4.n2)={ns207} v(xdut.xmux.xd4.n3)={ns208}
-+ v(xdut.xmux.on4)={ns209} v(xdut.xmux.off5)={ns210} v(xdut.xmux.xd5.n1)={ns211} v(xdut.xmux.xd5.n2)={ns212}
-+ v(xdut.xmux.xd5.n3)={ns213} v(xdut.xmux.on5)={ns214} v(xdut.xmux.off6)={ns215} v(xdut.xmux.xd6.n1)={ns216}
-+ v(xdut.xmux.xd6.n2)={ns217} v(xdut.xmux.xd6.n3)={ns218} v(xdut.xmux.on6)={ns219} v(xdut.xmux.off7)={ns220}
-+ v(xdut.xmux.xd7.n1)={ns221} v(xdut.xmux.xd7.n2)={ns222} v(xdut.xmux.xd7.n3)={ns223} v(xdut.xmux.on7)={ns224}
-+ v(xdut.xd1.mid)={ns225} v(xdut.xd2.mid)={ns226} v(xdut.xd3.mid)={ns227} v(xdut.xd4.mid)={ns228}
-+ v(xdut.xd5.mid)={ns229} v(xdut.xd6.mid)={ns230} v(xdut.xd7.mid)={ns231} v(xdut.xd8.mid)={ns232}
-+ v(xdut.xdd1.mid)={ns233}
++ v(xdut.xvva.xcore.prechargeb)={ns113} v(xdut.xvva.xcore.pj_bias)={ns114} v(xdut.xvva.xcore.vrefp)={ns115} v(xdut.xvva.xcore.j_source)={ns116}
++ v(xdut.xvva.xcore.ref_top)={ns117} v(xdut.xvva.xcore.mirror_gate)={ns118} v(xdut.xvva.xcore.mirror_in)={ns119} v(xdut.xvva.xcore.diode_b)={ns120}
++ v(xdut.xvva.xcore.steer_tail)={ns121} v(xdut.xvva.xcore.steer_switch)={ns122} v(xdut.xvva.xcore.precharge_switch)={ns123} v(xdut.xvva.xcore.j_drain)={ns124}
++ v(xdut.xvva.xcore.j_switch)={ns125} v(xdut.xvva.xcore.mirror_out)={ns126} v(xdut.xvva.xcore.replica_switch)={ns127} v(xdut.xvva.xcore.run)={ns128}
++ v(xdut.xvva.xcore.keeper_tail)={ns129} v(xdut.xvva.xcore.replica_tail)={ns130} v(xdut.xvva.xcore.diode_a)={ns131} v(xdut.xvva.xcore.tail_a_source)={ns132}
++ v(xdut.xvva.xcore.mix_top)={ns133} v(xdut.xvva.xcore.reference_low)={ns134} v(xdut.xvva.xcore.tail_b_source)={ns135} v(xdut.xbuf.enb)={ns136}
++ v(xdut.xbuf.invm)={ns137} v(xdut.xbuf.vtop)={ns138} v(xdut.xbuf.vc)={ns139} v(xdut.xbuf.vstk)={ns140}
++ v(xdut.xbuf.vsw)={ns141} v(xdut.xbuf.dd)={ns142} v(xdut.xbuf.dsw)={ns143} v(xdut.xbuf.vg)={ns144}
++ v(xdut.xbuf.gp)={ns145} v(xdut.xbuf.gn)={ns146} v(xdut.xbuf.tsp)={ns147} v(xdut.xbuf.tsn)={ns148}
++ v(xdut.det)={ns149} v(xdut.det_ref)={ns150} v(xdut.xdet.enb)={ns151} v(xdut.xdet.nbs)={ns152}
++ v(xdut.xdet.inp_g)={ns153} v(xdut.xdet.inn_g)={ns154} v(xdut.xdet.ref_g)={ns155} v(xdut.xdet.sdet)={ns156}
++ v(xdut.xdet.st1)={ns157} v(xdut.xdet.sref)={ns158} v(xdut.xdet.st2)={ns159} v(xdut.x_sense)={ns160}
++ v(xdut.vcm)={ns161} v(xdut.vhalf)={ns162} v(xdut.vh_sw)={ns163} v(xdut.xmux.sel0b)={ns164}
++ v(xdut.xmux.sel1b)={ns165} v(xdut.xmux.sel2b)={ns166} v(xdut.xmux.off0)={ns167} v(xdut.xmux.xd0.n1)={ns168}
++ v(xdut.xmux.xd0.n2)={ns169} v(xdut.xmux.xd0.n3)={ns170} v(xdut.xmux.on0)={ns171} v(xdut.xmux.off1)={ns172}
++ v(xdut.xmux.xd1.n1)={ns173} v(xdut.xmux.xd1.n2)={ns174} v(xdut.xmux.xd1.n3)={ns175} v(xdut.xmux.on1)={ns176}
++ v(xdut.xmux.off2)={ns177} v(xdut.xmux.xd2.n1)={ns178} v(xdut.xmux.xd2.n2)={ns179} v(xdut.xmux.xd2.n3)={ns180}
++ v(xdut.xmux.on2)={ns181} v(xdut.xmux.off3)={ns182} v(xdut.xmux.xd3.n1)={ns183} v(xdut.xmux.xd3.n2)={ns184}
++ v(xdut.xmux.xd3.n3)={ns185} v(xdut.xmux.on3)={ns186} v(xdut.xmux.off4)={ns187} v(xdut.xmux.xd4.n1)={ns188}
++ v(xdut.xmux.xd4.n2)={ns189} v(xdut.xmux.xd4.n3)={ns190} v(xdut.xmux.on4)={ns191} v(xdut.xmux.off5)={ns192}
++ v(xdut.xmux.xd5.n1)={ns193} v(xdut.xmux.xd5.n2)={ns194} v(xdut.xmux.xd5.n3)={ns195} v(xdut.xmux.on5)={ns196}
++ v(xdut.xmux.off6)={ns197} v(xdut.xmux.xd6.n1)={ns198} v(xdut.xmux.xd6.n2)={ns199} v(xdut.xmux.xd6.n3)={ns200}
++ v(xdut.xmux.on6)={ns201} v(xdut.xmux.off7)={ns202} v(xdut.xmux.xd7.n1)={ns203} v(xdut.xmux.xd7.n2)={ns204}
++ v(xdut.xmux.xd7.n3)={ns205} v(xdut.xmux.on7)={ns206} v(xdut.xd1.mid)={ns207} v(xdut.xd2.mid)={ns208}
++ v(xdut.xd3.mid)={ns209} v(xdut.xd4.mid)={ns210} v(xdut.xd5.mid)={ns211} v(xdut.xd6.mid)={ns212}
++ v(xdut.xd7.mid)={ns213} v(xdut.xd8.mid)={ns214} v(xdut.xdd1.mid)={ns215}
