@@ -33,11 +33,14 @@ rf_in -L-||- X --[lna]-- lna_out --[vva: balun A - balun B]-- vout_p/n --[buffer
 | ctrl | rtl/ctrl.sv | serial test-mode register and enable sequencer |
 
 Gain is v(vout_p, vout_n)/v(rf_in), from the input pin where S11 is measured to
-the VVA output loaded by the buffer. vctrl = 0 V gives maximum gain, and the gain
-falls monotonically to the null at v_null. Past it, at vctrl = 1.0 V, the gain
-is 26.0 to 27.3 dB below maximum over the four corners. v_null is 0.70 V at tt
-and 0.62 to 0.80 V over the four corners (the ac bench of the sign-off run
-below, extracted core).
+the VVA output loaded by the buffer. One VVA tail current is steered between
+the two baluns, so the supply power does not depend on the gain setting.
+vctrl = 0 V gives maximum gain, and the gain falls monotonically to the null
+at v_null, where both baluns carry the same current. v_null sits at 0.513 to
+0.518 of vdda over the four corners (0.618 V at tt) and at 0.500 to 0.524 of
+vdda over 40 mismatch samples. Past it a clamp holds balun B's share at 0.52,
+and every step of vctrl up to 1.2 V stays 25.7 dB or more below maximum
+(ac bench of the sign-off run below, extracted core).
 
 ## Results
 
@@ -53,35 +56,42 @@ build/signoff/lnvga/spec/table.md after a run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 18.4 | 16.1 | 15.5 | 19.6 | ac |
-| gain control range at 1 GHz (dB) | >= 30 | 57.7 | 56.6 | 56.6 | 58.9 | ac |
-| same, worst of 10 mismatch samples (dB) | >= 30 | 50.5 | 37.2 | 49.4 | 53.3 | ac |
-| gain control range at 402 MHz (dB) | >= 30 | 65.5 | 64.4 | 64.4 | 66.7 | ac |
-| same, worst of 10 mismatch samples (dB) | >= 30 | 58.4 | 37.6 | 57.1 | 61.0 | ac |
-| gain control range at 2.45 GHz (dB) | >= 30 | 51.0 | 50.2 | 50.1 | 51.9 | ac |
-| same, worst of 10 mismatch samples (dB) | >= 30 | 43.4 | 36.0 | 42.2 | 46.1 | ac |
-| worst S11 over the band and vctrl (dB) | <= -7 | -14.1 | -11.2 | -11.0 | -14.5 | ac |
-| noise figure at 1 GHz (dB) | <= 5 | 3.40 | 3.25 | 4.18 | 3.70 | noise |
-| largest noise figure from 0.4 to 2.5 GHz (dB) | <= 5 | 4.20 | 4.26 | **5.31** | 4.84 | noise |
-| 402 MHz gain in transient (dB) | >= 12 | 18.9 | 17.9 | 17.3 | 19.6 | chain |
-| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 363 | 383 | 380 | 373 | chain |
-| wake from keep_bias standby, max gain (ns) | none | 253 | 273 | 270 | 236 | chain |
-| analog supply current in keep_bias standby (uA) | none | 367 | 276 | 322 | 492 | chain |
-| supply power at maximum gain (mW) | <= 24 | 22.9 | | | | power |
-| power-down current (uA) | <= 10 | | | | 3.6 | powerdown |
+| gain, lowest from 0.4 to 2.5 GHz (dB) | >= 12 | 18.1 | 15.7 | 15.1 | 19.3 | ac |
+| gain control range at 1 GHz (dB) | >= 30 | 57.2 | 56.3 | 56.0 | 58.1 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 50.4 | 48.3 | 48.6 | 52.5 | ac |
+| gain control range at 402 MHz (dB) | >= 30 | 64.9 | 63.8 | 63.5 | 65.9 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 58.2 | 56.0 | 56.3 | 60.4 | ac |
+| gain control range at 2.45 GHz (dB) | >= 30 | 51.6 | 51.6 | 51.4 | 51.8 | ac |
+| same, worst of 10 mismatch samples (dB) | >= 30 | 43.8 | 42.1 | 42.5 | 45.6 | ac |
+| null position v_null / vdda | 0.49 to 0.55 | 0.515 | 0.513 | 0.518 | 0.516 | ac |
+| same, 10 mismatch samples | 0.49 to 0.55 | 0.502 to 0.523 | 0.500 to 0.524 | 0.504 to 0.524 | 0.505 to 0.521 | ac |
+| far branch, lowest depth below maximum past the null (dB) | >= 20 | 27.1 | 27.9 | 26.5 | 25.7 | ac |
+| balun B's share f at vctrl = 0 | none | 0.0006 | 0.0002 | 0.0040 | 0.0040 | op |
+| worst S11 over the band and vctrl (dB) | <= -7 | -14.0 | -11.2 | -11.0 | -14.8 | ac |
+| noise figure at 1 GHz (dB) | <= 5 | 3.41 | 3.27 | 4.21 | 3.72 | noise |
+| largest noise figure from 0.4 to 2.5 GHz (dB) | <= 5 | 4.21 | 4.31 | **5.37** | 4.86 | noise |
+| 402 MHz gain in transient (dB) | >= 12 | 18.7 | 17.8 | 16.9 | 19.3 | chain |
+| wake from en, worse of max gain and 30 dB down (ns) | <= 500 | 343 | 430 | 331 | 288 | chain |
+| same at maximum gain (ns) | none | 262 | 275 | 275 | 257 | chain |
+| DC step at the VVA output at wake, worst record (mV) | <= 20 | 12.8 | 15.0 | 10.4 | 14.5 | chain |
+| wake from keep_bias standby, max gain, 30 dB down (ns) | none | 210, 334 | 220, 387 | 222, 324 | 202, 292 | chain |
+| analog supply current in keep_bias standby (uA) | <= 250 at tt | 179 | 132 | 156 | 243 | chain |
+| supply power at maximum gain (mW) | <= 24 | 22.8 | | | | power |
+| supply power, largest over vctrl from 0 to 1.2 V (mW) | <= 24 | 22.8 | | | | power |
+| power-down current (uA) | <= 10 | | | | 4.5 | powerdown |
 | boost loop phase margin (deg) | >= 45 | 140 | 139 | 140 | 141 | stability |
-| bias start against a forced start (ns) | <= 2000 | 74 | 120 | 102 | 61 | startup |
-| smallest V_DS - V_dsat, signal path (mV) | >= 50 | 108 | 66 | 66 | 134 | op |
-| same at ff_hot with 1.08 V (mV) | >= 50 | | | | 88 | op |
+| bias start against a forced start (ns) | <= 2000 | 76 | 124 | 105 | 63 | startup |
+| smallest V_DS - V_dsat, signal path and steering (mV) | >= 50 | 118 | 67 | 70 | 154 | op |
+| same at ff_hot with 1.08 V (mV) | >= 50 | | | | 78 | op |
 | enables low after en falls, clk stopped (ns) | <= 5 | | | | 1.2 | powerdown |
 | IIP3, two tones at 1.00 and 1.01 GHz (dBm) | >= -10, stretch | **-14.0** | | | | iip3 |
-| detector-derived gain against transistor gain, upper 20 dB of control (dB) | <= 1.5, stretch | 0.73 | 0.51 | 0.58 | 0.87 | detector |
-| model against transistor gain at 1 GHz, upper 20 dB of control (dB) | <= 1 | 0.54 | 0.43 | 0.38 | 0.62 | model |
+| detector-derived gain against transistor gain, upper 20 dB of control (dB) | <= 1.5, stretch | 0.61 | 0.53 | 0.85 | 0.80 | detector |
+| model against transistor gain at 1 GHz, upper 20 dB of control (dB) | <= 1 | 0.13 | 0.14 | 0.13 | 0.12 | model |
 | model's cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B | -0.35 to 0.25 | -0.107 | 0.007 | 0.065 | -0.223 | model |
-| model's noise figure at 1 GHz and maximum gain, whole circuit's in brackets (dB) | none | 2.31 (3.40) | 2.35 (3.25) | 3.14 (4.18) | 2.34 (3.70) | model |
-| M1's noise residual \|e / (2 - e)\| at 1 GHz, model's, whole circuit's in brackets | none | 0.051 (0.176) | 0.003 (0.191) | 0.034 (0.190) | 0.100 (0.171) | model |
+| model's noise figure at 1 GHz and maximum gain, whole circuit's in brackets (dB) | within 0.5 | 3.31 (3.41) | 3.17 (3.27) | 4.10 (4.21) | 3.60 (3.72) | model |
+| M1's noise residual at 1 GHz, model's, whole circuit's in brackets | none | 0.232 (0.201) | 0.245 (0.217) | 0.245 (0.219) | 0.230 (0.196) | model |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | logic |
-| routing violations; setup and hold slack slow, fast (ns) | 0; >= 0 | 0; 4.92, 0.27; 5.69, 0.11 | | | | flow |
+| routing violations; setup and hold slack slow, fast (ns) | 0; >= 0 | 0; 4.54, 0.29; 5.53, 0.12 | | | | flow |
 
 Every circuit figure in the table but the bias start is from the whole
 circuit with the extracted core (the run folders' cells name build/extracted/
@@ -93,45 +103,52 @@ the routed controller in OpenSTA. The
 datasheet (doc/datasheet.rst) carries the same table, written from the run by
 `make datasheet`. The core's own row, the VVA alone from the LNA's output
 impedance into the buffer (vva_range, at least 30 dB), passed at tt, ss_cold
-and ff_hot in the same run. The corner crossings (ff at 1.08 V and 85 C, ff
-at 1.32 V and -20 C, ss with bcs passives, ff with wcs passives) are in
-doc/crossings.rst, from `make crossings`. Every row holds there except the
-band noise row at ff with 1.08 V and 85 C (5.07 dB), which is on the pending
-list with ss_hot.
+and ff_hot in the same run. The corner crossings in doc/crossings.rst (`make
+crossings`) were run before the VVA steering and have not been run since.
 
 Bold figures miss their limit. Two items stay on signoff/pending: the
-largest noise figure over the band at ss_hot, 5.31 dB at 2.5 GHz against our
+largest noise figure over the band at ss_hot, 5.37 dB at 2.5 GHz against our
 own 5 dB, where nine recorded attempts have not reached it (design notes),
 and the IIP3 stretch row, which three recorded attempts left about 4 dB
-short. The range rows at 402 MHz and 2.45 GHz and the band noise row are
-the project's own. They hold the circuit where the product works, while the
-specification's rows look at 1 GHz.
+short. The range rows at 402 MHz and 2.45 GHz, the band noise row and the
+rows on power over the gain range, the null's position, the far branch, the
+wake step, standby current and the model's noise figure are the project's
+own. They hold the circuit where the product works, while the
+specification's rows look at 1 GHz and maximum gain.
 
-Wall time of each bench in that CI run (from the first to the last file
-written in a run folder, and for one ngspice run from its deck to its log).
-Benches run in parallel on 8 cores, so the spec check as a whole took
-1084 s, the planted faults 334 s, and the whole of .ci/run 24 min 36 s. The
-longest single ngspice run, the chain's record at the 30 dB setting, took
-299 s there with the machine fully loaded. On an otherwise idle machine it
-takes 150 s (`signoff sim signoff/lnvga.toml chain --corner tt`, its three
-records side by side), and the detector's longest run 134 s
-(`signoff sim signoff/lnvga.toml detector --corner ss_cold`).
+The table's figures come from the clean-clone `.ci/run` of the commit that
+brought the steered VVA's layout and the planted reference-tap fault (spec
+check 2056 s, OPEN with the band noise row alone). That run's faults check
+failed, because the ac bench's nodesets named divider nodes that the fault
+renames. The nodesets were then narrowed, the power record's steps were let
+grow to 1 ns and the model's sweep was coarsened to 20 mV steps up to 0.8 V;
+the tt runs of those benches moved by 0.3 mW at most (power, at vctrl = 0.7 V)
+and not at all (model). Wall time of each bench in that CI run, from the
+first to the last file written in a run folder, and for one ngspice run from
+its deck to its log, with 8 cores fully loaded:
 
 | bench | runs | longest run (s) | longest ngspice run (s) |
 |---|---|---|---|
-| ac | 44 (4 corners, 40 mismatch samples) | 53 | 53 |
-| noise | 4 | 6 | 6 |
-| op | 5 | 5 | 5 |
-| power | 1 | 59 | 59 |
-| powerdown | 1 | 32 | 32 |
-| stability | 4 | 41 | 41 |
-| startup | 4 | 109 | 109 |
-| chain | 4 | 387 | 299 |
-| iip3 | 1 | 165 | 164 |
-| detector | 4 | 456 | 247 |
-| model | 4 | 299 | 159 |
+| ac | 44 (4 corners, 40 mismatch samples) | 65 | 65 |
+| noise | 4 | 7 | 6 |
+| op | 5 | 11 | 10 |
+| power | 1 | 737 | 737 |
+| powerdown | 1 | 181 | 181 |
+| stability | 4 | 117 | 117 |
+| startup | 4 | 321 | 321 |
+| chain | 4 | 989 | 882 |
+| iip3 | 1 | 340 | 339 |
+| detector | 4 | 733 | 403 |
+| model | 4 | 812 | 556 |
 | logic | 1 | under 1 | none |
-| flow | 1 | 60 | none |
+| flow | 1 | 89 | none |
+
+The chain bench now runs four records for each corner (both settings, from
+power-down and from standby), so sixteen chain records share the machine
+with the detector and the model. Under that load its longest record took
+882 s, and the bench 989 s against the 20-minute limit of that run. The
+limit is now 30 minutes. The idle-machine times of the chain's records have
+not been measured since the steering.
 
 ## Using it
 
