@@ -4,7 +4,7 @@ LNVGA datasheet
 The LNVGA is a wideband low-noise variable-gain amplifier for 0.4 to 2.5 GHz
 on IHP SG13G2 at 1.2 V. One front end covers the 402 MHz implant band, the
 608 MHz telemetry band and 2.4 GHz, with more than 30 dB of gain control, a
-noise figure under 5 dB at 1 GHz and a wake from power-down in under 400 ns,
+noise figure under 5 dB at 1 GHz and a wake from power-down in under 500 ns,
 so the receiver can sleep between packets. A square-law detector and an
 analog test mux let a tester screen the gain with a CW tone and a DC meter.
 
@@ -32,9 +32,13 @@ Block diagram
 
 Gain is the voltage gain v(vout_p, vout_n)/v(rf_in), from the input pin
 where S11 is measured to the VVA's differential output loaded by the buffer.
-vctrl = 0 V gives maximum gain. The gain falls monotonically to a null at
-v_null (0.62 to 0.80 V over the corners). Past it, at vctrl = 1.0 V, the gain
-is 26.0 to 27.3 dB below maximum. The usable control range is 0 V to v_null.
+vctrl = 0 V gives maximum gain, with balun B's share of the tail current
+below 0.004 at every corner. The gain falls monotonically to a null at
+v_null, 0.513 to 0.518 of vdda over the corners (0.618 V at tt), where both
+baluns carry the same current. Past it a clamp holds balun B's share at
+0.52, and the gain stays 25.7 dB or more below maximum up to vctrl = 1.2 V.
+The usable control range is 0 V to v_null. The supply power is the same at
+every gain setting within 0.4 mW (plot below).
 
 Pins
 ----
@@ -165,11 +169,13 @@ the controller's precharge output. rf_en follows rf_delay later (4 clk periods
 at reset, 125 ns), which powers the LNA, the VVA and the buffer and ends the
 precharge. The bias block takes 61 to 120 ns to start over the corners
 (startup bench), so it runs well before rf_en rises. The gain is within 1 dB
-of its final value 363 to 383 ns after en rises (chain bench, register at
-reset, worse of maximum gain and the 30 dB setting). If keep_bias already
-holds the bias, rf_en follows the synchroniser by rf_delay alone, 162 ns after
-en, and the gain settles 236 to 273 ns after en at maximum gain (Standby with
-keep_bias, below). precharge still rises at the third clk edge in that case,
+of its final value 257 to 275 ns after en rises at maximum gain, and 288 to
+430 ns at the 30 dB setting (chain bench, register at reset), where the
+gain is the small difference of the two baluns and settles last. The DC
+step at the VVA's output from rf_en on stays within 15 mV. If keep_bias
+already holds the bias, rf_en follows the synchroniser by rf_delay alone,
+162 ns after en, and the gain settles 202 to 222 ns after en at maximum gain
+(Standby with keep_bias, below). precharge still rises at the third clk edge in that case,
 so it is one clk period shorter.
 
 A falling en clears rf_en, precharge and bias_en at once, without a clk edge,
@@ -222,8 +228,8 @@ last column gives the source of each row. The corners are:
 .. include:: datasheet_table.rst
 
 Further crossings of process, supply, temperature and passives, run once
-outside CI with ``make crossings``, are in Corner crossings. Every row holds
-there too.
+outside CI with ``make crossings``, are in Corner crossings. They were run
+before the VVA steering and have not been run since.
 
 Typical curves
 --------------
@@ -233,16 +239,22 @@ folders of the same sign-off run, and each names its bench.
 
 .. image:: gain_vctrl.png
 
+The gain law is plotted against vctrl / vdda, since the null sits at a
+resistor ratio of the supply. The coarse 50 mV grid does not reach the
+null's depth, which the ac bench finds by its search.
+
+.. image:: power_gain.png
+
 .. image:: band.png
 
 The noise figure is specified at 1 GHz and rises toward both band edges. At
-tt it is 4.19 dB at 402 MHz, 3.75 dB at 608 MHz and 4.09 dB at 2.45 GHz
+tt it is 4.20 dB at 402 MHz, 3.76 dB at 608 MHz and 4.12 dB at 2.45 GHz
 (nf_channel lines of ``signoff sim signoff/lnvga.toml noise --corner tt``,
 extracted core). Below 1 GHz the VVA's share grows, because the baluns'
 AC-ground node vb passes its source's noise to M5 and M6, so vb is decoupled
 with 20 pF (20 ohm at 402 MHz). Above 2 GHz the LNA's output pole against the
 VVA's input lowers the gain ahead of the VVA. The largest figure over 0.4 to
-2.5 GHz (noise_figure_band) is 5.31 dB at ss_hot, at 2.5 GHz, which is above
+2.5 GHz (noise_figure_band) is 5.37 dB at ss_hot, at 2.5 GHz, which is above
 5 dB and on the pending list.
 
 .. image:: wake.png
@@ -277,9 +289,12 @@ cancellation error 1 - g_m2A G_m1 R_d1 / g_m2B, gain and noise factor after
 section 2.2 of the SBCCI 2015 paper "Wideband Low Noise Variable Gain
 Amplifier", and the VVA as balun A minus balun B after its section 2.3. The
 LNA and the VVA share vdda and the ground return, so the model solves them
-together with the VVA's input admittance and its supply current. It matches
-the whole circuit's gain at 1 GHz over the upper 20 dB of control within
-0.11 to 0.14 dB over the corners (row model_gain, at most 1 dB), and its
+together with the VVA's input admittance and its supply current. The VVA is
+steered by f(vctrl), balun B's share of the tail current read from the tail
+devices of the VVA block run, and the model's null, where f = 0.5, lies
+within 1 mV of the null that the ac bench finds at every corner. The model
+matches the whole circuit's gain at 1 GHz over the upper 20 dB of control
+within 0.12 to 0.14 dB over the corners (row model_gain, at most 1 dB), and its
 gain against vctrl and frequency at each corner is in Model records (``make
 model-records``).
 
@@ -368,25 +383,28 @@ Standby with keep_bias
   stopped, and raises en again as clk restarts, at maximum gain. bias_en stays
   high through the slot and rf_en low. On the extracted core:
 
-  =============================================  =====  =======  ======  ======
-  figure                                         tt     ss_cold  ss_hot  ff_hot
-  =============================================  =====  =======  ======  ======
-  wake from standby to 1 dB of final gain (ns)   253    273      270     236
-  rf_en after en (ns)                            162    162      162     162
-  analog supply current in standby (uA)          367    276      322     492
-  =============================================  =====  =======  ======  ======
+  ================================================  =====  =======  ======  ======
+  figure                                            tt     ss_cold  ss_hot  ff_hot
+  ================================================  =====  =======  ======  ======
+  wake from standby to 1 dB, maximum gain (ns)      210    220      222     202
+  wake from standby to 1 dB, 30 dB setting (ns)     334    387      324     292
+  wake from power-down, maximum gain (ns)           262    275      275     257
+  wake from power-down, 30 dB setting (ns)          343    430      331     288
+  DC step at the VVA output, worst record (mV)      12.8   15.0     10.4    14.5
+  analog supply current in standby (uA)             179    132      156     243
+  ================================================  =====  =======  ======  ======
 
   The supply is 1.2 V at tt, 1.08 V at ss_cold and ss_hot and 1.32 V at
-  ff_hot. The wake from power-down at maximum gain is 328, 368, 363 and 298 ns
-  at the same corners, so standby saves 62 to 95 ns against about 0.3 to
-  0.65 mW in the slot. The 30 dB setting was not run from standby; from
-  power-down it settles 15 to 75 ns later than maximum gain. Figures from the
-  chain bench of the sign-off run in the last clean-clone CI.
+  ff_hot. In standby the bias outputs of the sleeping blocks are switched
+  off at their mirrors and a 10 uA keeper holds vb, so standby costs 0.14 to
+  0.32 mW and saves 40 to 55 ns at maximum gain. Figures from the chain bench
+  of the clean-clone CI run named in the README.
 
 Gain control
-  Keep vctrl between 0 V and the null. Past the null the gain rises again by a
-  few dB but stays 26 dB or more below maximum at vctrl = 1.0 V, so a gain
-  loop must not cross it.
+  Keep vctrl between 0 V and the null, which sits at about 0.515 vdda. The
+  last 30 dB of control lie within about 15 mV of the null, so a gain loop
+  should step vctrl finely there. Past the null the gain rises again but
+  stays 25.7 dB or more below maximum up to 1.2 V.
 
 Known limits
 ------------
