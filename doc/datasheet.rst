@@ -38,7 +38,7 @@ v_null, 0.513 to 0.518 of vdda over the corners (0.618 V at tt), where both
 baluns carry the same current. Past it a clamp holds balun B's share at
 0.52, and the gain stays 25.7 dB or more below maximum up to vctrl = 1.2 V.
 The usable control range is 0 V to v_null. The supply power is the same at
-every gain setting within 0.4 mW (plot below).
+every gain setting within 0.7 mW (plot below).
 
 Pins
 ----

@@ -388,6 +388,14 @@ The first planted divider fault did not build
   planted fault is now the steering reference tapped one unit low (6/12 of
   vdda), which draws cleanly and moves the null to about vdda / 3.
 
+The wake at the 30 dB setting depends on the record's length
+  At that setting the gain is the small difference of two baluns, so a slow
+  drift of their currents shows there first. At ss_cold the wake read 302 ns
+  with the record's final window at 800 to 900 ns and 422 ns with it at 600
+  to 700 ns (chain bench, extracted core), and 430 ns in the last CI run with
+  the 900 ns record. The cause of the drift is not found yet. The record
+  stays at 900 ns, and the wake row holds with 70 ns to spare.
+
 Bias and buffer
 ---------------
 

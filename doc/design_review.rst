@@ -274,9 +274,9 @@ Extracted design
      - Fixed. One tail current I_T is steered between the two baluns' tail
        mirrors by a degenerated NMOS pair that balances at vctrl = vdda / 2
        (vctrl / 2 + vdda / 3 against 7 vdda / 12, matched 10 kohm units).
-       The supply power stays within 0.4 mW over vctrl from 0 to 1.2 V, and
-       the null sits at 0.51 to 0.52 vdda at every corner (design notes,
-       VVA steering).
+       The supply power stays within 0.7 mW of its maximum-gain value over
+       vctrl from 0 to 1.2 V, and the null sits at 0.513 to 0.518 vdda at
+       every corner (design notes, VVA steering).
      - power bench at every 0.1 V step of vctrl (row power_any_gain), ac
        bench v_null_ratio at every corner and sample (rows null_ratio and
        null_ratio_mismatch, fault divider_unit).
@@ -290,8 +290,8 @@ Extracted design
      - Fixed. The LNA, the VVA's mirrors, the steering and a second vb
        replica run from ctrl's precharge output, the balun tails start
        through 10 kohm over about 20 ns, and bias_en rises with en, so the
-       bias has started when precharge begins. The step fell from 105 mV to
-       17 mV at ss_cold (design notes, VVA steering).
+       bias has started when precharge begins. The step is now 15 mV at
+       worst (ss_cold), against 105 mV before (design notes, VVA steering).
      - chain bench, wake_step_mv, worst of maximum gain and the 30 dB
        setting from power-down and from standby (row wake_step).
    * - R18
@@ -301,8 +301,8 @@ Extracted design
      - margin
      - Fixed. Each bias output is switched at its mirror by the enable of
        the block that it feeds (precharge or rf_en for the LNA and VVA,
-       rf_en for the buffer, det_en for the detector). Standby draws 178 uA
-       at tt on the schematic VVA.
+       rf_en for the buffer, det_en for the detector). Standby draws 179 uA
+       at tt.
      - chain bench standby records at both settings (row
        standby_current).
    * - R19
@@ -399,8 +399,9 @@ Extracted design
        about 400 ns against the 319 ns budgeted.
      - margin
      - Fixed. The steering and the tail mirrors run from precharge, and the
-       30 dB setting wakes in 265 to 270 ns at tt and ss_cold on the
-       schematic VVA.
+       30 dB setting wakes in 288 to 430 ns (430 ns at ss_cold), against
+       257 to 275 ns at maximum gain. The wake at that setting depends on how
+       long the record runs before its final window (design notes).
      - chain bench at ss_cold and the 30 dB setting (row wake).
    * - R26
      - A clamp at f = 0.55 past the null would leave the far branch only
@@ -408,8 +409,8 @@ Extracted design
        detector loop that overshoots the null would settle at the clamp.
      - minor
      - Fixed. A series PMOS of 13 of I_T's 25 fingers in balun B's side of
-       the pair clamps f at 0.52 to 0.53, and the far branch is 27 to 29 dB
-       down.
+       the pair clamps f at 0.52 to 0.53, and the far branch is 25.7 to
+       27.9 dB down.
      - ac bench, far_branch_down_db at every corner (row far_branch).
 
 Measurement code
