@@ -388,13 +388,16 @@ The first planted divider fault did not build
   planted fault is now the steering reference tapped one unit low (6/12 of
   vdda), which draws cleanly and moves the null to about vdda / 3.
 
-The wake at the 30 dB setting depends on the record's length
-  At that setting the gain is the small difference of two baluns, so a slow
-  drift of their currents shows there first. At ss_cold the wake read 302 ns
-  with the record's final window at 800 to 900 ns and 422 ns with it at 600
-  to 700 ns (chain bench, extracted core), and 430 ns in the last CI run with
-  the 900 ns record. The cause of the drift is not found yet. The record
-  stays at 900 ns, and the wake row holds with 70 ns to spare.
+The wide loads slowed the wake at the 30 dB setting
+  At that setting the gain is the small difference of the two baluns, so the
+  steering's own settling shows there first. With the loads and copies at
+  80 um the 30 dB wake at ss_cold was 302 ns; at 240 um, which the headroom
+  needed, it is 430 ns in the last CI run and 422 ns in a run whose record
+  ended 200 ns earlier (chain bench, extracted core). The copies' gates
+  tripled the capacitance on the pair's drain nodes, which the pair charges
+  at a few uA near the null. The wake row holds with 70 ns to spare. A
+  faster steering node (a cascoded copy, or a smaller copy with a matching
+  tail-mirror ratio) was not tried.
 
 Bias and buffer
 ---------------

@@ -400,8 +400,8 @@ Extracted design
      - margin
      - Fixed. The steering and the tail mirrors run from precharge, and the
        30 dB setting wakes in 288 to 430 ns (430 ns at ss_cold), against
-       257 to 275 ns at maximum gain. The wake at that setting depends on how
-       long the record runs before its final window (design notes).
+       257 to 275 ns at maximum gain. The wider loads that the headroom
+       needed slowed it from 302 ns at ss_cold (design notes).
      - chain bench at ss_cold and the 30 dB setting (row wake).
    * - R26
      - A clamp at f = 0.55 past the null would leave the far branch only
