@@ -116,39 +116,38 @@ wake step, standby current and the model's noise figure are the project's
 own. They hold the circuit where the product works, while the
 specification's rows look at 1 GHz and maximum gain.
 
-The table's figures come from the clean-clone `.ci/run` of the commit that
-brought the steered VVA's layout and the planted reference-tap fault (spec
-check 2056 s, OPEN with the band noise row alone). That run's faults check
-failed, because the ac bench's nodesets named divider nodes that the fault
-renames. The nodesets were then narrowed, the power record's steps were let
-grow to 1 ns and the model's sweep was coarsened to 20 mV steps up to 0.8 V;
-the tt runs of those benches moved by 0.3 mW at most (power, at vctrl = 0.7 V)
-and not at all (model). Wall time of each bench in that CI run, from the
-first to the last file written in a run folder, and for one ngspice run from
-its deck to its log, with 8 cores fully loaded:
+The table's figures come from the clean-clone `.ci/run` of 6ca8bdd, with an
+empty HOME and nothing else running (spec check 1599 s, OPEN with the band
+noise row alone). An earlier clean-clone run, before the ac bench's nodesets
+left out the divider nodes that the planted reference-tap fault renames,
+failed that fault and gave the same figures within 0.001. Wall time of each
+bench in the run of 6ca8bdd, from the first to the last file written in a
+run folder, and for one ngspice run from its deck to its log, with 8 cores
+fully loaded:
 
 | bench | runs | longest run (s) | longest ngspice run (s) |
 |---|---|---|---|
-| ac | 44 (4 corners, 40 mismatch samples) | 65 | 65 |
+| ac | 44 (4 corners, 40 mismatch samples) | 66 | 66 |
 | noise | 4 | 7 | 6 |
-| op | 5 | 11 | 10 |
-| power | 1 | 737 | 737 |
-| powerdown | 1 | 181 | 181 |
-| stability | 4 | 117 | 117 |
-| startup | 4 | 321 | 321 |
-| chain | 4 | 989 | 882 |
-| iip3 | 1 | 340 | 339 |
-| detector | 4 | 733 | 403 |
-| model | 4 | 812 | 556 |
+| op | 5 | 5 | 5 |
+| power | 1 | 18 | 18 |
+| powerdown | 1 | 139 | 139 |
+| stability | 4 | 99 | 99 |
+| startup | 4 | 240 | 240 |
+| chain | 4 | 751 | 667 |
+| iip3 | 1 | 295 | 295 |
+| detector | 4 | 610 | 307 |
+| model | 4 | 380 | 302 |
 | logic | 1 | under 1 | none |
-| flow | 1 | 89 | none |
+| flow | 1 | 71 | none |
 
-The chain bench now runs four records for each corner (both settings, from
+The chain bench runs four records for each corner (both settings, from
 power-down and from standby), so sixteen chain records share the machine
 with the detector and the model. Under that load its longest record took
-882 s, and the bench 989 s against the 20-minute limit of that run. The
-limit is now 30 minutes. The idle-machine times of the chain's records have
-not been measured since the steering.
+667 s and the bench 751 s, against its 30-minute limit. The idle-machine
+times of the chain's records have not been measured since the steering, so
+the aim of five minutes for every ngspice run on an idle machine is not
+shown for the chain.
 
 ## Using it
 
