@@ -144,10 +144,10 @@ fully loaded:
 The chain bench runs four records for each corner (both settings, from
 power-down and from standby), so sixteen chain records share the machine
 with the detector and the model. Under that load its longest record took
-667 s and the bench 751 s, against its 30-minute limit. The idle-machine
-times of the chain's records have not been measured since the steering, so
-the aim of five minutes for every ngspice run on an idle machine is not
-shown for the chain.
+667 s and the bench 751 s, against its 30-minute limit. That record, the
+30 dB wake at tt, took 234 s run alone on an otherwise idle machine
+(`ngspice -b run.sp` in a copy of its run folder). The other records were
+not timed idle.
 
 ## Using it
 
