@@ -98,17 +98,22 @@ def resample(time, value, step):
     return grid, np.interp(grid, time, value)
 
 
-def envelope(time, value, frequency, step=None):
-    """Amplitude of the tone at `frequency` over a sliding window of one period.
-
-    The first period of the record has no full window and is returned as nan.
-    """
+def period_grid(time, value, frequency, step=None):
+    """The record on a uniform grid of a 64th of a tone period, and the samples in one period."""
     period = 1.0 / frequency
     if time[-1] - time[0] < 2 * period:
         raise MeasureError("record shorter than two tone periods")
     step = step or period / 64
     grid, samples = resample(np.asarray(time), np.asarray(value), step)
-    width = int(round(period / step))
+    return grid, samples, int(round(period / step))
+
+
+def envelope(time, value, frequency, step=None):
+    """Amplitude of the tone at `frequency` over a sliding window of one period.
+
+    The first period of the record has no full window and is returned as nan.
+    """
+    grid, samples, width = period_grid(time, value, frequency, step)
     phase = 2 * math.pi * frequency * grid
     in_phase = np.concatenate([[0.0], np.cumsum(samples * np.cos(phase))])
     quadrature = np.concatenate([[0.0], np.cumsum(samples * np.sin(phase))])
@@ -124,12 +129,7 @@ def moving_mean(time, value, frequency, step=None):
 
     The first period of the record has no full window and is returned as nan.
     """
-    period = 1.0 / frequency
-    if time[-1] - time[0] < 2 * period:
-        raise MeasureError("record shorter than two tone periods")
-    step = step or period / 64
-    grid, samples = resample(np.asarray(time), np.asarray(value), step)
-    width = int(round(period / step))
+    grid, samples, width = period_grid(time, value, frequency, step)
     total = np.concatenate([[0.0], np.cumsum(samples)])
     mean = np.full(grid.shape, np.nan)
     mean[width - 1:] = (total[width:] - total[:-width]) / width

@@ -135,6 +135,13 @@ def deck(plan, header, netlist, root, vdd):
             f".include {root}/design/lnvga.spice",
             f".include {root}/benches/common/fixture.inc\n.include {root}/benches/common/static_on.inc",
             "vsrc src 0 dc 0\nvvc vctrl 0 dc 0\n.control\nset num_threads=1"]
+    # the balun tails, read at every setting for f = I_B / (I_A + I_B)
+    tails = {}
+    for block, name, kind, paths in plan:
+        if block == "vva" and name.split(".")[-1] in ("xm8", "xm9"):
+            tails.setdefault(name.split(".")[0], []).extend(paths)
+    sums = [" + ".join(f"abs(@n.xdut.{path}.n{MODELS['n']}[ids])" for path in tails.get(balun, []))
+            for balun in ("xba", "xbb")]
     for fraction, skip in SETTINGS:
         vctrl = round(fraction * vdd, 4)
         text.append(f"alter vvc dc = {vctrl}\nop")
@@ -148,12 +155,6 @@ def deck(plan, header, netlist, root, vdd):
                             f"let sat = {sign}({device}[vds]) - {sign}({device}[vdss])\n"
                             f"let id = abs({device}[ids])\n"
                             f'echo "device {vctrl} {block} {name} {index} $&ov $&sat $&id"')
-        tails = {}
-        for block, name, kind, paths in plan:
-            if block == "vva" and name.split(".")[-1] in ("xm8", "xm9"):
-                tails.setdefault(name.split(".")[0], []).extend(paths)
-        sums = [" + ".join(f"abs(@n.xdut.{path}.n{MODELS['n']}[ids])" for path in tails.get(balun, []))
-                for balun in ("xba", "xbb")]
         if all(sums):
             text.append(f"let tail_a = {sums[0]}\nlet tail_b = {sums[1]}\n"
                         f'echo "tails {fraction} $&tail_a $&tail_b"')
