@@ -372,7 +372,7 @@ Application notes
 Duty-cycling between packets
   Lower en for each idle slot. Both enables fall without a clk edge, so the
   clock can stop with en. The analog supply then draws the power-down current
-  of the table. Raise en with clk running at least 400 ns before the packet.
+  of the table. Raise en with clk running at least 500 ns before the packet.
 
 Standby with keep_bias
   With keep_bias set, the beta multiplier and its mirrors stay on while en is
